@@ -1,0 +1,27 @@
+sram32x4 power bench: read 1, read 0, write 1 and write 0 at 100 MHz
+.include $ROOT/cells/sram32x4.sp
+.include $ROOT/benches/power_stimulus.inc
+.include $ROOT/benches/checkerboard_ic.inc
+.param trim_code=3
+.include $ROOT/benches/macro_harness.inc
+
+.save i(VDD)
+.tran 50p {stop_ns*1e-9}
+
+* ENERGY PER CYCLE
+* Each measured cycle changes the stored word or the output; only VDD is counted.
+.meas tran charge_read1 integ i(VDD) from={read1_from} to={read1_to}
+.meas tran charge_read0 integ i(VDD) from={read0_from} to={read0_to}
+.meas tran charge_write1 integ i(VDD) from={write1_from} to={write1_to}
+.meas tran charge_write0 integ i(VDD) from={write0_from} to={write0_to}
+.meas tran read1_uw param='-1e6*vdd*charge_read1/10e-9'
+.meas tran read0_uw param='-1e6*vdd*charge_read0/10e-9'
+.meas tran write1_uw param='-1e6*vdd*charge_write1/10e-9'
+.meas tran write0_uw param='-1e6*vdd*charge_write0/10e-9'
+.meas tran average_uw param='(read1_uw+read0_uw+write1_uw+write0_uw)/4'
+
+.control
+run
+rusage all
+.endc
+.end

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working from the
+requirements and the plan alone. Each finding below was shown with a failing case and fixed in the
+plan before any circuit was drawn. A second reading of the plan and the specification added
+cases C1 to C5, which were worked against the built blocks where they exist. No limit was eased
+for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - serious
+     - With SAE low, sense nodes that follow the data lines let a write or a reopened A[0] latch
+       drive Q, so Q changes outside a read and the model's access, timed from SAE, is wrong.
+     - The sense latch reaches the data lines only through isolation devices and has no precharge
+       of its own. The output latch is transparent only while SAE and a delayed SAE are both high.
+     - Macro bench sequence: read 0, write 1 elsewhere, CE-low idle, both columns of a pair back to
+       back, Q sampled before every rising edge and counted in ``macro.errors``.
+   * - R2
+     - serious
+     - An evaluate clock delayed on both edges keeps row r open while the reopened latches select
+       row r+1, and row r's data is written into row r+1.
+     - EVAL rises late and falls at once. LE opens the latches only after the wordlines are down.
+     - Macro bench with address edges on the rising clock and ascending rows. Project row
+       ``wordline_overlap`` (second-highest wordline under 10 % of VDD at tt, ss and ff).
+   * - R3
+     - moderate
+     - A checkerboard laid out by word address stores the same data in every row, so a row copied
+       into its neighbour reads back right.
+     - The macro pattern is a physical checkerboard. Word w holds 1111 when (w>>1) + (w&1) is odd.
+     - ``tests/test_pattern.py`` checks that every pair of physical neighbours differs.
+   * - R4
+     - serious
+     - Parallel starving devices give steps from 0.018T to 0.5T, and TRIM-gated footers reverse the
+       code, so the guard codes remove split.
+     - Equal current-starved unit stages, 1, 2 and 4 of them switched in by TRIM, started from EVAL
+       through a replica wordline driver.
+     - sae_delay bench at all 8 codes. Project row ``sae_monotonic`` at every corner.
+   * - R5
+     - serious
+     - At slow, 1.08 V, 125 C only access was judged, and only on reads with right data.
+     - Locked rows function_ss_hot and bitline_split_ss_hot. A read with a wrong or undecided bit
+       counts as the end of its cycle in ``macro.access_ns``.
+     - The locked rows, and ``tests/test_macro.py`` for the access rule.
+   * - R6
+     - serious
+     - With CLK parked low after a read, unselected decoder nodes leak down, their wordlines rise
+       and row r is written into them.
+     - A weak keeper on every row's dynamic node.
+     - Retention bench and project row ``retention_ff``. The fs corner is left for the crossings run.
+   * - R7
+     - moderate
+     - A part whose first error-free code is 6 or 7 gets one or no guard code and no flag.
+     - The trim search flags a short guard above code 5 and a failure with no error-free code.
+     - Not covered yet. It comes with the trim search and its logic bench.
+   * - R8
+     - serious
+     - The 128-cycle macro run takes 20 to 28 CPU-minutes, past the default run limit.
+     - ``minutes = 45`` on the macro bench and only the measured nodes saved.
+     - The typical run's iterations, timepoints and time are recorded in the design notes.
+   * - R9
+     - serious
+     - CI added in wall-clock time overruns the smaller machine.
+     - Budget in CPU-minutes, faults aimed at short benches.
+     - CI's whole time and each bench's time are recorded in the design notes.
+   * - R10
+     - moderate
+     - Always-on periphery leaks more than its share at ff, 1.32 V, 125 C.
+     - Periphery budgeted at 0.4 uA with stacked or long devices.
+     - Standby bench prints the array and the periphery apart.
+   * - C1
+     - serious
+     - With all writes of a pattern ahead of its reads and only 0000 and 1111 words, an aliased row
+       decoder, two rows opening together or one data bit driving all four pass with no error.
+     - The middle 64 cycles read each word and then write its inverse at once, and four words with
+       one bit set are written and read.
+     - ``tests/test_pattern.py`` runs the sequence on a behavioural memory with each slip and
+       requires a mismatch.
+   * - C2
+     - serious
+     - A part is trimmed once, but every row searches again at its own corner, so a code that fails
+       at a supply and temperature extreme is never seen.
+     - Rows that hold the code found at the production trim point, for each process corner at the
+       supply and temperature extremes, with zero errors and 90 mV of split.
+     - Not covered yet. It comes with the model and the trim search.
+   * - C3
+     - serious
+     - An offset bisection by alterparam and reset can redraw the mismatch at each step and report
+       too small a sigma.
+     - The offset bench steps the input with ``alter`` on the sources, with no reset, so one
+       mismatch draw serves the whole search.
+     - The offset bench repeats the bisection in the same run and prints ``offset_repeat_mv``.
+       Project row ``offset_repeat``.
+   * - C4
+     - moderate
+     - The kit's LVS extraction has no wire resistance or capacitance, so the extracted array would
+       be simulated lighter than the schematic.
+     - Wire R and C from the drawn lengths and widths are kept with the extracted array, and the
+       bitline capacitance is compared before and after.
+     - Not covered yet. It comes with the drawn array.
+   * - C5
+     - moderate
+     - A wordline-to-SAE budget of 1.2 ns lets code 0 pass everywhere, so the search never finds a
+       timing limit.
+     - SAE is budgeted from the intended split, and a row requires code 0 to fail and the first
+       error-free code to lie between 1 and 5.
+     - Not covered yet. It comes with the model and the trim search.

@@ -1,0 +1,272 @@
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+EPSILON_0 = 8.854e-12  # F/m
+
+
+@dataclass(frozen=True)
+class CellValues:
+    row_resistance: float   # wordline ohms per cell
+    row_capacitance: float  # wordline farads per cell
+    column_capacitance: float  # bitline farads per cell
+    swing: float            # bitline drop the sense amplifier needs, volts
+    current: float          # cell read current, amperes
+
+
+def row_delay(values, columns):
+    """Distributed wordline: 0.38 R C n^2 over n columns."""
+    return 0.38 * values.row_resistance * values.row_capacitance * columns ** 2
+
+
+def column_delay(values, rows):
+    """Bitline: C dV / I over the rows of one column."""
+    return values.column_capacitance * rows * values.swing / values.current
+
+
+def partitions(values, bits):
+    """Row, column and total delay for every power-of-two split of the bits."""
+    table = []
+    for x in range(int(math.log2(bits)) + 1):
+        columns = 2 ** x
+        rows = bits // columns
+        t_row = row_delay(values, columns)
+        t_col = column_delay(values, rows)
+        table.append((columns, rows, t_row, t_col, t_row + t_col))
+    return table
+
+
+def best(values, bits):
+    return min(partitions(values, bits), key=lambda entry: entry[4])
+
+
+# PAPER FIGURES
+# Design of a 32-bit SRAM using MOSIS 0.6 um CMOS technology, Section C, equations 2, 3, 5 and 6.
+# Equation 3 prints 9.83 fF, but its own terms (Tox 10 nm from the paper's model card, pass devices
+# 1.8 um by 0.6 um, 196 um^2 of poly at 8.7e-5 F/m^2) add up to 24.5 fF, which is what equation 4 uses.
+PAPER_OXIDE = 3.9 * EPSILON_0 / 10e-9
+PAPER = CellValues(
+    row_resistance=2.6 * 49,
+    row_capacitance=2 * PAPER_OXIDE * 1.8e-6 * 0.6e-6 + 8.7e-5 * 196e-12,
+    column_capacitance=19.486e-15,
+    swing=0.5,
+    current=1e-3,
+)
+PAPER_BITS = 32
+
+
+# KIT VALUES
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MOS_PARAMETERS = PDK / "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+INTERCONNECT = PDK / "libs.tech/parasitics/itf/sg13g2_typ.itf"
+WIRE_RC = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/setRC.tcl"
+
+
+def model_parameter(text, model, name):
+    """First value of a parameter inside one .model card; a quoted product keeps its number."""
+    start = text.find(f".model {model} ")
+    if start < 0:
+        raise ValueError(f"model {model} not found")
+    end = text.find(".model", start + 1)
+    card = text[start:end if end > 0 else len(text)]
+    match = re.search(rf"(?<![\w]){name}\s*=\s*'?\s*([0-9.eE+-]+)", card)
+    if not match:
+        raise ValueError(f"{name} not found in {model}")
+    return float(match.group(1))
+
+
+def sheet_resistance(text, layer):
+    match = re.search(rf"CONDUCTOR\s+{layer}\s*\{{[^}}]*RPSQ=([0-9.eE+-]+)", text)
+    if not match:
+        raise ValueError(f"{layer} sheet resistance not found")
+    return float(match.group(1))
+
+
+def layer_capacitance(text, layer):
+    """Farads per metre from set_layer_rc, whose capacitance is in pF/um."""
+    match = re.search(rf"set_layer_rc -layer {layer} -resistance \S+ -capacitance ([0-9.eE+-]+)", text)
+    if not match:
+        raise ValueError(f"{layer} capacitance not found")
+    return float(match.group(1)) * 1e-12 / 1e-6
+
+
+@dataclass(frozen=True)
+class Geometry:
+    cell_width: float       # m, along the wordline
+    cell_height: float      # m, along the bitline
+    access_width: float     # m
+    access_length: float    # m
+    wordline_width: float   # m, drawn width of the wordline metal
+    wordline_layer: str
+    bitline_layer: str
+    diffusion: float        # m, drain extension of the access device
+
+
+def kit_values(geometry, current, swing):
+    mos = MOS_PARAMETERS.read_text()
+    model = "sg13g2_lv_nmos_psp"
+    toxo = model_parameter(mos, model, "toxo")
+    epsroxo = model_parameter(mos, model, "epsroxo")
+    overlap = model_parameter(mos, model, "lov")
+    bottom = model_parameter(mos, model, "cjorbot")     # F/m^2
+    sidewall = model_parameter(mos, model, "cjorsti")   # F/m
+    oxide = EPSILON_0 * epsroxo / toxo
+
+    itf = INTERCONNECT.read_text()
+    rc = WIRE_RC.read_text()
+    squares = geometry.cell_width / geometry.wordline_width
+    row_resistance = sheet_resistance(itf, geometry.wordline_layer) * squares
+    gates = 2 * oxide * geometry.access_width * geometry.access_length
+    row_capacitance = gates + layer_capacitance(rc, geometry.wordline_layer) * geometry.cell_width
+
+    drain_area = geometry.access_width * geometry.diffusion
+    drain_perimeter = 2 * (geometry.access_width + geometry.diffusion)
+    junction = bottom * drain_area + sidewall * drain_perimeter
+    gate_drain = oxide * overlap * geometry.access_width
+    column_capacitance = junction + gate_drain + layer_capacitance(rc, geometry.bitline_layer) * geometry.cell_height
+    values = CellValues(row_resistance, row_capacitance, column_capacitance, swing, current)
+    sources = {
+        "oxide F/m2": (oxide, f"toxo, epsroxo of {model} in {MOS_PARAMETERS.name}"),
+        "gate-drain overlap m": (overlap, f"lov of {model}"),
+        "junction bottom F/m2": (bottom, f"cjorbot of {model}"),
+        "junction sidewall F/m": (sidewall, f"cjorsti of {model}"),
+        f"{geometry.wordline_layer} ohm/sq": (sheet_resistance(itf, geometry.wordline_layer), INTERCONNECT.name),
+        f"{geometry.wordline_layer} F/m": (layer_capacitance(rc, geometry.wordline_layer), WIRE_RC.name),
+        f"{geometry.bitline_layer} F/m": (layer_capacitance(rc, geometry.bitline_layer), WIRE_RC.name),
+    }
+    return values, sources
+
+
+def table_text(values, bits):
+    lines = [f"{'columns':>8} {'rows':>5} {'t_row ps':>10} {'t_col ps':>10} {'total ps':>10}"]
+    for columns, rows, t_row, t_col, total in partitions(values, bits):
+        lines.append(f"{columns:8d} {rows:5d} {t_row * 1e12:10.3f} {t_col * 1e12:10.2f} {total * 1e12:10.2f}")
+    return "\n".join(lines)
+
+
+# READ CURRENT
+CELL_DECK = """cell read current at tt, {vdd} V, 25 C
+.lib {models}/cornerMOSlv.lib mos_tt
+.include {root}/cells/bitcell.sp
+VBL BL 0 {vdd}
+VBLB BLB 0 {vdd}
+VWL WL 0 {vdd}
+VDD VDD 0 {vdd}
+VQB xcell.qb 0 {vdd}
+xcell BL BLB WL VDD 0 bitcell
+.control
+op
+let read_current = -i(VBL)
+echo "read_current = $&read_current"
+.endc
+.end
+"""
+
+
+def read_current(root, folder, vdd=1.2):
+    """Bitline current of one cell holding 0 with its wordline up, from ngspice on the kit's models."""
+    import subprocess
+    folder.mkdir(parents=True, exist_ok=True)
+    models = PDK / "libs.tech/ngspice/models"
+    osdi = PDK / "libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\n")
+    (folder / "cell.sp").write_text(CELL_DECK.format(vdd=vdd, models=models, root=root))
+    run = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    match = re.search(r"read_current = ([0-9.eE+-]+)", run.stdout)
+    if run.returncode != 0 or not match:
+        raise RuntimeError(f"ngspice read-current run failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+    return float(match.group(1))
+
+
+# SIMULATED DELAYS
+def first_crossing(time, values, level, start):
+    import numpy as np
+    index = np.nonzero((time >= start) & (values >= level))[0]
+    if len(index) == 0:
+        return None
+    k = index[0]
+    if k == 0:
+        return time[0]
+    return time[k - 1] + (time[k] - time[k - 1]) * (level - values[k - 1]) / (values[k] - values[k - 1])
+
+
+def simulated_delays(raw_path, vdd, swing):
+    """Wordline RC (near to far column) and bitline delay (wordline up to the swing at the SA)
+    on the first read of the typical macro run."""
+    from measure import pattern, rawfile
+    data = rawfile.read(raw_path)
+    time = data["time"]
+    cycle = next(c for c in pattern.macro_cycles() if c.kind == "read")
+    row = cycle.address >> 1
+    start = cycle.fall_ns * 1e-9
+    near = first_crossing(time, data[f"v(xmem.wl{row})"], vdd / 2, start)
+    far = first_crossing(time, data[f"v(xmem.xarray.wl{row}_c7)"], vdd / 2, start)
+    split = abs(data["v(xmem.dl0)"] - data["v(xmem.dlb0)"])
+    developed = first_crossing(time, split, swing, near) if near is not None else None
+    if None in (near, far, developed):
+        raise RuntimeError(f"{raw_path}: the first read has no wordline or no split")
+    return far - near, developed - near
+
+
+def array_geometry(root):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen_array", root / "scripts/gen_array.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+RAW_PLACES = ["build/signoff/sram32x4/spec/macro/tt/macro.raw",
+              "build/signoff/sram32x4.sim.macro/spec/macro/tt/macro.raw"]
+SWING = 0.1   # the split the sense amplifier is given, volts
+BITS = 128
+
+
+def main(argv):
+    root = Path(__file__).resolve().parent.parent
+    array = array_geometry(root)
+    itf = INTERCONNECT.read_text()
+    width = float(re.search(r"CONDUCTOR\s+Metal3\s*\{[^}]*WMIN=([0-9.]+)", itf).group(1)) * 1e-6
+    geometry = Geometry(
+        cell_width=array.PITCH_X_UM * 1e-6,
+        cell_height=array.PITCH_Y_UM * 1e-6,
+        access_width=0.3e-6,
+        access_length=0.13e-6,
+        wordline_width=width,
+        wordline_layer="Metal3",
+        bitline_layer="Metal2",
+        diffusion=0.34e-6,
+    )
+    current = read_current(root, root / "build/partition")
+    values, sources = kit_values(geometry, current, SWING)
+
+    print("SG13G2 values")
+    for name, (value, source) in sources.items():
+        print(f"  {name:24s} {value:11.4g}  {source}")
+    print(f"  {'read current A':24s} {current:11.4g}  ngspice, bitcell at tt, 1.2 V, psp103 kit models")
+    print(f"  wordline {values.row_resistance:.2f} ohm and {values.row_capacitance * 1e15:.3f} fF a cell, "
+          f"bitline {values.column_capacitance * 1e15:.3f} fF a cell, swing {SWING} V")
+    print()
+    print(f"Partition of {BITS} bits")
+    print(table_text(values, BITS))
+    columns, rows, t_row, t_col, total = best(values, BITS)
+    print(f"equations choose {columns} columns by {rows} rows ({total * 1e12:.1f} ps)")
+
+    built = [entry for entry in partitions(values, BITS) if entry[0] == 8][0]
+    print(f"built array 8 columns by 16 rows: equations give t_row {built[2] * 1e12:.3f} ps, "
+          f"t_col {built[3] * 1e12:.1f} ps")
+    raw = next((root / place for place in RAW_PLACES if (root / place).exists()), None)
+    if raw is None:
+        print("no typical macro run found (make macro); simulated delays not shown")
+        return 1
+    t_row_sim, t_col_sim = simulated_delays(raw, 1.2, SWING)
+    print(f"typical macro run ({raw.relative_to(root)}): t_row {t_row_sim * 1e12:.1f} ps, "
+          f"t_col {t_col_sim * 1e12:.1f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
