@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := cells/sram_array.sp benches/macro_stimulus.inc benches/retention_stimulus.inc \
+GENERATED := cells/sram_array.sp cells/row_decoder.sp benches/macro_stimulus.inc benches/retention_stimulus.inc \
 	benches/power_stimulus.inc benches/standby_stimulus.inc benches/checkerboard_ic.inc \
 	benches/array_checkerboard_ic.inc
 
@@ -14,6 +14,7 @@ setup:
 # NETLISTS
 netlists:
 	$(PYTHON) scripts/gen_array.py
+	$(PYTHON) scripts/gen_row_decoder.py
 	$(PYTHON) scripts/gen_stimulus.py
 
 # The committed netlists must be what the scripts type out now.

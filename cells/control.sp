@@ -1,0 +1,132 @@
+.subckt control CLK CE WE A0 LE PCHB EVAL SEL0 SEL1 WEN START VDD VSS
+
+* CLOCK BUFFER
+Xclkb_p clkb CLK VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives NAND3, delay chain and clock buffer
+Xclkb_n clkb CLK VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ balanced with 4u PMOS
+Xclk_p clk_buffer clkb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives the PCHB NAND and delay chain
+Xclk_n clk_buffer clkb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ balanced with 4u PMOS
+
+* LE DELAY CHAIN
+* Long-channel stages hold LE back until the wordlines are down, so the latches cannot open under a live row.
+Xled1_p led1 clk_buffer VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel, delay stage
+Xled1_n led1 clk_buffer VSS VSS sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel, delay stage
+Xled2_p led2 led1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel, delay stage
+Xled2_n led2 led1 VSS VSS sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel, delay stage
+Xled3_p led3 led2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel, delay stage
+Xled3_n led3 led2 VSS VSS sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel, delay stage
+Xled4_p clk_late led3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 8u NAND input
+Xled4_n clk_late led3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 8u NAND input
+
+* PCHB AND LE
+* The NAND drives PCHB itself, so PCHB rises two stages after CLK falls and well before EVAL.
+Xpch_pa pch_drive clk_buffer VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 24 precharge gates plus wire, about 45 fF
+Xpch_pb pch_drive clk_late VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 24 precharge gates plus wire, about 45 fF
+Xpch_na pch_drive clk_buffer pch_stack VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ clock nearest output
+Xpch_nb pch_stack clk_late VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2-stack, late edge sets the fall
+Xle_p le_drive pch_drive VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 11 latches plus 50 um wire
+Xle_n le_drive pch_drive VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ skewed strong, latches close at once
+
+* LE WIRE
+Rle_wire1 le_drive le_mid 62.5
+Cle_wire1 le_mid VSS 4.25f
+Rle_wire2 le_mid LE 62.5
+Cle_wire2 LE VSS 4.25f
+
+* PCHB WIRE
+Rpch_wire1 pch_drive pch_mid 31.25
+Cpch_wire1 pch_mid VSS 2.125f
+Rpch_wire2 pch_mid PCHB 31.25
+Cpch_wire2 PCHB VSS 2.125f
+
+* LOCAL LE COMPLEMENT
+Xleb_p leb LE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ three latches
+Xleb_n leb LE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ three latches
+
+* CE LATCH
+Xcet_n CE LE ce_x VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pass gate
+Xcet_p CE leb ce_x VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pass gate
+Xcef_p ce_xb ce_x VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ forward inverter
+Xcef_n ce_xb ce_x VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ forward inverter
+Xcek_p1 ce_kp ce_xb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback, weak
+Xcek_p2 ce_x LE ce_kp VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback off while open
+Xcek_n2 ce_x leb ce_kn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ feedback off while open
+Xcek_n1 ce_kn ce_xb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ feedback, weak
+Xceq_p ce_q ce_xb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives NAND3 input, static
+Xceq_n ce_q ce_xb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives NAND3 input
+
+* WE LATCH
+Xwet_n WE LE we_x VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pass gate
+Xwet_p WE leb we_x VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pass gate
+Xwef_p we_xb we_x VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ forward inverter
+Xwef_n we_xb we_x VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ forward inverter
+Xwek_p1 we_kp we_xb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback, weak
+Xwek_p2 we_x LE we_kp VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback off while open
+Xwek_n2 we_x leb we_kn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ feedback off while open
+Xwek_n1 we_kn we_xb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ feedback, weak
+Xweq_p we_q we_xb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives WEN NAND
+Xweq_n we_q we_xb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives WEN NAND
+
+* A0 LATCH
+Xa0t_n A0 LE a0_x VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pass gate
+Xa0t_p A0 leb a0_x VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pass gate
+Xa0f_p a0_xb a0_x VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ forward inverter
+Xa0f_n a0_xb a0_x VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ forward inverter
+Xa0k_p1 a0_kp a0_xb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback, weak
+Xa0k_p2 a0_x LE a0_kp VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ feedback off while open
+Xa0k_n2 a0_x leb a0_kn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ feedback off while open
+Xa0k_n1 a0_kn a0_xb VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ feedback, weak
+Xa0q_p a0_q a0_xb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives SEL0 driver
+Xa0q_n a0_q a0_xb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives SEL0 driver
+
+* COLUMN SELECT
+Xsel0_p sel0_drive a0_q VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 pass gates plus 20 um wire
+Xsel0_n sel0_drive a0_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
+Xsel1_p sel1_drive a0_xb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 pass gates plus 20 um wire
+Xsel1_n sel1_drive a0_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
+Rsel0_wire sel0_drive SEL0 50
+Csel0_wire SEL0 VSS 3.4f
+Rsel1_wire sel1_drive SEL1 50
+Csel1_wire SEL1 VSS 3.4f
+
+* EVAL DELAY CHAIN
+* Holds EVAL back past latch close and predecode, so a late address edge cannot discharge a second row.
+Xevd1_p evd1 clkb VDD VDD sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long channel, delay stage
+Xevd1_n evd1 clkb VSS VSS sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel, delay stage
+Xevd2_p clkb_late evd1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 6u NAND3 input
+Xevd2_n clkb_late evd1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 6u NAND3 input
+
+* EVAL
+Xevn_pa eval_n clkb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ NAND3 pull-up, drives 14u gate
+Xevn_pb eval_n clkb_late VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ NAND3 pull-up
+Xevn_pc eval_n ce_q VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ NAND3 pull-up
+Xevn_na eval_n clkb eval_s1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ clkb nearest output
+Xevn_nb eval_s1 clkb_late eval_s2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3-stack, 3x unit
+Xevn_nc eval_s2 ce_q VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3-stack, 3x unit
+Xev_p eval_drive eval_n VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 16 footers, 16 precharge gates, 50 um wire
+Xev_n eval_drive eval_n VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ skewed strong, fast fall ends every wordline
+Reval_wire1 eval_drive eval_mid_wire 62.5
+Ceval_wire1 eval_mid_wire VSS 4.25f
+Reval_wire2 eval_mid_wire EVAL 62.5
+Ceval_wire2 EVAL VSS 4.25f
+
+* WRITE ENABLE
+Xwen_pa wen_n EVAL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
+Xwen_pb wen_n we_q VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
+Xwen_na wen_n EVAL wen_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ EVAL nearest output, WEN falls at once
+Xwen_nb wen_s we_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
+Xwen_p wen_drive wen_n VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 write drivers plus 40 um wire
+Xwen_n wen_drive wen_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ balanced with 4u PMOS
+Rwen_wire wen_drive WEN 100
+Cwen_wire WEN VSS 6.8f
+
+* SENSE START
+Xst_pa start_n EVAL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
+Xst_pb start_n we_xb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
+Xst_na start_n EVAL start_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ EVAL nearest output, START falls at once
+Xst_nb start_s we_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
+Xst_p start_drive start_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ replica driver gate plus 20 um wire
+Xst_n start_drive start_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
+Rstart_wire start_drive START 50
+Cstart_wire START VSS 3.4f
+
+.ends control
