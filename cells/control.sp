@@ -120,12 +120,12 @@ Rwen_wire wen_drive WEN 100
 Cwen_wire WEN VSS 6.8f
 
 * SENSE START
-Xst_pa start_n EVAL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
-Xst_pb start_n we_xb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
-Xst_na start_n EVAL start_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ EVAL nearest output, START falls at once
-Xst_nb start_s we_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
-Xst_p start_drive start_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ replica driver gate plus 20 um wire
-Xst_n start_drive start_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
+* A NOR of the EVAL NAND3 output and latched WE, in parallel with the EVAL driver, so START
+* rises with EVAL and the SAE chain starts two gates earlier than from the EVAL wire.
+Xst_pa start_s eval_n VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 2-stack, replica gate plus 20 um wire
+Xst_pb start_drive we_q start_s VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 2-stack, replica gate plus 20 um wire
+Xst_na start_drive eval_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ START falls at once with CLK
+Xst_nb start_drive we_q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds START low on a write
 Rstart_wire start_drive START 50
 Cstart_wire START VSS 3.4f
 
