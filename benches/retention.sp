@@ -2,7 +2,7 @@ sram32x4 retention bench: checkerboard preset, one read, CLK parked low for 20 u
 .include $ROOT/cells/sram32x4.sp
 .include $ROOT/benches/retention_stimulus.inc
 .include $ROOT/benches/checkerboard_ic.inc
-.param trim_code=3
+.param trim_code=0
 .include $ROOT/benches/macro_harness.inc
 
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmem.SAE) v(xmem.DL0) v(xmem.DL1) v(xmem.DL2) v(xmem.DL3) v(xmem.DLB0) v(xmem.DLB1) v(xmem.DLB2) v(xmem.DLB3) v(xmem.WL0) v(xmem.WL1) v(xmem.WL2) v(xmem.WL3) v(xmem.WL4) v(xmem.WL5) v(xmem.WL6) v(xmem.WL7) v(xmem.WL8) v(xmem.WL9) v(xmem.WL10) v(xmem.WL11) v(xmem.WL12) v(xmem.WL13) v(xmem.WL14) v(xmem.WL15)
