@@ -24,3 +24,9 @@ CWQ0 Q0 0 10f
 CWQ1 Q1 0 10f
 CWQ2 Q2 0 10f
 CWQ3 Q3 0 10f
+
+* OUTPUT LATCH START STATE
+* The operating point leaves the output latches balanced at mid-rail, which draws crowbar current
+* until the first read; they start at Q = 0 instead.
+.ic v(xmem.xout0.hold)=0 v(xmem.xout0.holdb)={vdd} v(xmem.xout1.hold)=0 v(xmem.xout1.holdb)={vdd}
+.ic v(xmem.xout2.hold)=0 v(xmem.xout2.holdb)={vdd} v(xmem.xout3.hold)=0 v(xmem.xout3.holdb)={vdd}

@@ -20,8 +20,4 @@ sram32x4 power bench: read 1, read 0, write 1 and write 0 at 100 MHz
 .meas tran write0_uw param='-1e6*vdd*charge_write0/10e-9'
 .meas tran average_uw param='(read1_uw+read0_uw+write1_uw+write0_uw)/4'
 
-.control
-run
-rusage all
-.endc
 .end

@@ -23,7 +23,4 @@ xarrayonly VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 .meas tran idd_array_ua param='-1e6*array_a'
 .meas tran idd_periphery_ua param='-1e6*(macro_a-array_a)'
 
-.control
-run
-.endc
 .end
