@@ -28,7 +28,7 @@ pytest: setup
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: check-generated pytest signoff
+test: check-generated pytest signoff partition
 
 # MAIN JOB
 macro: setup netlists

@@ -225,16 +225,26 @@ SWING = 0.1   # the split the sense amplifier is given, volts
 BITS = 128
 
 
+def access_device(root):
+    """Width and length of the bitcell's access device, from its netlist."""
+    text = (root / "cells/bitcell.sp").read_text()
+    match = re.search(r"^Xaccess_q\s.*?\bw=([0-9.]+)u\s+l=([0-9.]+)u", text, re.MULTILINE)
+    if not match:
+        raise ValueError("access device not found in cells/bitcell.sp")
+    return float(match.group(1)) * 1e-6, float(match.group(2)) * 1e-6
+
+
 def main(argv):
     root = Path(__file__).resolve().parent.parent
     array = array_geometry(root)
+    access_width, access_length = access_device(root)
     itf = INTERCONNECT.read_text()
     width = float(re.search(r"CONDUCTOR\s+Metal3\s*\{[^}]*WMIN=([0-9.]+)", itf).group(1)) * 1e-6
     geometry = Geometry(
         cell_width=array.PITCH_X_UM * 1e-6,
         cell_height=array.PITCH_Y_UM * 1e-6,
-        access_width=0.3e-6,
-        access_length=0.13e-6,
+        access_width=access_width,
+        access_length=access_length,
         wordline_width=width,
         wordline_layer="Metal3",
         bitline_layer="Metal2",

@@ -32,7 +32,7 @@ Sense amplifier offset, 50 mismatch samples at each corner. The second bisection
 
 | Corner | Sigma (mV) | Range (mV) | Folder |
 |---|---|---|---|
-| tt | OFFSET_TT | RANGE_TT | offset_tt |
+| tt | 7.11 | -16.1 to 13.8 | offset_tt |
 | ss | 6.32 | -13.9 to 14.1 | offset_ss |
 | ff | 7.73 | -17.9 to 12.1 | offset_ff |
 | sf | 6.66 | -14.0 to 15.3 | sram32x4.sim.offset |
