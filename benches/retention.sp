@@ -5,6 +5,10 @@ sram32x4 retention bench: checkerboard preset, one read, CLK parked low for 20 u
 .param trim_code=0
 .include $ROOT/benches/macro_harness.inc
 
+* The ff run stalled at 2.6 ns with timestep too small on the clock input. A 1 Tohm shunt
+* on every node lets the solver through; this bench measures no supply current.
+.option rshunt=1e12
+
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmem.SAE) v(xmem.DL0) v(xmem.DL1) v(xmem.DL2) v(xmem.DL3) v(xmem.DLB0) v(xmem.DLB1) v(xmem.DLB2) v(xmem.DLB3) v(xmem.WL0) v(xmem.WL1) v(xmem.WL2) v(xmem.WL3) v(xmem.WL4) v(xmem.WL5) v(xmem.WL6) v(xmem.WL7) v(xmem.WL8) v(xmem.WL9) v(xmem.WL10) v(xmem.WL11) v(xmem.WL12) v(xmem.WL13) v(xmem.WL14) v(xmem.WL15)
 .tran 50p {stop_ns*1e-9} 0 1n
 
