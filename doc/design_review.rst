@@ -43,7 +43,8 @@ for any of them.
        code, so the guard codes remove split.
      - Equal current-starved unit stages, 1, 2 and 4 of them switched in by TRIM, started from EVAL
        through a replica wordline driver.
-     - sae_delay bench at all 8 codes. Project row ``sae_monotonic`` at every corner.
+     - sae_delay bench at all 8 codes, with the split each step adds at the corner's split rate
+       from one column read through the mux. Project row ``sae_monotonic`` at every corner.
    * - R5
      - serious
      - At slow, 1.08 V, 125 C only access was judged, and only on reads with right data.

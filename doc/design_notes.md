@@ -17,7 +17,7 @@ Each run below is `signoff sim signoff/sram32x4.toml macro --corner CORNER` on 2
 | sf, 1.08 V, 125 C | 0 | 1.507 | 327.8 | 1.018 | 97,969 | 32,732 | 1113 |
 | fs, 1.08 V, 125 C | 0 | 1.554 | 426.4 | 0.862 | 100,500 | 32,844 | 1050 |
 
-The typical run of review finding R8 took 107,770 transient iterations and 34,967 timepoints in 1156 s of CPU, within its 60-minute limit. An earlier typical run without the shunt gave 107,670 iterations, 34,964 timepoints and 1063 s with the same figures.
+The typical run of review finding R8 took 107,770 transient iterations and 34,967 timepoints in 1156 s of CPU, within the bench's 45-minute limit. An earlier typical run without the shunt gave 107,670 iterations, 34,964 timepoints and 1063 s with the same figures.
 
 The retention bench (`signoff sim signoff/sram32x4.toml retention --corner CORNER`, 2026-12-25) read all 128 bits back after the 20 us park with no error at tt, ff and fs (retention ff: 58,011 iterations, 640 s of CPU). The power bench at tt gave 176.3 uW for read 1, 168.1 for read 0, 155.8 for write 1 and 140.7 for write 0, 160.2 uW on average. The standby bench gave 0.0181 uA at tt (array 0.0047, periphery 0.0134) and 4.15 uA at ff (array 1.17, periphery 2.98), so the standby stretch goal of 0.5 uA is missed at ff by the array alone.
 
@@ -25,7 +25,24 @@ The partition script, run on the typical macro run above, prints the wordline de
 
 ## Run times
 
-RUN_TIMES
+Wall time of one run of each bench, from its deck to its log, in the `signoff sim` runs of 2026-12-25 with up to eight runs sharing eight cores. Each run is one ngspice process on one thread.
+
+| Bench | One run (s) | Runs in a sign-off run | CPU-minutes |
+|---|---|---|---|
+| macro | 1054 to 1202 | one a corner and temperature | about 19 a run |
+| retention | 620 to 659 | ff, fs | 21 |
+| sae_delay | 343 to 399 | five corners | 31 |
+| offset | 10 to 24 a sample | 50 samples at five corners | about 60 |
+| snm | about 1 a sample | 50 samples at five corners | about 4 |
+| decoder | 98 (tt) | five corners | about 8 |
+| precharge | 25 (tt) | five corners | about 2 |
+| power | 64 (tt) | tt | 1 |
+| standby | 44 (tt, ff) | ff | 1 |
+| sense, write | 20, 2 (tt) | none, no row | |
+
+The sae_delay bench took 57 s at tt before it gained the array column for the split rate, which made each of its eight transients about six times as costly. The macro runs dominate, so a machine with fewer cores than macro runs needs about 19 minutes a macro run in turn.
+
+CI_TIME
 
 ## Design failures
 

@@ -28,6 +28,16 @@ SAE delay from START to SAE, both at 50%, and the steps between codes:
 | sf | 463.8, 521.7, 585.3, 643.4, 712.4, 770.4, 834.1, 892.2 | 57.9, 69.0 | 119 | 1 | sae_delay_sf |
 | fs | 471.2, 525.5, 586.4, 641.1, 709.3, 763.7, 824.9, 879.7 | 54.3, 68.2 | 127 | 1 | sae_delay_fs |
 
+The bench also reads one column of the array (row 15, the far end of the bitline) through the column mux onto a data line with its sense amplifier and write driver. The split rate is taken between 50 and 150 mV of data-line split, and each step's split is the step times that rate. These runs were made on 2026-12-25 with `signoff sim signoff/sram32x4.toml sae_delay --corner C`.
+
+| Corner | Split rate (mV/ps) | Split a step, min and max (mV) |
+|---|---|---|
+| tt | 1.77 | 75.2, 93.5 |
+| ss | 0.96 | 66.9, 81.9 |
+| ff | 2.38 | 76.0, 92.4 |
+| sf | 1.11 | 64.3, 76.7 |
+| fs | 1.28 | 69.7, 87.6 |
+
 Sense amplifier offset, 50 mismatch samples at each corner. The second bisection of every sample gave exactly the first (offset_repeat_mv = 0).
 
 | Corner | Sigma (mV) | Range (mV) | Folder |
