@@ -25,24 +25,22 @@ The partition script, run on the typical macro run above, prints the wordline de
 
 ## Run times
 
-Wall time of one run of each bench, from its deck to its log, in the `signoff sim` runs of 2026-12-25 with up to eight runs sharing eight cores. Each run is one ngspice process on one thread.
+The CI run of commit 241a921 on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, eight cores) took 1605 s from start to end, of which `signoff run` took 1600 s. Its verdict was SIGNOFF OPEN with every failure on the open list. The table gives the sum over each bench's runs in that sign-off run, each run taken from its deck to its log on one ngspice thread.
 
-| Bench | One run (s) | Runs in a sign-off run | CPU-minutes |
-|---|---|---|---|
-| macro | 1054 to 1202 | one a corner and temperature | about 19 a run |
-| retention | 620 to 659 | ff, fs | 21 |
-| sae_delay | 343 to 399 | five corners | 31 |
-| offset | 10 to 24 a sample | 50 samples at five corners | about 60 |
-| snm | about 1 a sample | 50 samples at five corners | about 4 |
-| decoder | 98 (tt) | five corners | about 8 |
-| precharge | 25 (tt) | five corners | about 2 |
-| power | 64 (tt) | tt | 1 |
-| standby | 44 (tt, ff) | ff | 1 |
-| sense, write | 20, 2 (tt) | none, no row | |
+| Bench | Runs | Sum of run times (s) |
+|---|---|---|
+| macro | 6 (tt, ss, ss at 125 C, ff, sf, fs) | 5831 |
+| offset | 250 (50 samples at five corners) | 2225 |
+| sae_delay | 5 | 1887 |
+| retention | 2 (ff, fs) | 1099 |
+| decoder | 5 | 338 |
+| precharge | 5 | 224 |
+| power | 1 (tt) | 50 |
+| snm | 250 (50 samples at five corners) | 44 |
+| standby | 1 (ff) | 38 |
+| sense, write | none, no row uses them | |
 
-The sae_delay bench took 57 s at tt before it gained the array column for the split rate, which made each of its eight transients about six times as costly. The macro runs dominate, so a machine with fewer cores than macro runs needs about 19 minutes a macro run in turn.
-
-CI_TIME
+That is 11,736 s, or about 196 CPU-minutes, for one sign-off run. A macro run takes 16 to 20 minutes on its own, so a machine with two cores would need well over an hour and a half. The sae_delay bench took 57 s at tt before it gained the array column for the split rate, and about 340 to 400 s a corner after, because the 128 cells are evaluated in each of its eight transients. In the separate `signoff sim` runs, the sense bench took 20 s and the write bench 2 s at tt.
 
 ## Design failures
 

@@ -61,6 +61,8 @@ At ss (1.08 V, -40 C) the wordline rises 0.678 ns after CLK falls, inside the 0.
 
 The fs corner (1.08 V, 125 C) was run once as well, with the same command: eval_delay_ns 0.387, wl_rise_ns 0.554, wl_fall_ns 0.380, le_gap_ns 0.172, wl_overlap_pct 0.148, wrong_rows 0, control_errors 0, hold_wl_max_pct 0.075.
 
+After the table was taken, START was moved to a NOR of the EVAL NAND3 output and latched WE (see the design notes). The decoder bench at tt then gave eval_delay_ns 0.317, wl_rise_ns 0.454, wl_fall_ns 0.320 and le_gap_ns 0.121 (`signoff sim signoff/sram32x4.toml decoder --corner tt`, 2026-12-25). In the sign-off run in CI of commit 241a921, le_gap_ns ranged from 0.099 at ff to 0.182, and wrong_rows was 0 at every corner.
+
 ## Design failures
 
 - **Slow delay chains and clock paths.** The first typical run (decoder, tt) gave eval_delay_ns 0.89 and wl_fall_ns 0.41, with LE rising 0.77 ns after CLK. Four stages of 0.3/0.15 um inverters at L = 0.5 um took about 150 ps each, and EVAL fell five stages after CLK. We cut both chains to two stages, fed the EVAL NAND3 straight into the driver and let the PCHB NAND2 drive PCHB itself.
