@@ -27,13 +27,13 @@ Xle_p le_drive pch_drive VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=
 Xle_n le_drive pch_drive VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ skewed strong, latches close at once
 
 * LE WIRE
-Rle_wire1 le_drive le_mid 62.5
+Rle_wire1 le_drive le_mid 62.5  $ 50 um Metal2 in two sections, 2.5 ohm and 0.17 fF a um
 Cle_wire1 le_mid VSS 4.25f
 Rle_wire2 le_mid LE 62.5
 Cle_wire2 LE VSS 4.25f
 
 * PCHB WIRE
-Rpch_wire1 pch_drive pch_mid 31.25
+Rpch_wire1 pch_drive pch_mid 31.25  $ 25 um Metal2 in two sections
 Cpch_wire1 pch_mid VSS 2.125f
 Rpch_wire2 pch_mid PCHB 31.25
 Cpch_wire2 PCHB VSS 2.125f
@@ -83,9 +83,9 @@ Xsel0_p sel0_drive a0_q VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4
 Xsel0_n sel0_drive a0_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
 Xsel1_p sel1_drive a0_xb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 pass gates plus 20 um wire
 Xsel1_n sel1_drive a0_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rsel0_wire sel0_drive SEL0 50
+Rsel0_wire sel0_drive SEL0 50  $ 20 um Metal2
 Csel0_wire SEL0 VSS 3.4f
-Rsel1_wire sel1_drive SEL1 50
+Rsel1_wire sel1_drive SEL1 50  $ 20 um Metal2
 Csel1_wire SEL1 VSS 3.4f
 
 * EVAL DELAY CHAIN
@@ -104,7 +104,7 @@ Xevn_nb eval_s1 clkb_late eval_s2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02
 Xevn_nc eval_s2 ce_q VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3-stack, 3x unit
 Xev_p eval_drive eval_n VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 16 footers, 16 precharge gates, 50 um wire
 Xev_n eval_drive eval_n VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ skewed strong, fast fall ends every wordline
-Reval_wire1 eval_drive eval_mid_wire 62.5
+Reval_wire1 eval_drive eval_mid_wire 62.5  $ 50 um Metal2 in two sections
 Ceval_wire1 eval_mid_wire VSS 4.25f
 Reval_wire2 eval_mid_wire EVAL 62.5
 Ceval_wire2 EVAL VSS 4.25f
@@ -116,7 +116,7 @@ Xwen_na wen_n EVAL wen_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 Xwen_nb wen_s we_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xwen_p wen_drive wen_n VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 write drivers plus 40 um wire
 Xwen_n wen_drive wen_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ balanced with 4u PMOS
-Rwen_wire wen_drive WEN 100
+Rwen_wire wen_drive WEN 100  $ 40 um Metal2
 Cwen_wire WEN VSS 6.8f
 
 * SENSE START
@@ -126,7 +126,7 @@ Xst_pa start_s eval_n VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.6
 Xst_pb start_drive we_q start_s VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 2-stack, replica gate plus 20 um wire
 Xst_na start_drive eval_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ START falls at once with CLK
 Xst_nb start_drive we_q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds START low on a write
-Rstart_wire start_drive START 50
+Rstart_wire start_drive START 50  $ 20 um Metal2
 Cstart_wire START VSS 3.4f
 
 .ends control

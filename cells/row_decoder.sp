@@ -60,7 +60,7 @@ Xlow0_na low0_n a2_xb low0_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 Xlow0_nb low0_s a1_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xlow0_i_p low0_drive low0_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xlow0_i_n low0_drive low0_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rlow0_wire low0_drive low0 100
+Rlow0_wire low0_drive low0 100  $ 40 um Metal2
 Clow0_wire low0 VSS 6.8f
 Xlow1_pa low1_n a2_xb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
 Xlow1_pb low1_n a1_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
@@ -68,7 +68,7 @@ Xlow1_na low1_n a2_xb low1_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=
 Xlow1_nb low1_s a1_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xlow1_i_p low1_drive low1_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xlow1_i_n low1_drive low1_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rlow1_wire low1_drive low1 100
+Rlow1_wire low1_drive low1 100  $ 40 um Metal2
 Clow1_wire low1 VSS 6.8f
 Xlow2_pa low2_n a2_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
 Xlow2_pb low2_n a1_xb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
@@ -76,7 +76,7 @@ Xlow2_na low2_n a2_q low2_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 Xlow2_nb low2_s a1_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xlow2_i_p low2_drive low2_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xlow2_i_n low2_drive low2_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rlow2_wire low2_drive low2 100
+Rlow2_wire low2_drive low2 100  $ 40 um Metal2
 Clow2_wire low2 VSS 6.8f
 Xlow3_pa low3_n a2_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
 Xlow3_pb low3_n a1_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
@@ -84,7 +84,7 @@ Xlow3_na low3_n a2_q low3_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 Xlow3_nb low3_s a1_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xlow3_i_p low3_drive low3_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xlow3_i_n low3_drive low3_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rlow3_wire low3_drive low3 100
+Rlow3_wire low3_drive low3 100  $ 40 um Metal2
 Clow3_wire low3 VSS 6.8f
 
 * HIGH PREDECODER (A4 A3)
@@ -94,7 +94,7 @@ Xhigh0_na high0_n a4_xb high0_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p 
 Xhigh0_nb high0_s a3_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xhigh0_i_p high0_drive high0_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xhigh0_i_n high0_drive high0_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rhigh0_wire high0_drive high0 100
+Rhigh0_wire high0_drive high0 100  $ 40 um Metal2
 Chigh0_wire high0 VSS 6.8f
 Xhigh1_pa high1_n a4_xb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
 Xhigh1_pb high1_n a3_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
@@ -102,7 +102,7 @@ Xhigh1_na high1_n a4_xb high1_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p 
 Xhigh1_nb high1_s a3_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xhigh1_i_p high1_drive high1_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xhigh1_i_n high1_drive high1_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rhigh1_wire high1_drive high1 100
+Rhigh1_wire high1_drive high1 100  $ 40 um Metal2
 Chigh1_wire high1 VSS 6.8f
 Xhigh2_pa high2_n a4_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
 Xhigh2_pb high2_n a3_xb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
@@ -110,7 +110,7 @@ Xhigh2_na high2_n a4_q high2_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p p
 Xhigh2_nb high2_s a3_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xhigh2_i_p high2_drive high2_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xhigh2_i_n high2_drive high2_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rhigh2_wire high2_drive high2 100
+Rhigh2_wire high2_drive high2 100  $ 40 um Metal2
 Chigh2_wire high2 VSS 6.8f
 Xhigh3_pa high3_n a4_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
 Xhigh3_pb high3_n a3_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ NAND2 pull-up
@@ -118,7 +118,7 @@ Xhigh3_na high3_n a4_q high3_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p p
 Xhigh3_nb high3_s a3_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
 Xhigh3_i_p high3_drive high3_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 row gates plus 40 um wire
 Xhigh3_i_n high3_drive high3_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rhigh3_wire high3_drive high3 100
+Rhigh3_wire high3_drive high3 100  $ 40 um Metal2
 Chigh3_wire high3 VSS 6.8f
 
 * ROW 0

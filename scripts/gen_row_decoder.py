@@ -46,7 +46,7 @@ def predecoder(group, high_bit, low_bit):
                   mos(f"{group}{code}_nb", "nmos", stack, low, "VSS", 1, 0.13, "2-stack, 2x unit")]
         lines += inverter(f"{group}{code}_i", drive, nand, 2, 1,
                           "4 row gates plus 40 um wire", "balanced with 2u PMOS")
-        lines += [f"R{group}{code}_wire {drive} {line} 100",
+        lines += [f"R{group}{code}_wire {drive} {line} 100  $ 40 um Metal2",
                   f"C{group}{code}_wire {line} VSS 6.8f"]
     return lines
 

@@ -72,18 +72,11 @@ def test_single_crossing_has_no_margin():
     assert butterfly.lobes(curve, (forced, 0 * response + 1.2)) == (0.0, 0.0)
 
 
-def test_missing_file_fails():
+@pytest.mark.parametrize("case", ["butterfly_missing", "butterfly_garbled"])
+def test_bad_curve_file_fails(case):
     with pytest.raises(ValueError):
-        butterfly.read_snm(os.path.join(CASES, "butterfly_missing"))
-    result = run_post("butterfly_missing")
-    assert result.returncode != 0
-    assert "read_snm_mv" not in result.stdout
-
-
-def test_garbled_file_fails():
-    with pytest.raises(ValueError):
-        butterfly.read_snm(os.path.join(CASES, "butterfly_garbled"))
-    result = run_post("butterfly_garbled")
+        butterfly.read_snm(os.path.join(CASES, case))
+    result = run_post(case)
     assert result.returncode != 0
     assert "read_snm_mv" not in result.stdout
 

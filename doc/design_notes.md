@@ -19,7 +19,7 @@ Each run below is `signoff sim signoff/sram32x4.toml macro --corner CORNER` on 2
 
 The typical run of review finding R8 took 107,770 transient iterations and 34,967 timepoints in 1156 s of CPU, within the bench's 45-minute limit. An earlier typical run without the shunt gave 107,670 iterations, 34,964 timepoints and 1063 s with the same figures.
 
-The retention bench (`signoff sim signoff/sram32x4.toml retention --corner CORNER`, 2026-12-25) read all 128 bits back after the 20 us park with no error at tt, ff and fs (retention ff: 58,011 iterations, 640 s of CPU). The power bench at tt gave 176.3 uW for read 1, 168.1 for read 0, 155.8 for write 1 and 140.7 for write 0, 160.2 uW on average. The standby bench gave 0.0181 uA at tt (array 0.0047, periphery 0.0134) and 4.15 uA at ff (array 1.17, periphery 2.98), so the standby stretch goal of 0.5 uA is missed at ff by the array alone.
+The retention bench (`signoff sim signoff/sram32x4.toml retention --corner CORNER`, 2026-12-25) read all 128 bits back after the 20 us park with no error at tt, ff and fs (retention ff: 58,011 iterations, 640 s of CPU). With the Q loads on their own supply, the power bench at tt (`signoff sim signoff/sram32x4.toml power --corner tt`, 2026-12-25) gave 176.8 uW for read 1, 166.5 for read 0, 155.8 for write 1 and 140.7 for write 0, 159.9 uW on average. The standby bench gave 0.0180 uA at tt (array 0.0047, periphery 0.0133) and 4.13 uA at ff (array 1.17, periphery 2.96), so the standby stretch goal of 0.5 uA is missed at ff by the array alone. The macro and retention runs above were made with the loads on VDD, which those benches do not measure.
 
 The partition script, run on the typical macro run above, prints the wordline delay to the far column as 0.2 ps and the bitline delay to a 100 mV split as 87.4 ps. Its equations give 0.05 ps and 15 ps for the built 16 by 8 array and choose 32 columns by 4 rows for 128 bits. The bitline figure of the equations is low, because they take the full read current into the bitline capacitance alone. The simulated delay runs from the wordline at half VDD, so it also holds the rest of the wordline's rise, and the split is read at the sense amplifier behind the column mux and the data line.
 
@@ -85,6 +85,13 @@ That is 11,736 s, or about 196 CPU-minutes, for one sign-off run. A macro run ta
 - Cause: START was a NAND of the EVAL wire and latched WE, followed by a driver.
 - Fix: START is a NOR of the EVAL NAND3 output and latched WE, in parallel with the EVAL driver, so the SAE chain starts with EVAL.
 - Run: decoder at tt, 2026-12-25.
+
+### Q loads counted as macro current
+
+- Symptom: on reading the benches again, the power and standby figures were found to include the four kit inverters that load Q, because they sat on the same VDD source as the macro. Power at tt read 160.2 uW and standby at ff 4.15 uA.
+- Cause: the shared harness placed the load inverters on VDD, so their switching and leakage were integrated with the macro's.
+- Fix: the load inverters have their own supply, VDDQ. Power at tt is now 159.9 uW, and standby is 4.13 uA at ff and 0.0180 uA at tt. The energy to charge the load's gate through the Q driver still comes from VDD and is counted.
+- Run: power at tt, standby at tt and ff, 2026-12-25.
 
 ### Code 0 leaves no read margin to find
 
