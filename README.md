@@ -57,7 +57,7 @@ Every figure below comes from a run `signoff sim signoff/sram32x4.toml BENCH --c
 | function_ss_hot, errors | 0 bits | 0 | ss, 125 C | schematic | macro ss |
 | access_cold | 4.0 ns (stretch 3.0) | 1.922 ns | ss, -40 C | schematic | macro ss |
 | access_hot | 4.0 ns (stretch 3.0) | 1.915 ns | ss, 125 C | schematic | macro ss |
-| bitline_split, least | 90 mV | 343.9 mV (tt 426.8) | sf | schematic | macro at each corner |
+| bitline_split, least | 90 mV | 344.9 mV (tt 426.8) | sf | schematic | CI run of commit 07ca527 |
 | bitline_split_ss_hot | 90 mV | 357.5 mV | ss, 125 C | schematic | macro ss |
 | sa_offset, sigma of 50 | 15 mV | 7.11 mV (worst 7.73 at ff) | tt | schematic | offset tt; other corners from the CI run |
 | read_snm, least of 50 | 100 mV | 228.0 mV (worst 151.6 at fs) | tt | schematic | snm tt; other corners from the CI run |
@@ -76,7 +76,7 @@ Every figure below comes from a run `signoff sim signoff/sram32x4.toml BENCH --c
 
 The SAE delay at tt runs from 369.7 ps at code 0 to 689.1 ps at code 7, in steps of 42.6 to 53.0 ps. One column of the array read through the mux gives a split rate of 1.77 mV/ps at tt, so a step adds 75 to 94 mV of split. At tt the sense bench resolves the sense amplifier in 170 ps and drives Q 405 ps after SAE, and the write bench flips a cell in 61 ps from the wordline at half VDD. The retention bench at tt reads all 128 bits back after the 20 us park. From the typical macro run the partition script reads a wordline delay of 0.2 ps to the far column and a bitline delay of 87.4 ps to 100 mV of split, and its equations choose 32 columns by 4 rows for 128 bits.
 
-The worst values at other corners come from the sign-off run in CI of commit 241a921 on 2026-12-25, which reran every row of the configuration and gave the same value for each row the table shares with it. The power and standby figures are from later runs, made after the Q loads were given a supply of their own (see the design notes). Rows of the specification that are not met or not built yet are listed in signoff/pending with their reasons. Trim code 0 was chosen from the sae_delay bench at typical. It is the shortest delay, and at tt it still gives a split far above 90 mV, because the SAE chain's base delay is about 0.3 ns longer than the replica wordline path. The trim therefore has no read limit to find yet (see the design review, case C5).
+The worst values at other corners come from the sign-off run in CI of commit 07ca527 on 2026-12-25, which reran every row of the configuration and gave the same value for each row the table shares with it. The least split there is 344.9 mV at sf, where the separate macro run at sf, made before the Q loads had a supply of their own, gave 343.9 mV. Rows of the specification that are not met or not built yet are listed in signoff/pending with their reasons. Trim code 0 was chosen from the sae_delay bench at typical. It is the shortest delay, and at tt it still gives a split far above 90 mV, because the SAE chain's base delay is about 0.3 ns longer than the replica wordline path. The trim therefore has no read limit to find yet (see the design review, case C5).
 
 ## Set-up and tests
 

@@ -25,7 +25,7 @@ The partition script, run on the typical macro run above, prints the wordline de
 
 ## Run times
 
-The CI run of commit 241a921 on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, eight cores) took 1605 s from start to end, of which `signoff run` took 1600 s. Its verdict was SIGNOFF OPEN with every failure on the open list. The table gives the sum over each bench's runs in that sign-off run, each run taken from its deck to its log on one ngspice thread.
+The CI run of commit 241a921 on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, eight cores) took 1605 s from start to end, of which `signoff run` took 1600 s. Its verdict was SIGNOFF OPEN with every failure on the open list. After the Q loads moved to their own supply, the CI run of commit 07ca527 took 1694 s with the same verdict, and changed only the power (159.9 uW), the standby current at ff (4.13 uA) and the least split (344.9 mV at sf). The table gives the sum over each bench's runs in the sign-off run of commit 241a921, each run taken from its deck to its log on one ngspice thread.
 
 | Bench | Runs | Sum of run times (s) |
 |---|---|---|
