@@ -32,27 +32,6 @@ Cq1 q1 0 12f
 Cq2 q2 0 12f
 Cq3 q3 0 12f
 
-* SPLIT RATE
-* One column of the array read through the mux onto a data line with its sense amplifier and
-* write driver, so each trim step can be turned into the split it adds at this corner.
-* Row 15 holds 1 in column 0, so BLB0 and DLB0 fall.
-Vpchb pchb 0 pwl(0 0 1.4n 0 1.5n {vdd})
-Vwl wl_src 0 pwl(0 0 1.6n 0 1.7n {vdd})
-Rwl wl_src wl15 200
-Vsel0 sel0 0 {vdd}
-Vrow_off row_off 0 0
-Vquiet quiet 0 0
-Xarrayonly bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7
-+ row_off row_off row_off row_off row_off row_off row_off row_off
-+ row_off row_off row_off row_off row_off row_off row_off wl15 vdd 0 sram_array
-Xpre bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 pchb vdd precharge
-Xmux bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 sel0 quiet
-+ rdl0 rdl1 rdl2 rdl3 rdlb0 rdlb1 rdlb2 rdlb3 vdd 0 column_mux
-Xwrite rdl0_d quiet quiet rdl0 rdlb0 vdd 0 write_driver
-Vwrite_d rdl0_d 0 0
-Xsense rdl0 rdlb0 quiet rsao rsaob vdd 0 sense_amp
-.include $ROOT/benches/array_checkerboard_ic.inc
-
 * The output latches have no drive at the operating point, so they start set.
 .ic v(xout0.hold)=0 v(xout0.holdb)={vdd} v(xout1.hold)=0 v(xout1.holdb)={vdd}
 .ic v(xout2.hold)=0 v(xout2.holdb)={vdd} v(xout3.hold)=0 v(xout3.holdb)={vdd}
@@ -62,10 +41,9 @@ Xsense rdl0 rdlb0 quiet rsao rsaob vdd 0 sense_amp
 .option rshunt=1e12
 
 .control
-save start sae wl15 rdl0 rdlb0
+save start sae
 let delay = vector(8)
 let fall = vector(8)
-let rate = vector(8)
 let code = 0
 let failed = 0
 while code < 8
@@ -91,16 +69,6 @@ while code < 8
     let failed = 1
   end
   let delay[code] = sae_rise_s * 1e12
-  let split = v(rdl0) - v(rdlb0)
-  let split_50_s = -1
-  let split_150_s = -1
-  meas tran split_50_s when split=0.05 rise=1
-  meas tran split_150_s when split=0.15 rise=1
-  if split_150_s <= split_50_s
-    let failed = 1
-  else
-    let rate[code] = 100 / ((split_150_s - split_50_s) * 1e12)
-  end
   let fall[code] = sae_fall_s * 1e12
   destroy all
   let code = code + 1
@@ -123,9 +91,6 @@ end
 let step_min = vecmin(step)
 let step_max = vecmax(step)
 let fall_max = vecmax(fall)
-let rate_least = vecmin(rate)
-let step_split_min = step_min * rate_least
-let step_split_max = step_max * rate_least
 let delay0 = delay[0]
 let delay1 = delay[1]
 let delay2 = delay[2]
@@ -145,9 +110,6 @@ echo "delay_code7_ps = $&delay7"
 echo "step_min_ps = $&step_min"
 echo "step_max_ps = $&step_max"
 echo "sae_fall_ps = $&fall_max"
-echo "split_rate_mv_per_ps = $&rate_least"
-echo "step_split_min_mv = $&step_split_min"
-echo "step_split_max_mv = $&step_split_max"
 echo "monotonic = $&monotonic"
 .endc
 

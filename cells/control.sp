@@ -120,12 +120,17 @@ Rwen_wire wen_drive WEN 100  $ 40 um Metal2
 Cwen_wire WEN VSS 6.8f
 
 * SENSE START
-* A NOR of the EVAL NAND3 output and latched WE, in parallel with the EVAL driver, so START
-* rises with EVAL and the SAE chain starts two gates earlier than from the EVAL wire.
-Xst_pa start_s eval_n VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 2-stack, replica gate plus 20 um wire
-Xst_pb start_drive we_q start_s VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 2-stack, replica gate plus 20 um wire
-Xst_na start_drive eval_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ START falls at once with CLK
-Xst_nb start_drive we_q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds START low on a write
+* START skips the EVAL hold delay and rises two gates after clkb, so the SAE chain has the
+* replica and the trim units left to time. The latched CE and WE it reads have been steady since
+* the latches opened in the high phase, because the host drives every input on the rising edge.
+Xst_pa start_n clkb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ START falls at once with CLK
+Xst_pb start_n ce_q VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ static input
+Xst_pc start_n we_xb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ static input
+Xst_na start_n clkb start_s1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ clkb nearest output
+Xst_nb start_s1 ce_q start_s2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3-stack, timed edge
+Xst_nc start_s2 we_xb VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ low on a write or with CE low
+Xst_p start_drive start_n VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ sized for the code-0 lead on the split onset
+Xst_n start_drive start_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ START falls at once with CLK
 Rstart_wire start_drive START 50  $ 20 um Metal2
 Cstart_wire START VSS 3.4f
 

@@ -40,88 +40,178 @@ Xntrim2 trim2b TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps
 * Only the rising edge is timed. Every stage is skewed for it, and the weak
 * devices only reset the chain while START is low.
 
-* SEGMENT 0, 1 UNIT
+* UNIT CHAIN
+* Seven equal units run in one chain from the replica wordline, and the code picks the tap after
+* its own number of units, so TRIM0, TRIM1 and TRIM2 switch in 1, 2 and 4 units. No bypass
+* multiplexer sits on the code-0 path, which is three gates from the replica wordline to the SAE driver.
 Xpu1a unit1_slow rwl VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnu1a unit1_slow rwl unit1_starve VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, wide beside the starving device
+Xnu1a unit1_slow rwl unit1_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ switch, wide beside the starving device
 Xnu1s unit1_starve VDD VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ starving device, sets the unit delay
-Xpu1b unit1_out unit1_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ restores the edge
+Xpu1b unit1_out unit1_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu1b unit1_out unit1_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xpslow0_d seg0_slow unit1_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only, same input load as a unit
-Xpslow0_t seg0_slow TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnslow0_d seg0_slow unit1_out seg0_slow_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same input load as a unit
-Xnslow0_t seg0_slow_stack TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND stack
-Xpfast0_d seg0_fast rwl VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only, same as the delayed path
-Xpfast0_t seg0_fast trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnfast0_d seg0_fast rwl seg0_fast_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same as the delayed path
-Xnfast0_t seg0_fast_stack trim0b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND stack
-Xpmux0_s seg0_out seg0_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ output NAND, timed edge
-Xpmux0_f seg0_out seg0_fast VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ output NAND, timed edge
-Xnmux0_s seg0_out seg0_slow seg0_mux_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reset only
-Xnmux0_f seg0_mux_stack seg0_fast VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reset only
-
-* SEGMENT 1, 2 UNITS
-Xpu2a unit2_slow seg0_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnu2a unit2_slow seg0_out unit2_starve VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, wide beside the starving device
+Xpu2a unit2_slow unit1_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xnu2a unit2_slow unit1_out unit2_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ switch, wide beside the starving device
 Xnu2s unit2_starve VDD VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ starving device, sets the unit delay
-Xpu2b unit2_out unit2_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ restores the edge
+Xpu2b unit2_out unit2_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu2b unit2_out unit2_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu3a unit3_slow unit2_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnu3a unit3_slow unit2_out unit3_starve VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, wide beside the starving device
+Xnu3a unit3_slow unit2_out unit3_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ switch, wide beside the starving device
 Xnu3s unit3_starve VDD VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ starving device, sets the unit delay
-Xpu3b unit3_out unit3_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ restores the edge
+Xpu3b unit3_out unit3_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu3b unit3_out unit3_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xpslow1_d seg1_slow unit3_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only, same input load as a unit
-Xpslow1_t seg1_slow TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnslow1_d seg1_slow unit3_out seg1_slow_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same input load as a unit
-Xnslow1_t seg1_slow_stack TRIM1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND stack
-Xpfast1_d seg1_fast seg0_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only, same as the delayed path
-Xpfast1_t seg1_fast trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnfast1_d seg1_fast seg0_out seg1_fast_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same as the delayed path
-Xnfast1_t seg1_fast_stack trim1b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND stack
-Xpmux1_s seg1_out seg1_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ output NAND, timed edge
-Xpmux1_f seg1_out seg1_fast VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ output NAND, timed edge
-Xnmux1_s seg1_out seg1_slow seg1_mux_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reset only
-Xnmux1_f seg1_mux_stack seg1_fast VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reset only
-
-* SEGMENT 2, 4 UNITS
-Xpu4a unit4_slow seg1_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnu4a unit4_slow seg1_out unit4_starve VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, wide beside the starving device
+Xpu4a unit4_slow unit3_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xnu4a unit4_slow unit3_out unit4_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ switch, wide beside the starving device
 Xnu4s unit4_starve VDD VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ starving device, sets the unit delay
-Xpu4b unit4_out unit4_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ restores the edge
+Xpu4b unit4_out unit4_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu4b unit4_out unit4_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu5a unit5_slow unit4_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnu5a unit5_slow unit4_out unit5_starve VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, wide beside the starving device
+Xnu5a unit5_slow unit4_out unit5_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ switch, wide beside the starving device
 Xnu5s unit5_starve VDD VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ starving device, sets the unit delay
-Xpu5b unit5_out unit5_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ restores the edge
+Xpu5b unit5_out unit5_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu5b unit5_out unit5_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu6a unit6_slow unit5_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnu6a unit6_slow unit5_out unit6_starve VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, wide beside the starving device
+Xnu6a unit6_slow unit5_out unit6_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ switch, wide beside the starving device
 Xnu6s unit6_starve VDD VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ starving device, sets the unit delay
-Xpu6b unit6_out unit6_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ restores the edge
+Xpu6b unit6_out unit6_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu6b unit6_out unit6_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu7a unit7_slow unit6_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnu7a unit7_slow unit6_out unit7_starve VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ switch, wide beside the starving device
+Xnu7a unit7_slow unit6_out unit7_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ switch, wide beside the starving device
 Xnu7s unit7_starve VDD VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ starving device, sets the unit delay
-Xpu7b unit7_out unit7_slow VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ restores the edge
+Xpu7b unit7_out unit7_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu7b unit7_out unit7_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xpslow2_d seg2_slow unit7_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only, same input load as a unit
-Xpslow2_t seg2_slow TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnslow2_d seg2_slow unit7_out seg2_slow_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same input load as a unit
-Xnslow2_t seg2_slow_stack TRIM2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND stack
-Xpfast2_d seg2_fast seg1_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only, same as the delayed path
-Xpfast2_t seg2_fast trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xnfast2_d seg2_fast seg1_out seg2_fast_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same as the delayed path
-Xnfast2_t seg2_fast_stack trim2b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND stack
-Xpmux2_s seg2_out seg2_slow VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ output NAND, timed edge
-Xpmux2_f seg2_out seg2_fast VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ output NAND, timed edge
-Xnmux2_s seg2_out seg2_slow seg2_mux_stack VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reset only
-Xnmux2_f seg2_mux_stack seg2_fast VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reset only
+* Same load on the last unit as on the others
+Xpu_dummy unit_dummy unit7_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ input of a next unit
+Xnu_dummy unit_dummy unit7_out VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ input of a next unit
 
-* SAE FALLS WITH START
+* TAP SELECT
+* Static, so none of it is on the timed path.
+Xpsel0_0 sel0b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel0_1 sel0b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel0_2 sel0b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel0_0 sel0b trim0b sel0_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel0_1 sel0_s1 trim1b sel0_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel0_2 sel0_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel0 sel0 sel0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel0 sel0 sel0b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel1_0 sel1b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel1_1 sel1b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel1_2 sel1b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel1_0 sel1b TRIM0 sel1_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel1_1 sel1_s1 trim1b sel1_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel1_2 sel1_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel1 sel1 sel1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel1 sel1 sel1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel2_0 sel2b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel2_1 sel2b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel2_2 sel2b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel2_0 sel2b trim0b sel2_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel2_1 sel2_s1 TRIM1 sel2_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel2_2 sel2_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel2 sel2 sel2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel2 sel2 sel2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel3_0 sel3b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel3_1 sel3b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel3_2 sel3b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel3_0 sel3b TRIM0 sel3_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel3_1 sel3_s1 TRIM1 sel3_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel3_2 sel3_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel3 sel3 sel3b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel3 sel3 sel3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel4_0 sel4b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel4_1 sel4b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel4_2 sel4b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel4_0 sel4b trim0b sel4_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel4_1 sel4_s1 trim1b sel4_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel4_2 sel4_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel4 sel4 sel4b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel4 sel4 sel4b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel5_0 sel5b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel5_1 sel5b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel5_2 sel5b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel5_0 sel5b TRIM0 sel5_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel5_1 sel5_s1 trim1b sel5_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel5_2 sel5_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel5 sel5 sel5b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel5 sel5 sel5b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel6_0 sel6b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel6_1 sel6b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel6_2 sel6b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel6_0 sel6b trim0b sel6_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel6_1 sel6_s1 TRIM1 sel6_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel6_2 sel6_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel6 sel6 sel6b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel6 sel6 sel6b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel7_0 sel7b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel7_1 sel7b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel7_2 sel7b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel7_0 sel7b TRIM0 sel7_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel7_1 sel7_s1 TRIM1 sel7_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xnsel7_2 sel7_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+Xpsel7 sel7 sel7b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xnsel7 sel7 sel7b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
+
+* TAP GATES
+Xptap0_t tap0b rwl VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap0_s tap0b sel0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap0_t tap0b rwl tap0_stack VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ code-0 path, loads the replica wordline and no unit
+Xntap0_s tap0_stack sel0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ NAND stack
+Xptap1_t tap1b unit1_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap1_s tap1b sel1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap1_t tap1b unit1_out tap1_stack VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ tap nearest output, light load on the unit
+Xntap1_s tap1_stack sel1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ NAND stack, light load on the unit
+Xptap2_t tap2b unit2_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap2_s tap2b sel2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap2_t tap2b unit2_out tap2_stack VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ tap nearest output, light load on the unit
+Xntap2_s tap2_stack sel2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ NAND stack, light load on the unit
+Xptap3_t tap3b unit3_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap3_s tap3b sel3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap3_t tap3b unit3_out tap3_stack VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ tap nearest output, light load on the unit
+Xntap3_s tap3_stack sel3 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ NAND stack, light load on the unit
+Xptap4_t tap4b unit4_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap4_s tap4b sel4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap4_t tap4b unit4_out tap4_stack VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ tap nearest output, light load on the unit
+Xntap4_s tap4_stack sel4 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ NAND stack, light load on the unit
+Xptap5_t tap5b unit5_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap5_s tap5b sel5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap5_t tap5b unit5_out tap5_stack VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ tap nearest output, light load on the unit
+Xntap5_s tap5_stack sel5 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ NAND stack, light load on the unit
+Xptap6_t tap6b unit6_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap6_s tap6b sel6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap6_t tap6b unit6_out tap6_stack VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ tap nearest output, light load on the unit
+Xntap6_s tap6_stack sel6 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ NAND stack, light load on the unit
+Xptap7_t tap7b unit7_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xptap7_s tap7b sel7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xntap7_t tap7b unit7_out tap7_stack VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ tap nearest output, light load on the unit
+Xntap7_s tap7_stack sel7 VSS VSS sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  $ NAND stack, light load on the unit
+
+* TAP MERGE
+* Every NMOS but the selected tap's is on, so the pull-up also charges the stack nodes above that
+* tap. Minimum stack devices keep this from lengthening the step between the two merges.
+Xpmerge0 merge_low tap0b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xpmerge1 merge_low tap1b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xpmerge2 merge_low tap2b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xpmerge3 merge_low tap3b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xnmerge0 merge_low tap0b merge_low_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+Xnmerge1 merge_low_s1 tap1b merge_low_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+Xnmerge2 merge_low_s2 tap2b merge_low_s3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+Xnmerge3 merge_low_s3 tap3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+Xpmerge4 merge_high tap4b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xpmerge5 merge_high tap5b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xpmerge6 merge_high tap6b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xpmerge7 merge_high tap7b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ timed edge
+Xnmerge4 merge_high tap4b merge_high_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+Xnmerge5 merge_high_s1 tap5b merge_high_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+Xnmerge6 merge_high_s2 tap6b merge_high_s3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+Xnmerge7 merge_high_s3 tap7b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ reset only, minimum so the stack adds little load
+
+* SAE GATE
+* SAE rises when either merge rises while START is high, and falls promptly with START.
 Xpgate_s saeb START VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ SAE falls promptly with START
-Xpgate_d saeb seg2_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
-Xngate_d saeb seg2_out gate_stack VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ NAND stack, timed edge
-Xngate_s gate_stack START VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ NAND stack, timed edge
+Xpgate_l saeb merge_low gate_pstack VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xpgate_h gate_pstack merge_high VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
+Xngate_l saeb merge_low gate_stack VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ timed edge
+Xngate_h saeb merge_high gate_stack VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ timed edge
+Xngate_s gate_stack START VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 2-stack, timed edge
 Xpsae sae_near saeb VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ drives 4 SAs, 4 output latches and wire
 Xnsae sae_near saeb VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ SAE falls promptly with START
 
