@@ -110,7 +110,7 @@ Cq q 0 10f
 .option rshunt=1e12
 
 .control
-save q sao saob sae dl dlb cq cqb clk
+save q sao saob sae dl dlb cq cqb clk xout.en xout.sao_n xout.saob_n
 tran 5p 61n
 let high = 0.9 * supply
 let low = 0.1 * supply
@@ -147,6 +147,21 @@ end
 meas tran q0_s trig v(sae) val=$&half rise=1 td=55n targ v(q) val=$&half fall=1 td=55.5n
 meas tran split0_v find split when v(sae)=$&half rise=1 td=55n
 
+* LOSING OUTPUT WHILE THE OUTPUT LATCH IS OPEN
+* The loser gates one NMOS of the set or reset stack, so its level after the latch opens
+* is what could glitch Q. The winner's inverse also gates that stack, so the lower of the two
+* gates is the stack's figure.
+meas tran open1_s when v(xout.en)=$&half rise=1 td=35n
+meas tran close1_s when v(xout.en)=$&half fall=1 td=35.5n
+meas tran loser_open1_v max v(saob) from=open1_s to=close1_s
+let stack1 = (v(saob) + v(xout.sao_n) - abs(v(saob) - v(xout.sao_n))) / 2
+meas tran guard_open1_v max stack1 from=open1_s to=close1_s
+meas tran open0_s when v(xout.en)=$&half rise=1 td=55n
+meas tran close0_s when v(xout.en)=$&half fall=1 td=55.5n
+meas tran loser_open0_v max v(sao) from=open0_s to=close0_s
+let stack0 = (v(sao) + v(xout.saob_n) - abs(v(sao) - v(xout.saob_n))) / 2
+meas tran guard_open0_v max stack0 from=open0_s to=close0_s
+
 * Q HOLDS THROUGH WRITES AND IDLE
 meas tran first_q_v find v(q) at=9.9n
 meas tran hold0_max_v max v(q) from=7n to=35.55n
@@ -181,6 +196,21 @@ let split_mv = split1_v * 1000
 if -split0_v < split1_v
   let split_mv = -split0_v * 1000
 end
+let loser_peak = loser1_v * 1000
+if loser0_v > loser1_v
+  let loser_peak = loser0_v * 1000
+end
+let loser_open = loser_open1_v * 1000
+if loser_open0_v > loser_open1_v
+  let loser_open = loser_open0_v * 1000
+end
+let guard_open = guard_open1_v * 1000
+if guard_open0_v > guard_open1_v
+  let guard_open = guard_open0_v * 1000
+end
+echo "loser_peak_mv = $&loser_peak"
+echo "loser_stack_mv = $&guard_open"
+echo "loser_open_mv = $&loser_open"
 echo "sa_resolve_ps = $&resolve"
 echo "out_delay_ps = $&out_delay"
 echo "q_hold_ok = $&hold_ok"

@@ -18,11 +18,22 @@ Xnen_b en_stack sae_d4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p p
 Xpen en enb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives two set gates
 Xnen en enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ half the PMOS
 
+* RESOLVED OUTPUTS
+* At fs the losing SA output still stands at about 0.42 V when the latch opens, enough to
+* half-open its own stack. Each stack also takes the inverse of the other output, so the
+* loser's stack is held off once the winner has passed mid-rail.
+Xpsao_n sao_n SAO VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, light load on the SA
+Xnsao_n sao_n SAO VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, light load on the SA
+Xpsaob_n saob_n SAOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, light load on the SA
+Xnsaob_n saob_n SAOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, light load on the SA
+
 * SET AND RESET
-Xnset_en holdb en set_stack VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ overpowers the hold pull-up
-Xnset set_stack SAO VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ overpowers the hold pull-up
-Xnreset_en hold en reset_stack VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ overpowers the hold pull-up
-Xnreset reset_stack SAOB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ overpowers the hold pull-up
+Xnset_en holdb en set_stack VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.08u pd=4.08u  $ 3-stack, overpowers the hold pull-up
+Xnset set_stack SAO set_stack2 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.08u pd=4.08u  $ 3-stack, overpowers the hold pull-up
+Xnset_ok set_stack2 saob_n VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.08u pd=4.08u  $ off while SAOB is high
+Xnreset_en hold en reset_stack VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.08u pd=4.08u  $ 3-stack, overpowers the hold pull-up
+Xnreset reset_stack SAOB reset_stack2 VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.08u pd=4.08u  $ 3-stack, overpowers the hold pull-up
+Xnreset_ok reset_stack2 sao_n VSS VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.08u pd=4.08u  $ off while SAO is high
 
 * HOLD LATCH
 Xphold hold holdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ raises Q promptly, yields to the reset stack
