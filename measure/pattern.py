@@ -159,3 +159,35 @@ def expected_samples(cycles):
         if last is not None:
             samples.append((cycle.sample_ns, last))
     return samples
+
+
+TRIM_CODES = 8
+TRIM_READ_WORD = 31     # row 15 and column 7 hold the bitline and wordline ends farthest from the drivers
+
+
+def trim_read_operations():
+    """The inverse of the checkerboard word, then the word itself, each read once at every code."""
+    word = TRIM_READ_WORD
+    operations = [idle(), write(word, inverse(word))]
+    operations += [read(word, inverse(word)) for _ in range(TRIM_CODES)]
+    operations.append(write(word, checkerboard(word)))
+    operations += [read(word, checkerboard(word)) for _ in range(TRIM_CODES)]
+    operations.append(idle())
+    return operations
+
+
+def trim_read_codes():
+    """TRIM code of every trim_read cycle; each read steps the code, others hold it at 0."""
+    codes = []
+    code = 0
+    for kind, _, _ in trim_read_operations():
+        if kind == "read":
+            codes.append(code)
+            code = (code + 1) % TRIM_CODES
+        else:
+            codes.append(0)
+    return codes
+
+
+def trim_read_cycles():
+    return timed(trim_read_operations())

@@ -1,0 +1,19 @@
+sram32x4 trim_read bench: the far word and its inverse read at every trim code
+.include $ROOT/cells/sram32x4.sp
+.include $ROOT/benches/trim_read_stimulus.inc
+.include $ROOT/benches/checkerboard_ic.inc
+.include $ROOT/benches/macro_harness.inc
+
+* Same node shunt as the macro bench, for the same stall at ff.
+.option rshunt=1e12
+
+.save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmem.SAE) v(xmem.START) v(xmem.WL15) v(xmem.DL0) v(xmem.DL1) v(xmem.DL2) v(xmem.DL3) v(xmem.DLB0) v(xmem.DLB1) v(xmem.DLB2) v(xmem.DLB3)
+.tran 50p {stop_ns*1e-9}
+
+.control
+set filetype=binary
+run
+rusage all
+write trim_read.raw v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmem.SAE) v(xmem.START) v(xmem.WL15) v(xmem.DL0) v(xmem.DL1) v(xmem.DL2) v(xmem.DL3) v(xmem.DLB0) v(xmem.DLB1) v(xmem.DLB2) v(xmem.DLB3)
+.endc
+.end
