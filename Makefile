@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/sram_array.sp cells/row_decoder.sp benches/macro_stimulus.inc benches/retention_stimulus.inc \
-	benches/power_stimulus.inc benches/standby_stimulus.inc benches/checkerboard_ic.inc \
+	benches/power_stimulus.inc benches/standby_stimulus.inc benches/trim_read_stimulus.inc benches/checkerboard_ic.inc \
 	benches/array_checkerboard_ic.inc
 
-.PHONY: all setup netlists check-generated pytest signoff test macro partition clean
+.PHONY: all setup netlists gds array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean
 
 all: netlists
 
@@ -17,6 +17,29 @@ netlists:
 	$(PYTHON) scripts/gen_row_decoder.py
 	$(PYTHON) scripts/gen_stimulus.py
 
+# LAYOUT
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
+
+gds:
+	$(PYTHON) scripts/draw_array.py
+
+# The kit's own LVS deck reads neither '$$' comments nor MOSFETs called as X, so the
+# netlist it is given has the comments cut and the kit devices as M lines. Deep mode keeps
+# the bitcell as a cell, because the flat compare of the 128 cells did not finish in 10
+# minutes. The script exits 0 on a mismatch, so its summary line is checked.
+array_lvs: gds
+	rm -rf build/klayout_lvs
+	mkdir -p build/klayout_lvs
+	{ echo "* sram_array with its bitcell"; cat cells/bitcell.sp cells/sram_array.sp \
+		| sed -E 's/ *\$$ .*//; s/^X([^ ]+( [^ ]+){4} sg13_)/M\1/'; } > build/klayout_lvs/sram_array.cdl
+	$(PYTHON) $(KIT_LVS)/run_lvs.py --layout=build/gds/sram_array.gds --netlist=build/klayout_lvs/sram_array.cdl \
+		--topcell=sram_array --run_mode=deep --run_dir=build/klayout_lvs > build/klayout_lvs/run.log 2>&1 || true
+	@grep -E '\| (Status|Outcome) ' build/klayout_lvs/run.log
+	@grep -qE '\| Status +\| PASS ' build/klayout_lvs/run.log
+
+array_png: gds
+	$(PYTHON) scripts/draw_array.py --png doc/array_layout.png
+
 # The committed netlists must be what the scripts type out now.
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)
@@ -25,10 +48,14 @@ check-generated: netlists
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: check-generated pytest signoff partition
+# The kit's latch-up tie distance and wide-metal spacing, measured on the drawn array
+rules: gds
+	$(PYTHON) scripts/kit_rules.py build/gds/sram_array.gds
+
+test: check-generated pytest rules signoff partition
 
 # MAIN JOB
 macro: setup netlists
@@ -36,6 +63,14 @@ macro: setup netlists
 
 partition: setup
 	$(PYTHON) -m model.partition
+
+# CROSSINGS
+# Run by hand once before the corners close, never from CI. JOBS runs share the cores, one
+# ngspice thread each, and SKIP leaves benches out (for example SKIP="decoder sae_delay").
+JOBS ?= 1
+SKIP ?=
+crossings: setup netlists
+	$(PYTHON) scripts/crossings.py -j $(JOBS) --skip $(SKIP)
 
 clean:
 	rm -rf build

@@ -193,9 +193,8 @@ def first_crossing(time, values, level, start):
     return time[k - 1] + (time[k] - time[k - 1]) * (level - values[k - 1]) / (values[k] - values[k - 1])
 
 
-def simulated_delays(raw_path, vdd, swing):
-    """Wordline RC (near to far column) and bitline delay (wordline up to the swing at the SA)
-    on the first read of the typical macro run."""
+def simulated_bitline_delay(raw_path, vdd, swing):
+    """Wordline up to the swing at the SA, on the first read of the typical macro run."""
     from measure import pattern, rawfile
     data = rawfile.read(raw_path)
     time = data["time"]
@@ -203,17 +202,17 @@ def simulated_delays(raw_path, vdd, swing):
     row = cycle.address >> 1
     start = cycle.fall_ns * 1e-9
     near = first_crossing(time, data[f"v(xmem.wl{row})"], vdd / 2, start)
-    far = first_crossing(time, data[f"v(xmem.xarray.wl{row}_c7)"], vdd / 2, start)
     split = abs(data["v(xmem.dl0)"] - data["v(xmem.dlb0)"])
     developed = first_crossing(time, split, swing, near) if near is not None else None
-    if None in (near, far, developed):
+    if None in (near, developed):
         raise RuntimeError(f"{raw_path}: the first read has no wordline or no split")
-    return far - near, developed - near
+    return developed - near
 
 
-def array_geometry(root):
+def drawn_array(root):
+    """The array drawing script, for its cell frame and wire width."""
     import importlib.util
-    spec = importlib.util.spec_from_file_location("gen_array", root / "scripts/gen_array.py")
+    spec = importlib.util.spec_from_file_location("draw_array", root / "scripts/draw_array.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -236,16 +235,14 @@ def access_device(root):
 
 def main(argv):
     root = Path(__file__).resolve().parent.parent
-    array = array_geometry(root)
+    array = drawn_array(root)
     access_width, access_length = access_device(root)
-    itf = INTERCONNECT.read_text()
-    width = float(re.search(r"CONDUCTOR\s+Metal3\s*\{[^}]*WMIN=([0-9.]+)", itf).group(1)) * 1e-6
     geometry = Geometry(
-        cell_width=array.PITCH_X_UM * 1e-6,
-        cell_height=array.PITCH_Y_UM * 1e-6,
+        cell_width=array.CELL_W * 1e-6,
+        cell_height=array.CELL_H * 1e-6,
         access_width=access_width,
         access_length=access_length,
-        wordline_width=width,
+        wordline_width=array.WIRE * 1e-6,
         wordline_layer="Metal3",
         bitline_layer="Metal2",
         diffusion=0.34e-6,
@@ -268,13 +265,15 @@ def main(argv):
     built = [entry for entry in partitions(values, BITS) if entry[0] == 8][0]
     print(f"built array 8 columns by 16 rows: equations give t_row {built[2] * 1e12:.3f} ps, "
           f"t_col {built[3] * 1e12:.1f} ps")
+    length = array.COLUMNS * array.CELL_W + array.PORT_STUB
+    print(f"drawn wordline: {length:.2f} um of {geometry.wordline_layer} at {array.WIRE:.2f} um, "
+          f"{values.row_resistance * length / array.CELL_W:.1f} ohm, t_row {built[2] * 1e12:.3f} ps")
     raw = next((root / place for place in RAW_PLACES if (root / place).exists()), None)
     if raw is None:
         print("no typical macro run found (make macro); simulated delays not shown")
         return 1
-    t_row_sim, t_col_sim = simulated_delays(raw, 1.2, SWING)
-    print(f"typical macro run ({raw.relative_to(root)}): t_row {t_row_sim * 1e12:.1f} ps, "
-          f"t_col {t_col_sim * 1e12:.1f} ps")
+    t_col_sim = simulated_bitline_delay(raw, 1.2, SWING)
+    print(f"typical macro run ({raw.relative_to(root)}): t_col {t_col_sim * 1e12:.1f} ps")
     return 0
 
 
