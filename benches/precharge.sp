@@ -38,10 +38,11 @@ Rdischarge discharge_source discharge 200
 Xdischarge bl0 discharge 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
+* The extraction carries capacitance only, so the bitline is one node and is read at its port.
 tran 5p 6n
-let gap = v(vdd) - v(xarray.bl0_r15)
+let gap = v(vdd) - v(bl0)
 meas tran start when v(pchb) = 'vdd/2' fall=1
-meas tran lowest find v(xarray.bl0_r15) at=2.9n
+meas tran lowest find v(bl0) at=2.9n
 meas tran restored when gap = 0.01 fall=1
 let restore_ns = (restored - start) * 1e9
 let lowest_mv = lowest * 1e3

@@ -144,6 +144,53 @@ def split_mv(time, clk, sae, dls, dlbs, cycles, vdd):
     return worst, missing
 
 
+def worst_read(time, clk, qs, cycles, vdd):
+    """The simulated read cycle whose last bit settles latest, and its fall and settle times."""
+    worst = None
+    for cycle in cycles:
+        if cycle.kind != "read" or cycle.sample_ns * NS > time[-1]:
+            continue
+        fall = falling_clock(time, clk, cycle, vdd)
+        settled = fall
+        for bit, q in enumerate(qs):
+            t = settle_time(time, q, fall, cycle.sample_ns * NS, (cycle.data >> bit) & 1, vdd)
+            settled = max(settled, cycle.end_ns * NS if t is None else t)
+        if worst is None or settled - fall > worst[2] - worst[1]:
+            worst = (cycle, fall, settled)
+    if worst is None:
+        raise MeasureError("no complete read cycle to time the read path on")
+    return worst
+
+
+def read_path(time, clk, eval_line, wordlines, sae, saos, saobs, qs, cycles, vdd):
+    """Edges of the slowest read, in ns from falling CLK: EVAL, its wordline, SAE, the later
+    sense amplifier output and the last valid Q bit, each at half VDD but Q."""
+    cycle, fall, settled = worst_read(time, clk, qs, cycles, vdd)
+    stop = cycle.end_ns * NS
+    half = vdd / 2
+
+    def edge(name, values):
+        t = crossing(time, values, half, fall, stop, rising=True)
+        if t is None:
+            raise MeasureError(f"{name} never rises in the read at {cycle.start_ns} ns")
+        return (t - fall) / NS
+
+    sense = 0.0
+    for bit in range(pattern.BITS):
+        rises = [crossing(time, line, half, fall, stop, rising=True) for line in (saos[bit], saobs[bit])]
+        rises = [t for t in rises if t is not None]
+        if not rises:
+            raise MeasureError(f"sense amplifier {bit} never resolves in the read at {cycle.start_ns} ns")
+        sense = max(sense, (min(rises) - fall) / NS)
+    return {
+        "path_eval_ns": edge("EVAL", eval_line),
+        "path_wordline_ns": edge("the wordline", wordlines[cycle.address >> 1]),
+        "path_sae_ns": edge("SAE", sae),
+        "path_sense_ns": sense,
+        "path_q_ns": (settled - fall) / NS,
+    }
+
+
 def overlap_pct(wordlines, vdd):
     """Largest second-highest wordline over the run, in % of VDD."""
     stack = np.sort(np.vstack(wordlines), axis=0)
@@ -169,7 +216,7 @@ def run_statistics(log_text):
 SEQUENCES = {"macro": pattern.macro_cycles, "retention": pattern.retention_cycles}
 
 
-def measure(data, cycles, vdd):
+def measure(data, cycles, vdd, path=False):
     if "time" not in data:
         raise MeasureError("time vector is missing")
     time = data["time"]
@@ -180,13 +227,19 @@ def measure(data, cycles, vdd):
     dlbs = [vector(data, f"{INSTANCE}.dlb{bit}") for bit in range(pattern.BITS)]
     wordlines = [vector(data, f"{INSTANCE}.wl{row}") for row in range(pattern.ROWS)]
     split, missing = split_mv(time, clk, sae, dls, dlbs, cycles, vdd)
-    return {
+    figures = {
         "errors": count_errors(time, qs, cycles, vdd),
         "access_ns": access_ns(time, clk, qs, cycles, vdd),
         "split_mv": split,
         "sae_missing": missing,
         "wl_overlap_pct": overlap_pct(wordlines, vdd),
     }
+    if path:
+        eval_line = vector(data, f"{INSTANCE}.eval")
+        saos = [vector(data, f"{INSTANCE}.sao{bit}") for bit in range(pattern.BITS)]
+        saobs = [vector(data, f"{INSTANCE}.saob{bit}") for bit in range(pattern.BITS)]
+        figures.update(read_path(time, clk, eval_line, wordlines, sae, saos, saobs, qs, cycles, vdd))
+    return figures
 
 
 def main(argv):
@@ -196,7 +249,8 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = rawfile.read(folder / f"{bench}.raw")
-    figures = measure(data, SEQUENCES[bench](), vdd)
+    # only the macro deck saves EVAL and the sense amplifier outputs
+    figures = measure(data, SEQUENCES[bench](), vdd, path=bench == "macro")
     log = folder / "run.log"
     if log.exists():
         figures.update(run_statistics(log.read_text(errors="replace")))

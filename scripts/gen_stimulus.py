@@ -63,13 +63,15 @@ def stimulus(cycles, title):
 
 def checkerboard_ic(array):
     image = pattern.cell_map({w: pattern.checkerboard(w) for w in range(pattern.WORDS)})
-    lines = [HEADER, f"* {array} preset to the physical checkerboard"]
+    lines = [HEADER, f"* {array} preset to the physical checkerboard",
+             "* Storage nodes are named as in the extracted array, which every sign-off run simulates.",
+             "* ngspice stops on an .ic line that names no node it has, so a run on the cell netlist fails."]
     for row in range(pattern.ROWS):
         nodes = []
         for column in range(pattern.COLUMNS):
             bit = image[row][column]
             cell = f"{array}.xcell_r{row}_c{column}"
-            nodes.append(f"v({cell}.q)={level(bit)} v({cell}.qb)={level(1 - bit)}")
+            nodes.append(f"v({cell}_q)={level(bit)} v({cell}_qb)={level(1 - bit)}")
         lines.append(".ic " + " ".join(nodes))
     return lines
 
@@ -80,6 +82,18 @@ def standby():
     for name in ["CLK", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(pattern.BITS)]:
         lines.append(f"V{name} {name}_drive 0 {level(name == 'CLK')}")
         lines.append(f"R{name} {name}_drive {name} {SOURCE_OHMS}")
+    return lines
+
+
+TRIM_SETTLE_NS = 1.0  # clear of SAE's fall at the rising edge
+
+
+def trim_pins(cycles, codes):
+    """TRIM[2:0] PWL sources; each cycle's code is applied 1 ns after its rising edge, while CLK is high."""
+    lines = []
+    for bit in range(3):
+        events = [(cycle.start_ns + TRIM_SETTLE_NS, (code >> bit) & 1) for cycle, code in zip(cycles, codes)]
+        lines.extend(pwl(f"TRIM{bit}", events))
     return lines
 
 
@@ -98,6 +112,8 @@ def main():
         "retention_stimulus.inc": stimulus(pattern.retention_cycles(), "retention sequence"),
         "power_stimulus.inc": stimulus(pattern.power_cycles(), "power sequence") + power_times(),
         "standby_stimulus.inc": standby(),
+        "trim_read_stimulus.inc": stimulus(pattern.trim_read_cycles(), "trim_read sequence")
+        + trim_pins(pattern.trim_read_cycles(), pattern.trim_read_codes()),
         "checkerboard_ic.inc": checkerboard_ic(f"{INSTANCE}.xarray"),
         "array_checkerboard_ic.inc": checkerboard_ic("xarrayonly"),
     }

@@ -128,3 +128,35 @@ def test_missing_raw_file_fails(tmp_path, monkeypatch):
 def test_run_statistics_are_read_from_the_log():
     text = "Transient iterations = 1234\nTransient timepoints = 567\nTransient analysis time = 12.5\n"
     assert macro.run_statistics(text) == {"tran_iterations": 1234, "tran_timepoints": 567, "tran_cpu_s": 12.5}
+
+
+def test_read_path_gives_each_edge_of_the_read():
+    data = synthesize(CYCLES, eval_ns=0.3, wordline_ns=0.5, sae_ns=1.0, sense_ns=1.2, access_ns=1.5)
+    figures = macro.measure(data, CYCLES, VDD, path=True)
+    assert figures["path_eval_ns"] == pytest.approx(0.3, abs=0.011)
+    assert figures["path_wordline_ns"] == pytest.approx(0.5, abs=0.011)
+    assert figures["path_sae_ns"] == pytest.approx(1.0, abs=0.011)
+    assert figures["path_sense_ns"] == pytest.approx(1.2, abs=0.011)
+    assert figures["path_q_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("slow", [3, 5])
+def test_read_path_times_the_slowest_read_in_either_order(slow):
+    data = synthesize(CYCLES, access_override={slow: 2.4})
+    assert macro.measure(data, CYCLES, VDD, path=True)["path_q_ns"] == pytest.approx(2.4, abs=0.02)
+
+
+def test_read_path_needs_the_sense_amplifier_outputs():
+    data = synthesize(CYCLES)
+    del data["v(xmem.saob1)"]
+    with pytest.raises(macro.MeasureError):
+        macro.measure(data, CYCLES, VDD, path=True)
+
+
+def test_unresolved_sense_amplifier_fails_the_read_path():
+    data = synthesize(CYCLES)
+    for bit in range(pattern.BITS):
+        data[f"v(xmem.sao{bit})"][:] = 0.0
+        data[f"v(xmem.saob{bit})"][:] = 0.0
+    with pytest.raises(macro.MeasureError):
+        macro.measure(data, CYCLES, VDD, path=True)
