@@ -8,7 +8,9 @@ sram32x4 trim_read bench: the far word and its inverse read at every trim code
 .option rshunt=1e12
 
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmem.SAE) v(xmem.START) v(xmem.WL15) v(xmem.DL0) v(xmem.DL1) v(xmem.DL2) v(xmem.DL3) v(xmem.DLB0) v(xmem.DLB1) v(xmem.DLB2) v(xmem.DLB3)
-.tran 50p {stop_ns*1e-9}
+* At ss the operating point of this deck took over 20 CPU-minutes of gmin stepping, so the run
+* starts from the preset instead. The first idle cycle settles every node before the write.
+.tran 50p {stop_ns*1e-9} uic
 
 .control
 set filetype=binary

@@ -43,8 +43,10 @@ for any of them.
        code, so the guard codes remove split.
      - Equal current-starved unit stages, 1, 2 and 4 of them switched in by TRIM, started from EVAL
        through a replica wordline driver.
-     - sae_delay bench at all 8 codes, with the split each step adds at the corner's split rate
-       from one column read through the mux. Project row ``sae_monotonic`` at every corner.
+     - sae_delay bench, the chain alone at all 8 codes, with project row ``sae_monotonic`` at
+       every corner. The split each step adds is read on the real path by trim_read, project row
+       ``trim_step_split`` at every corner. The chain is now one line of seven units with a tap
+       chosen by the code, which adds the same one unit a code.
    * - R5
      - serious
      - At slow, 1.08 V, 125 C only access was judged, and only on reads with right data.
@@ -104,13 +106,91 @@ for any of them.
      - moderate
      - The kit's LVS extraction has no wire resistance or capacitance, so the extracted array would
        be simulated lighter than the schematic.
-     - Wire R and C from the drawn lengths and widths are kept with the extracted array, and the
-       bitline capacitance is compared before and after.
-     - Not covered yet. It comes with the drawn array.
+     - Every macro bench simulates the capacitance extracted from the drawn array. Wordlines and
+       bitlines run in metal, and their resistance is estimated from the drawn wire.
+     - Block notes (Bitcell, array and precharge): extracted bitline and wordline capacitance
+       against the estimates they replaced, and the wordline resistance against one trim unit.
    * - C5
      - moderate
      - A wordline-to-SAE budget of 1.2 ns lets code 0 pass everywhere, so the search never finds a
        timing limit.
      - SAE is budgeted from the intended split, and a row requires code 0 to fail and the first
        error-free code to lie between 1 and 5.
-     - Not covered yet. It comes with the model and the trim search.
+     - Code 0 half: trim_read and row ``trim_code0_split`` at every corner. The first error-free
+       code on the model comes with the model and the trim search.
+   * - F1
+     - serious
+     - At code 0 the split at SAE is already 344 to 427 mV at every corner, because the SAE base
+       is about 240 ps longer than the split's onset, so no code can fail.
+     - START is a NAND of the buffered clock, latched CE and latched read, ahead of EVAL's hold
+       delay. The replica driver and wordline stay in the base, and no multiplexer sits on the
+       code-0 path.
+     - trim_read bench at every corner. Project rows ``trim_code0_split`` (at most 5 mV) and
+       ``trim_step_split`` (at least 45 mV).
+   * - F2
+     - moderate
+     - The sae_delay bench carries a full array column in each of its eight transients, 31 of
+       the 196 CPU-minutes of a sign-off run.
+     - The sae_delay bench holds the chain alone, and the split at each code comes from trim_read.
+     - Each bench's runs and CPU time, and CI's whole time, in the design notes (Run times).
+   * - F3
+     - moderate
+     - The access at ss is spent mostly outside the trim, so a shorter trim window alone does not
+       reach the access goal of 1.5 ns.
+     - Where the time goes at ss is recorded before the next stage aims at it.
+     - The macro bench prints the slowest read's EVAL, wordline, SAE, sense and Q times. The ss run
+       on the extracted array is in the design notes (Where the access goes at ss).
+   * - F4
+     - moderate
+     - A drawn polysilicon wordline would lose its resistance in a capacitance-only extraction.
+     - Wordlines run in Metal3 and bitlines in Metal2. The drawn wire resistance is estimated.
+     - Block notes (Bitcell, array and precharge), extracted against estimated capacitance and the
+       wordline resistance against one trim unit.
+   * - F5
+     - moderate
+     - The macro benches at ff stop before the first clock edge without a 1 Tohm shunt on every
+       node, and the cause was not found.
+     - The crossings run looks for the floating node. The shunt stays only with its reason.
+     - Crossings notes, the fast and hot corner at 1.08 V run without the shunt.
+   * - F6
+     - moderate
+     - The losing SA output rises by up to 0.42 V at fs and gates an NMOS of the output latch's
+       set or reset stack, so Q can glitch if the latch opens while it is up.
+     - Each stack of the output latch also takes the inverse of the other SA output, so the
+       loser's stack is held off once the winner passes mid-rail.
+     - Sense bench at every corner prints ``loser_open_mv`` and ``loser_stack_mv``. The figures
+       are in the design notes.
+   * - G1
+     - serious
+     - A model that adds the sense bench's SAE to Q to the control and chain delays is 10 to 13 %
+       faster than the macro, so model_access fails.
+     - SAE to Q is measured inside the macro with the real SAE driver, four SAs and the kit
+       inverter on Q, and the model's terms must add up to the macro's access first.
+     - Not covered yet. It comes with the model. The macro bench already prints the slowest
+       read's path times (``path_sae_ns``, ``path_q_ns``).
+   * - G2
+     - serious
+     - Benches share no results, so every macro command would rerun the search's parameter decks.
+     - One command bench a corner runs the parameter decks once for the search, the model and the
+       macro.
+     - Not covered yet. It comes with the model.
+   * - G3
+     - serious
+     - The sae_delay bench's column has an ideal wordline source, so its code-0 split reads about
+       0 mV even for a chain that fires far too late.
+     - The split at each code is measured on the real path by trim_read.
+     - trim_read bench and row ``trim_code0_split``. On the first circuit's chain it read the
+       code-0 split far above 5 mV (design notes, Code 0 leaves no read margin to find).
+   * - G4
+     - serious
+     - A starving device four times too wide moves the step too little for any row to see.
+     - The planted fault wires each unit's switch to VSS past its starving device.
+     - Planted fault ``sae_unit_switch_to_vss``, caught by ``trim_step_split``. The entry caught
+       by the split of the model's guard codes comes with the model.
+   * - G5
+     - moderate
+     - With code 0 at 10 mV, half of all parts pass code 0, and a chain scaled with the cut leaves
+       fs behind the onset.
+     - Code 0 leads the split's onset at every corner, with tt about 30 ps ahead.
+     - Row ``trim_code0_split`` at all five corners. The model's search failing code 0 comes with
+       the model.

@@ -2,7 +2,7 @@
 
 sram32x4 is a 128-bit SRAM hard macro, 32 words of 4 bits, on IHP SG13G2 sg13_lv devices. It holds the calibration constants of an energy-metering microcontroller and works from -40 to 125 C at 1.08 to 1.32 V with a 100 MHz clock. The sense-enable timing is set by a 3-bit trim code on pins, so a production march test can pick the shortest code that still reads right and add two guard codes.
 
-This revision is a first cut in transistors. Every block is a hand-written SPICE subcircuit, simulated on its schematic netlist with estimated wire loads. The array is not drawn yet, and the timed model and the trim search logic are not built.
+Every block is a hand-written SPICE subcircuit. The 16 by 8 bitcell array is drawn by a klayout.db script (doc/array_layout.png), checked by the kit's DRC and by LVS, and every macro bench simulates its extracted capacitance. The other blocks are simulated on their schematics. The timed model and the trim search logic are not built yet, so the benches run at the fixed trim code 4.
 
 ## Block diagram
 
@@ -48,57 +48,57 @@ The host drives inputs on the rising edge of CLK and samples Q on the next risin
 
 ## Results
 
-Every figure below comes from a run `signoff sim signoff/sram32x4.toml BENCH --corner CORNER` on 2026-12-25, named in the last column by bench and corner, on the schematic netlists with estimated wire loads, at the fixed trim code 0. Sampled rows use 50 mismatch samples with fixed seeds. None of these is from extracted layout or from the model. The block notes in doc/notes hold the figures of the block benches at every corner.
+The macro, power, retention and standby benches run at the fixed trim code 4 until the model's search picks a code for each corner. Code 2 is the first whose split at tt beats three sigma of the SA offset at tt (21.3 mV), and two guard codes are added. Every macro bench simulates the capacitance extracted from the drawn array, and every other block its schematic, so a figure marked extracted below is from the macro with the extracted array. The runs named below are `signoff sim signoff/sram32x4.toml BENCH --corner C -j 1` (or `-j 2`) on 2026-12-25, and the sign-off run in CI of the commit that carries this table, whose figures are in the design notes (Run times). Sampled rows use 50 mismatch samples with fixed seeds. None of these is from the model.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_tt, errors | 0 bits | 0 | tt | schematic | macro tt |
-| function, errors | 0 bits | 0 at every corner | all five | schematic | macro at each corner |
-| function_ss_hot, errors | 0 bits | 0 | ss, 125 C | schematic | macro ss |
-| access_cold | 4.0 ns (stretch 3.0) | 1.922 ns | ss, -40 C | schematic | macro ss |
-| access_hot | 4.0 ns (stretch 3.0) | 1.915 ns | ss, 125 C | schematic | macro ss |
-| bitline_split, least | 90 mV | 344.9 mV (tt 426.8) | sf | schematic | CI run of commit 07ca527 |
-| bitline_split_ss_hot | 90 mV | 357.5 mV | ss, 125 C | schematic | macro ss |
-| sa_offset, sigma of 50 | 15 mV | 7.11 mV (worst 7.73 at ff) | tt | schematic | offset tt; other corners from the CI run |
-| read_snm, least of 50 | 100 mV | 228.0 mV (worst 151.6 at fs) | tt | schematic | snm tt; other corners from the CI run |
-| power, average | 250 uW | 159.9 uW | tt | schematic | power tt |
-| standby_stretch | 0.5 uA (stretch) | 4.13 uA, missed (tt 0.0180) | ff | schematic | standby ff |
+| function_tt, errors | 0 bits | 0 | tt | extracted | x-macro-tt |
+| function, errors | 0 bits | 0 at tt, ff, sf at 125 C and fs | all five | extracted | x-macro-C (from the operating point); every corner again in CI, from zero |
+| function_ss_hot, errors | 0 bits | 0 | ss, 125 C | extracted | x-macro-ss |
+| access_cold | 4.0 ns (stretch 3.0) | in CI | ss, -40 C | extracted | CI run |
+| access_hot | 4.0 ns (stretch 3.0) | 1.848 ns | ss, 125 C | extracted | x-macro-ss |
+| bitline_split, least | 90 mV | 200.4 mV at sf, 125 C (tt 277.1) | every corner | extracted | x-macro-C |
+| bitline_split_ss_hot | 90 mV | 236.0 mV | ss, 125 C | extracted | x-macro-ss |
+| sa_offset, sigma of 50 | 15 mV | 7.11 mV (worst 7.73 at ff) | tt | schematic | sense amplifier unchanged; offset runs in the block notes |
+| read_snm, least of 50 | 100 mV | 228.0 mV (worst 151.6 at fs) | tt | schematic | bitcell unchanged; snm runs in the block notes |
+| power, average | 250 uW | 177.1 uW | tt | extracted | me-power-tt |
+| standby_stretch | 0.5 uA (stretch) | missed at ff, see signoff/pending | ff | extracted | CI run |
 | model_access | 10 % | not built | | | |
 | logic_bench, logic_reset, flow and slack rows | | not built | | | |
-| wordline_overlap (project) | 10 % | 1.117 % (tt 0.857) | ff | schematic | macro tt, ss, ff |
-| retention_ff (project) | 0 bits | 0 (tt also 0) | ff, fs | schematic | retention ff, fs |
-| precharge_restore (project) | 2.0 ns | 0.159 ns (worst 0.211 at ss) | tt | schematic | precharge tt; other corners from the CI run |
-| decoder_rows (project) | 0 cycles | 0 | tt | schematic | decoder tt |
-| latch_gap (project) | 0.05 ns | 0.121 ns (worst 0.099 at ff) | tt | schematic | decoder tt; other corners from the CI run |
-| sae_monotonic (project) | 1 | 1 | tt | schematic | sae_delay tt |
-| offset_repeat (project) | 0.1 mV | 0 over 50 samples | tt | schematic | offset tt |
-| trim_step_split (project) | 45 mV | 64.3 mV (tt 75.2) | sf | schematic | sae_delay at each corner |
+| wordline_overlap (project) | 10 % | 2.22 % at ff (tt 1.69) | tt, ss, ff | extracted | x-macro-C |
+| trim_code0_split (project) | within 5 mV | -0.19 to -0.26 mV | all five | extracted | x-trim_read-C |
+| trim_step_split (project) | 45 mV | 51.4 mV at ss (tt 72.2) | all five | extracted | x-trim_read-C |
+| sae_monotonic (project) | 1 | 1 | all five | schematic | x-sae_delay-C |
+| retention_ff, precharge_restore, decoder_rows, latch_gap, offset_repeat (project) | | in CI | | | CI run |
+| array_split (array alone) | 300 ps | 92.0 ps at ss (tt 56.7) | tt, ss, ff | extracted | signoff run of the array configuration, block notes |
 
-The SAE delay at tt runs from 369.7 ps at code 0 to 689.1 ps at code 7, in steps of 42.6 to 53.0 ps. One column of the array read through the mux gives a split rate of 1.77 mV/ps at tt, so a step adds 75 to 94 mV of split. At tt the sense bench resolves the sense amplifier in 170 ps and drives Q 405 ps after SAE, and the write bench flips a cell in 61 ps from the wordline at half VDD. The retention bench at tt reads all 128 bits back after the 20 us park. From the typical macro run the partition script reads a wordline delay of 0.2 ps to the far column and a bitline delay of 87.4 ps to 100 mV of split, and its equations choose 32 columns by 4 rows for 128 bits.
-
-The worst values at other corners come from the sign-off run in CI of commit 07ca527 on 2026-12-25, which reran every row of the configuration and gave the same value for each row the table shares with it. The least split there is 344.9 mV at sf, where the separate macro run at sf, made before the Q loads had a supply of their own, gave 343.9 mV. Rows of the specification that are not met or not built yet are listed in signoff/pending with their reasons. Trim code 0 was chosen from the sae_delay bench at typical. It is the shortest delay, and at tt it still gives a split far above 90 mV, because the SAE chain's base delay is about 0.3 ns longer than the replica wordline path. The trim therefore has no read limit to find yet (see the design review, case C5).
+At tt the SAE chain alone runs from 248.8 ps at code 0 to 683.2 ps at code 7, in steps of 57.5 to 73.0 ps. On the macro, code 0 fires SAE 46 to 105 ps before the data-line split begins, and each code above adds 51 to 177 mV of split (trim_read, design notes). At tt the slowest read splits into 0.317 ns to EVAL, 0.451 ns to the wordline, 0.661 ns to SAE, 0.742 ns to the first SA output and 1.158 ns to Q. The drawn array passes the kit's DRC and LVS, and the kit's own KLayout LVS deck matches it too (block notes, Bitcell, array and precharge). The extracted bitlines carry 9.6 to 10.2 fF and the wordlines 8.0 to 8.6 fF of wiring. The kit rule script gives 11.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 1.055 um as the least space beside a wide Metal3 line (0.24 um), and the array holds no line wide enough for the other wide-metal rules. Rows of the specification that are not met or not built yet are listed in signoff/pending with their reasons.
 
 ## Set-up and tests
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and the sign-off tool `signoff`, which are on the design machine, plus the Python packages in requirements.txt. Two commands do all the set-up and the work:
+The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and the sign-off tool `signoff`, which are on the design machine, plus the Python packages in requirements.txt (NumPy, pytest and the klayout module). Two commands do all the set-up and the work:
 
 ```
 make macro    # the typical macro run: prints errors, access_ns, split_mv and the run statistics
-make test     # netlist check, pytest cases, signoff run on every configuration, partition script
+make test     # netlist check, pytest cases, kit rule script, signoff run on every configuration, partition script
 ```
 
-`make test` runs `signoff run signoff/sram32x4.toml`, whose last line is the verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
+Other targets: `make gds` draws the array into build/gds, `make array_lvs` runs the kit's own KLayout LVS deck on it, `make array_png` redraws doc/array_layout.png, `make rules` measures the kit's latch-up and wide-metal rules on the drawn array, and `make crossings` runs the short benches at the crossings of the supply, temperature and wire corners. The crossings are never run by CI.
+
+`make test` runs `signoff run` on signoff/sram32x4.toml and on signoff/sram_array.toml, the array alone. The last line of each is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a block; sram_array and row_decoder are typed out by the scripts in scripts, and their first line says so |
+| scripts | the netlist and stimulus generators, the array drawing, the kit rule script and the crossings runner |
+| crossings | the crossings configuration, kept out of signoff so that CI never runs it |
 | benches | ngspice decks, one a bench, and the stimulus files typed out by scripts/gen_stimulus.py |
-| measure | post-processing of the macro, retention, decoder and butterfly runs |
+| measure | post-processing of the macro, retention, trim_read, decoder and butterfly runs |
 | model | the partition script, which redoes the delay equations of the reference paper for this kit |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests | pytest cases and their inputs |
-| doc | design review, design notes and block notes |
+| tests | pytest cases, their inputs and the planted faults |
+| doc | design review, design notes, block notes and the array layout plot |
 
 No block is a feedback amplifier and none is self-biased. The starving devices of the SAE delay take their gates from the rails.

@@ -2,7 +2,54 @@
 
 These notes hold the macro-level runs and every design failure met while bringing the macro up. The block notes (Bitcell, array and precharge; Row decoder and control; Sense path and SAE delay) hold each block's own sizing runs and failures.
 
-## Macro runs
+## Trim window
+
+The trim window was moved so that code 0 fails at every corner (finding F1 of the design review). The trim_read bench runs the whole macro with the extracted array for 20 cycles, writes the far word (row 15, column 7) as 0000 and as 1111, and reads each at every code. The table is from `signoff sim signoff/sram32x4.toml trim_read --corner C -j 1`, runs x-trim_read-C on 2026-12-25. The split is the least over the four bits and both words, in the direction of the data.
+
+| Corner | Split at code 0 to 7 (mV) | Errors at code 0 | Least step above code 0 (mV) | Step from code 0 (mV) | Code-0 lead on the onset (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | -0.3, 11.8, 84.0, 187.7, 282.7, 381.7, 463.0, 631.1 | 4 | 72.2 | 12.1 | 58.6 | 268 |
+| ss | -0.3, 8.7, 86.7, 177.5, 255.3, 317.4, 368.8, 514.3 | 4 | 51.4 | 9.0 | 104.8 | 299 |
+| ff | -0.2, 9.8, 75.7, 172.0, 267.9, 362.4, 460.6, 577.7 | 4 | 65.9 | 10.0 | 46.4 | 290 |
+| sf | -0.3, 8.3, 83.1, 171.5, 253.9, 325.1, 378.4, 452.5 | 4 | 53.3 | 8.5 | 93.9 | 276 |
+| fs | -0.3, 18.0, 92.3, 183.8, 266.8, 351.6, 469.4, 602.5 | 4 | 74.3 | 18.2 | 59.5 | 275 |
+
+Code 0 fires SAE before the split begins at every corner, 46 to 105 ps ahead of its onset, and its split stays under 0.4 mV. On the array without wire loads the lead was 29 to 68 ps (trim-trim_read runs), so the extracted bitlines and wordline moved the onset later by about 20 to 35 ps. Every step above code 0 adds at least 51 mV, and the least sits at ss and sf. The errors at code 0 are the four bits whose data matches the sign of the residual split, which is the same for both words.
+
+At tt the split first passes three sigma of the SA offset at tt (3 x 7.11 = 21.3 mV) at code 2 (84.0 mV), so the macro, power, retention and standby benches run at code 4 until the model's search picks a code for each corner. On the schematic array without wire loads the same rule gave code 3 (trim-trim_read-tt), which is why the first runs of the macro at code 3 were stopped and made again at code 4.
+
+The planted fault (each unit's switch on VSS past its starving device) gave a least step of 14.7 mV at ss on the extracted array (copy of the project with the patch, run fault-ss), so trim_step_split fails there.
+
+## Macro runs on the extracted array
+
+Each run is `signoff sim signoff/sram32x4.toml macro --corner C -j 2` on 2026-12-25 at trim code 4 with the extracted array, runs x-macro-C, with ten runs sharing the eight cores, from the operating point and with a 0.2 ns largest step. The sf run at -40 C stopped at the first clock edge (below) and the ss run at -40 C was stopped before it finished. The deck now starts from zero, so the CI run holds the figures of the final deck at every corner. The last five time columns are the slowest read's path from CLK falling, in ns: EVAL up, the wordline up, SAE up, the first SA output resolved and Q at 90 %.
+
+| Run | Errors | access_ns | split_mv | wl_overlap_pct | EVAL | wordline | SAE | sense | Q | Iterations | Timepoints | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.158 | 277.1 | 1.69 | 0.317 | 0.451 | 0.661 | 0.742 | 1.158 | 79,720 | 19,968 | 1680 |
+| tt_temp_125 | 0 | 1.181 | 246.4 | 1.86 | 0.329 | 0.471 | 0.666 | 0.758 | 1.181 | 78,484 | 19,783 | 1846 |
+| ss_temp_125 | 0 | 1.848 | 236.0 | 1.67 | 0.488 | 0.705 | 1.033 | 1.178 | 1.848 | 77,451 | 18,565 | 1672 |
+| ff | 0 | 0.839 | 256.2 | 2.22 | 0.244 | 0.342 | 0.476 | 0.540 | 0.839 | 78,821 | 20,477 | 1423 |
+| ff_temp_125 | 0 | 0.839 | 256.2 | 2.22 | 0.244 | 0.342 | 0.476 | 0.540 | 0.839 | 78,821 | 20,477 | 1420 |
+| sf_temp_125 | 0 | 1.431 | 200.4 | 2.04 | 0.388 | 0.563 | 0.810 | 0.924 | 1.431 | 75,087 | 18,690 | 1509 |
+| fs | 0 | 1.468 | 260.5 | 1.72 | 0.399 | 0.574 | 0.831 | 0.945 | 1.468 | 73,897 | 18,151 | 1338 |
+| fs_temp_125 | 0 | 1.468 | 260.5 | 1.72 | 0.399 | 0.574 | 0.831 | 0.945 | 1.468 | 73,897 | 18,151 | 1368 |
+
+### Where the access goes at ss
+
+The slowest read of the ss run at 125 C (run x-macro-ss, ss_temp_125) took 1.848 ns from CLK falling to Q at 90 %, against the access goal of 1.5 ns. It splits as follows.
+
+| Step | Time (ns) | Share |
+|---|---|---|
+| CLK falling to EVAL up (clock buffer, latch close, hold delay) | 0.488 | 26 % |
+| EVAL to the wordline up (predecode, row gate, driver) | 0.217 | 12 % |
+| Wordline to SAE up (replica, four units at code 4, SAE driver) | 0.328 | 18 % |
+| SAE to the first SA output resolved | 0.145 | 8 % |
+| SA output to Q at 90 % (output latch, buffer, kit inverter load) | 0.670 | 36 % |
+
+The output stage and the EVAL hold delay take 62 % of the time, and the trim window only 18 %. The goal of 1.5 ns needs about 0.35 ns from the output latch and buffer or from the hold delay, because the chosen code cannot come down by more than a unit or two. The ss run at -40 C of this set was stopped for the change to a start from zero, and its figures come from the CI run.
+
+## Macro runs of the first circuit
 
 Each run below is `signoff sim signoff/sram32x4.toml macro --corner CORNER` on 2026-12-25, on the schematic netlists at trim code 0, with the node shunt in place. Every corner also ran at 125 C, which is the same point for ff and fs. The CPU times were taken with eight runs sharing the machine's eight cores.
 
@@ -41,6 +88,21 @@ The CI run of commit 241a921 on 2026-12-25 (`.ci/run` on a fresh clone with an e
 | sense, write | none, no row uses them | |
 
 That is 11,736 s, or about 196 CPU-minutes, for one sign-off run. A macro run takes 16 to 20 minutes on its own, so a machine with two cores would need well over an hour and a half. The sae_delay bench took 57 s at tt before it gained the array column for the split rate, and about 340 to 400 s a corner after, because the 128 cells are evaluated in each of its eight transients. In the separate `signoff sim` runs, the sense bench took 20 s and the write bench 2 s at tt.
+
+### Largest internal step of the macro run
+
+ngspice takes the .tran step as its largest internal step, so `.tran 50p STOP` walks the quiet half of every cycle in 50 ps steps. We ran the full macro deck at tt with the largest step raised to 0.5 ns (`.tran 50p STOP 0 0.5n`), on the schematic netlists at code 0 of the first circuit, with `signoff sim signoff/sram32x4.toml macro --corner tt -j 1` on 2026-12-25 while six other runs shared the cores. The figures held, so the macro deck keeps the larger step.
+
+| Run | Errors | access_ns | split_mv | wl_overlap_pct | Iterations | Timepoints | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 50 ps step (table above) | 0 | 1.220 | 426.8 | 0.857 | 107,770 | 34,967 | 1156 |
+| tt, 0.5 ns step | 0 | 1.215 | 425.4 | 0.862 | 73,089 | 16,567 | 773 |
+| tt at 125 C, 50 ps step | 0 | 1.253 | 404.0 | 0.936 | 104,090 | 34,579 | 1128 |
+| tt at 125 C, 0.5 ns step | 0 | 1.252 | 400.5 | 0.935 | 66,757 | 15,379 | 765 |
+
+The iterations fell to 0.64 to 0.68 of the 50 ps run, access moved by 5 ps or less and the split by 3.5 mV or less. The trim_read bench keeps the 50 ps step, because it reads splits of a few millivolts at code 0.
+
+With the new SAE chain and the extracted array, the 0.5 ns step stopped the macro run at tt and at ss, 125 C (see Macro run stopped at the first clock edge, below), so the macro deck now takes 0.2 ns and starts from zero. On the first 30 ns of the macro deck at tt, 0.2 ns took 1,243 iterations and 321 timepoints against 2,184 and 710 with the 50 ps step (runs conv-d-tt and conv-b, copies of the macro deck cut to 30 ns, from the operating point).
 
 ## Design failures
 
@@ -97,5 +159,63 @@ That is 11,736 s, or about 196 CPU-minutes, for one sign-off run. A macro run ta
 
 - Symptom: at trim code 0 the macro run at tt gave split_mv = 427, far above the 90 mV the trim is meant to leave, so no code can fail.
 - Cause: the SAE delay adds three multiplexers and its output gate to the replica wordline driver, about 0.3 ns more than the decoder's wordline path at tt.
-- Fix: open. The base delay must come down until code 0 fails and the first error-free code lies between 1 and 5. This is listed as pending and in the design review (C5).
-- Run: macro at tt, 2026-12-25.
+- Fix: START is now a NAND of the buffered clock, latched CE and latched read, which rises about 95 ps after CLKB instead of after EVAL's hold delay. The chain is one line of seven equal current-starved units after the replica wordline driver and replica wordline, and a static decoder of TRIM picks the tap after k units for code k, so TRIM0, TRIM1 and TRIM2 switch in 1, 2 and 4 units and the delay rises by one unit a code by construction. Code 0 passes three gates from the replica wordline to the SAE driver (a tap NAND, a 4-input merge NAND and the output gate with START). The trim_read bench measures the result on the real path (Trim window, below).
+- Run: macro at tt, 2026-12-25, and trim_read tt on the first circuit's chain (run trim-trim_read-tt-base): code-0 split 648 mV, SAE 271 ps after the split's onset.
+
+### Pass-gate multiplexers in the SAE chain
+
+- Symptom: with pass gates in place of the NAND multiplexers of each segment, the replica wordline to SAE time stayed at 289 ps against 283 ps (5 ps fine-step trace of the chain).
+- Cause: each pass gate drove two junctions and a unit, about 50 ps a segment, and the slow ramp made the SAE gate take 81 ps.
+- Fix: the tap chain above, with no multiplexer on the code-0 path.
+
+### Short step from code 3 to code 4
+
+- Symptom: the first tap chain gave an SAE step of 49 ps from code 3 to 4 at tt against 56 to 61 ps elsewhere, and 49 to 74 mV of split at ss against 97 to 133 mV.
+- Cause: the merge NAND's pull-up also charges the stack nodes above the selected tap.
+- Fix: minimum-width stack devices in the merge. The 3 to 4 step is still the least at ss (78 mV on the schematic array).
+
+### Chain-alone traces and the trim_read bench disagree
+
+- Symptom: the code-0 lead on the split's onset read about 20 ps smaller in trim_read (50 ps step) than in the chain-alone traces (5 ps step), 11 against 32 ps at tt in one pair of runs, and one trim_read run had fs at 2.3 ps of lead and 4.4 mV of code-0 split.
+- Cause: the chain-alone deck has an ideal START and no data-line load, and the wordline of the real path rises later than the replica assumes.
+- Fix: the final sizing was judged on trim_read at every corner only.
+
+### Unit too close to a plain gate delay
+
+- Symptom: with a 1 um switch and a 1.5 um restoring PMOS the bare gate pair was 40 ps of a 56 ps unit, and the planted fault (each switch on VSS past its starving device) still gave 69 mV a step at tt, so trim_step_split passed with the fault in.
+- Cause: the starved part of the unit was too small a share of its delay.
+- Fix: 2 um switch, 3 um restoring PMOS and 0.7 um tap NMOS, which give a bare pair of 31 ps in a 60 ps unit. The fault then gives 40.0 mV at ss and fails the row there. At tt it still gives 56.3 mV, because the data-line split rises about 2 mV/ps there, so any two-gate delay adds more than 45 mV. Review finding G4 holds only at the slow corners, which is where the row catches it.
+
+### Checkerboard preset lost on the extracted array
+
+- Symptom: with the array's layout named in the macro configuration, every bench that presets the array (power, retention, standby, trim_read) stopped with ".ic syntax error" once the preset named the extracted nodes, and a test deck showed that ngspice drops an .ic on a missing node with only a warning when another node of the line exists.
+- Cause: the extraction is flat, so a cell's storage node is xcell_r0_c0_q, not the schematic's xcell_r0_c0.q.
+- Fix: the preset names the extracted nodes only, so a run on the cell netlist stops instead of running unpreset. The power bench at tt then gave 177.1 uW on the extracted array (run me-power-tt).
+
+### Precharge bench probe lost with the wire segments
+
+- Symptom: the precharge bench gave no figure on the array without wire segments (crossings runs cross1-precharge).
+- Cause: it read the bitline at the row 15 end, a node of the old R and C segments.
+- Fix: the extraction carries capacitance only, so the bench reads the bitline at its port.
+
+### Losing SA output still high when the output latch opens
+
+- Symptom: the sense bench (`signoff sim signoff/sram32x4.toml sense --corner C`, run me-sense at every corner on 2026-12-25) showed the losing SA output at up to 415 mV while the output latch was open at fs, and 133 mV at ff. The latch opened 75 ps before the loser fell back under 10 % of VDD at fs, so its set or reset stack was half open against the winner's (finding F6 of the design review).
+- Cause: the output latch opens a fixed four inverters after SAE. At fs the NMOS latch of the SA pulls both outputs up before the slow PMOS lets the loser fall, so the loser's bump lasts longer than the fixed delay.
+- Fix: each stack of the output latch takes a third device gated by the inverse of the other SA output, so the loser's stack is held off once the winner passes mid-rail. The stack devices went from 1.2 to 1.8 um to keep the set time. The sense bench now prints the loser's peak, its peak while the latch is open, and the lower of the two gates of the loser's stack while the latch is open (loser_stack_mv).
+
+| Corner | Loser peak (mV) | Loser while open (mV) | Loser's stack, lower gate while open (mV) | SAE to Q before (ps) | SAE to Q after (ps) |
+|---|---|---|---|---|---|
+| tt | 126 | 53 | 53 | 405 | 422 |
+| ss | 75 | 75 | 75 | 651 | 682 |
+| ff | 207 | 105 | 64 | 297 | 309 |
+| sf | 88 | 88 | 88 | 520 | 534 |
+| fs | 320 | 294 | 212 | 516 | 542 |
+
+The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix costs 12 to 31 ps of SAE to Q on the sense bench.
+
+### Macro run stopped at the first clock edge
+
+- Symptom: with the largest internal step at 0.5 ns, the macro run on the extracted array at code 4 stopped with "Timestep too small, trouble with node clk" at 5.39 ns at tt and at 5.88 ns at ss, 125 C (runs x-macro-tt and x-macro-ss, 2026-12-25). With 0.2 ns the sf run at -40 C stopped the same way at 5.53 ns (run x-macro-sf). Cut to 30 ns at sf, the deck stopped at 5.53 ns with a 0.2 ns step and at 1.10 ns with 0.1 ns, and ran through with the 50 ps step and with 0.2 ns and reltol = 1e-4 (runs conv-b-sf, conv-d-sf, conv-e-sf, conv-f-sf).
+- Cause: the operating point. At the cold corners dynamic gmin stepping fails and true gmin stepping leaves the stack nodes that only leakage holds (see the crossings notes) where the transient cannot follow them, and the first large step then fails. A stop at 1.1 ns, before any input moves, is not an edge problem. The trim_read deck at ss spent over 20 CPU-minutes in the same gmin stepping.
+- Fix: the macro and trim_read decks start from zero (uic). The first cycle is idle, the macro writes every word before it reads it, and trim_read writes its word before its reads. Cut to 30 ns, the macro deck with uic ran through at tt, sf and ss at 125 C with both 0.2 ns (1,368, 1,581 and 1,330 iterations) and 0.5 ns (1,240, 1,430 and 1,244) as largest step (runs conv-g-C and conv-h-C). The deck keeps 0.2 ns. The full runs at every corner are those of the CI run (Run times).

@@ -10,33 +10,33 @@ The read path of each bit runs from the selected bitline pair through the column
 
 **Sense amplifier.** The latch nodes reach DL and DLB only through two PMOS isolation devices (1u) that are on while SAE is low, so the nodes follow the data lines and nothing in the block precharges them. When SAE rises the isolation turns off and the NMOS tail (2u) fires the cross-coupled pair. The NMOS pair is 2.4u/0.3u and the PMOS pair 1.2u/0.3u, sized for offset (about 3.9 mV um over the square root of W L a device, so 6.5 mV of pair difference from the NMOS). Two inverters buffer the nodes to SAO and SAOB. Both outputs are low while SAE is low and the data lines sit near VDD.
 
-**Output latch.** EN is SAE and a copy of SAE delayed by four minimum inverters, so the latch opens late and closes as soon as SAE falls. While EN is high, SAO pulls one side of a cross-coupled hold latch low through a two-NMOS stack and SAOB the other. Because SAO and SAOB are both low whenever SAE is low, a write or an idle cycle can reach neither stack, and Q holds. Q is driven by a 2u/1u inverter.
+**Output latch.** EN is SAE and a copy of SAE delayed by four minimum inverters, so the latch opens late and closes as soon as SAE falls. While EN is high, SAO pulls one side of a cross-coupled hold latch low through a three-NMOS stack and SAOB the other. The third device of each stack is gated by the inverse of the other SA output, so the losing output cannot half-open its own stack while it is still up, which it is at fs (finding F6 of the design review). Because SAO and SAOB are both low whenever SAE is low, a write or an idle cycle can reach neither stack, and Q holds. Q is driven by a 2u/1u inverter.
 
-**SAE delay.** START drives a copy of the row driver (a NAND with one input tied high, then a 2u/1u inverter) into a replica wordline of 16 access gates (0.3u/0.13u) and 20 um of Metal2. Three segments follow, with 1, 2 and 4 equal unit stages switched in by TRIM0, TRIM1 and TRIM2. Each segment is a NAND-NAND multiplexer between its unit chain and a bypass, with the same gates on both paths. A unit is an inverter whose pull-down passes through a starving NMOS with its gate on VDD (0.7u/0.13u, beside a 1u switch), followed by a restoring inverter. Only the rising edge is timed, so every stage is skewed for it. SAE is a NAND of the last segment and START into a 10u/4u driver, so SAE falls two stages after START. The block owns 30 um of Metal2 on the SAE net (75 ohm, 5.1 fF).
+**SAE delay.** START is a NAND of the buffered clock, latched CE and latched read in the control block, so it rises about 95 ps after CLKB, ahead of EVAL's hold delay, and stays low on a write or with CE low. START drives a copy of the row driver (a NAND with one input tied high, then a 2u/1u inverter) into a replica wordline of 16 access gates (0.3u/0.13u) and 20 um of Metal2. Seven equal units follow in one line. A unit is an inverter whose pull-down passes through a starving NMOS with its gate on VDD (0.7u/0.13u, beside a 2u switch), followed by a 3u restoring PMOS. A static decoder of TRIM picks the tap after k units for code k through a tap NAND and two 4-input merge NANDs, so TRIM0, TRIM1 and TRIM2 switch in 1, 2 and 4 units and each code adds exactly one unit. No multiplexer sits on the code-0 path. SAE is the merge output gated with START into a 10u/4u driver, so SAE falls with START. The block owns 30 um of Metal2 on the SAE net (75 ohm, 5.1 fF).
 
 ## Figures
 
 Every run below was made on 2026-12-25 with `signoff sim signoff/sram32x4.toml BENCH --corner C -j 1`, with its logs in the folder named in the last column (under build/signoff/).
 
-SAE delay from START to SAE, both at 50%, and the steps between codes:
+SAE delay from START to SAE, both at 50%, with the chain alone (`signoff sim signoff/sram32x4.toml sae_delay --corner C -j 1`, runs x-sae_delay-C on 2026-12-25):
 
-| Corner | Code 0 to 7 (ps) | Step min, max (ps) | SAE fall (ps) | Monotonic | Folder |
-|---|---|---|---|---|---|
-| tt | 369.7, 412.3, 459.9, 502.8, 555.8, 598.5, 646.2, 689.1 | 42.6, 52.9 | 104 | 1 | sae_delay_tt |
-| ss | 574.7, 644.4, 722.0, 792.1, 877.4, 947.3, 1025.0, 1095.1 | 69.8, 85.4 | 147 | 1 | sram32x4.sim.sae_delay |
-| ff | 275.2, 307.1, 342.2, 374.4, 413.1, 445.1, 480.5, 512.6 | 31.9, 38.8 | 81 | 1 | sae_delay_ff |
-| sf | 463.8, 521.7, 585.3, 643.4, 712.4, 770.4, 834.1, 892.2 | 57.9, 69.0 | 119 | 1 | sae_delay_sf |
-| fs | 471.2, 525.5, 586.4, 641.1, 709.3, 763.7, 824.9, 879.7 | 54.3, 68.2 | 127 | 1 | sae_delay_fs |
+| Corner | Code 0 to 7 (ps) | Step min, max (ps) | SAE fall (ps) | Monotonic |
+|---|---|---|---|---|
+| tt | 248.8, 321.9, 381.8, 441.6, 499.0, 559.3, 619.5, 683.2 | 57.5, 73.0 | 110 | 1 |
+| ss | 384.4, 503.7, 602.0, 700.0, 795.1, 893.7, 992.3, 1095.6 | 95.1, 119.4 | 155 | 1 |
+| ff | 184.8, 239.5, 283.6, 327.5, 370.0, 414.4, 458.7, 506.0 | 42.5, 54.7 | 84 | 1 |
+| sf | 309.9, 409.6, 490.5, 571.3, 650.2, 731.4, 812.6, 897.7 | 78.9, 99.7 | 125 | 1 |
+| fs | 314.4, 407.6, 483.8, 559.9, 632.7, 709.5, 786.1, 867.4 | 72.8, 93.2 | 134 | 1 |
 
-The bench also reads one column of the array (row 15, the far end of the bitline) through the column mux onto a data line with its sense amplifier and write driver. The split rate is taken between 50 and 150 mV of data-line split, and each step's split is the step times that rate. These runs were made on 2026-12-25 with `signoff sim signoff/sram32x4.toml sae_delay --corner C`.
+The step from code 0 to code 1 is the longest at every corner, because the code-0 tap drives the merge through a wider device. The split each code gives is read on the real path by the trim_read bench, on the macro with the extracted array (`signoff sim signoff/sram32x4.toml trim_read --corner C -j 1`, runs x-trim_read-C on 2026-12-25). It reads the far word (row 15, column 7) as 0000 and 1111 at every code. The least split of the two words is given, and the least step leaves out the step from code 0, which measures the split's onset rather than a unit.
 
-| Corner | Split rate (mV/ps) | Split a step, min and max (mV) |
-|---|---|---|
-| tt | 1.77 | 75.2, 93.5 |
-| ss | 0.96 | 66.9, 81.9 |
-| ff | 2.38 | 76.0, 92.4 |
-| sf | 1.11 | 64.3, 76.7 |
-| fs | 1.28 | 69.7, 87.6 |
+| Corner | Split at code 0 to 7 (mV) | Errors at code 0 | Least step above code 0 (mV) | Step from code 0 (mV) | Code-0 lead on the onset (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | -0.3, 11.8, 84.0, 187.7, 282.7, 381.7, 463.0, 631.1 | 4 | 72.2 | 12.1 | 58.6 | 268 |
+| ss | -0.3, 8.7, 86.7, 177.5, 255.3, 317.4, 368.8, 514.3 | 4 | 51.4 | 9.0 | 104.8 | 299 |
+| ff | -0.2, 9.8, 75.7, 172.0, 267.9, 362.4, 460.6, 577.7 | 4 | 65.9 | 10.0 | 46.4 | 290 |
+| sf | -0.3, 8.3, 83.1, 171.5, 253.9, 325.1, 378.4, 452.5 | 4 | 53.3 | 8.5 | 93.9 | 276 |
+| fs | -0.3, 18.0, 92.3, 183.8, 266.8, 351.6, 469.4, 602.5 | 4 | 74.3 | 18.2 | 59.5 | 275 |
 
 Sense amplifier offset, 50 mismatch samples at each corner. The second bisection of every sample gave exactly the first (offset_repeat_mv = 0).
 
@@ -48,21 +48,24 @@ Sense amplifier offset, 50 mismatch samples at each corner. The second bisection
 | sf | 6.66 | -14.0 to 15.3 | sram32x4.sim.offset |
 | fs | 6.97 | -15.6 to 12.5 | offset_fs |
 
-One bit of read and write:
+One bit of read and write, after the output latch change (runs me-sense3-C, 2026-12-25):
 
-| Corner | SA resolve (ps) | SAE to Q (ps) | Write (ns) | Q held | Split at SAE (mV) | Folder |
-|---|---|---|---|---|---|---|
-| tt | 170 | 405 | 0.54 | 1 | 151 | sram32x4.sim.sense |
-| ss | 307 | 651 | 0.59 | 1 | 79 | sense_ss |
-| sf | 252 | 520 | 0.57 | 1 | 91 | sense_sf |
+| Corner | SA resolve (ps) | SAE to Q (ps) | Loser peak (mV) | Loser's stack while open (mV) | Split at SAE (mV) |
+|---|---|---|---|---|---|
+| tt | 155 | 422 | 126 | 53 | 151 |
+| ss | 334 | 682 | 75 | 75 | 79 |
+| ff | 139 | 309 | 207 | 64 | 220 |
+| sf | 216 | 534 | 88 | 88 | 91 |
+| fs | 305 | 542 | 320 | 212 | 110 |
+
+Q held through every write and idle cycle at every corner (q_hold_ok = 1).
 
 The sense bench times the control outputs as sources (EVAL 0.25 ns after CLK falls, the wordline 0.2 ns later, SAE 0.1 ns after the wordline) at every corner, so its write time counts only the sense path's own delays beyond the typical control timing. The write is measured from CLK falling to the stand-in cell's node crossing VDD/2. The bitcell there is a stand-in of our own (access 0.3u, pull-down 0.6u, pull-up 0.15u, all L = 0.13u) at the far end of a 16-row bitline with 15 unselected access devices.
 
 ## Open points
 
-- The base delay is about 270 ps longer than the replica driver at tt, because the three multiplexers and the SAE gate add eight stages. Code 0 therefore gives a large split, not the small one the trim search expects. The decoder's own delay will set how much must go.
-- The unit is 43 to 53 ps at tt, above the 30 to 40 ps aimed at. The step grows with the segment (about 43 ps for the first, 45 and 46 ps a unit for the others), because the bypass gates see slower edges than the unit chains. Every code is longer than the one before at tt and ss.
-- The sense bench has not been run at ff or fs, and the write has not been tried against the project's own bitcell.
+- The step from code 0 to code 1 is the longest of the chain, because the code-0 tap is wider. It lands on the split's onset, so it is not counted as a unit step.
+- The sense bench still times SAE from a fixed source 0.1 ns after the wordline, so its split at SAE is not the macro's. The macro bench prints SAE to Q inside the macro.
 - The first 50-sample offset runs at tt and sf used signoff's default of several cores; the runs in the table after that used one.
 
 ## Design failures
