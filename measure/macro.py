@@ -191,9 +191,15 @@ def read_path(time, clk, eval_line, wordlines, sae, saos, saobs, qs, cycles, vdd
     }
 
 
-def overlap_pct(wordlines, vdd):
-    """Largest second-highest wordline over the run, in % of VDD."""
-    stack = np.sort(np.vstack(wordlines), axis=0)
+def overlap_pct(time, wordlines, cycles, vdd):
+    """Largest second-highest wordline after the first cycle, in % of VDD.
+
+    The decks start from zero, so every wordline moves while the supply settles in the first
+    cycle, which is idle and is left out."""
+    after = time >= cycles[0].end_ns * NS
+    if not np.any(after):
+        raise MeasureError("the run ends within its first cycle")
+    stack = np.sort(np.vstack(wordlines)[:, after], axis=0)
     return 100.0 * float(np.max(stack[-2])) / vdd
 
 
@@ -232,7 +238,7 @@ def measure(data, cycles, vdd, path=False):
         "access_ns": access_ns(time, clk, qs, cycles, vdd),
         "split_mv": split,
         "sae_missing": missing,
-        "wl_overlap_pct": overlap_pct(wordlines, vdd),
+        "wl_overlap_pct": overlap_pct(time, wordlines, cycles, vdd),
     }
     if path:
         eval_line = vector(data, f"{INSTANCE}.eval")

@@ -81,6 +81,16 @@ def test_overlap_reports_the_second_highest_wordline():
     assert macro.measure(data, CYCLES, VDD)["wl_overlap_pct"] == pytest.approx(30.0, abs=0.01)
 
 
+def test_overlap_leaves_out_the_start_up_cycle():
+    data = synthesize(CYCLES)
+    t = data["time"] * 1e9
+    first_end = CYCLES[0].end_ns
+    for row in (3, 7):
+        data[f"v(xmem.wl{row})"][t < first_end - 1] = 0.9 * VDD
+    data["v(xmem.wl7)"][(t > first_end + 16) & (t < first_end + 17)] = 0.2 * VDD
+    assert macro.measure(data, CYCLES, VDD)["wl_overlap_pct"] == pytest.approx(20.0, abs=0.01)
+
+
 def test_missing_vector_fails():
     data = synthesize(CYCLES)
     del data["v(q2)"]

@@ -53,19 +53,19 @@ The macro, power, retention and standby benches run at the fixed trim code 4 unt
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | function_tt, errors | 0 bits | 0 | tt | extracted | x-macro-tt |
-| function, errors | 0 bits | 0 at tt, ff, sf at 125 C and fs | all five | extracted | x-macro-C (from the operating point); every corner again in CI, from zero |
+| function, errors | 0 bits | 0 at every corner | all five | extracted | CI run of commit 8dd879a |
 | function_ss_hot, errors | 0 bits | 0 | ss, 125 C | extracted | x-macro-ss |
-| access_cold | 4.0 ns (stretch 3.0) | in CI | ss, -40 C | extracted | CI run |
-| access_hot | 4.0 ns (stretch 3.0) | 1.848 ns | ss, 125 C | extracted | x-macro-ss |
-| bitline_split, least | 90 mV | 200.4 mV at sf, 125 C (tt 277.1) | every corner | extracted | x-macro-C |
-| bitline_split_ss_hot | 90 mV | 236.0 mV | ss, 125 C | extracted | x-macro-ss |
+| access_cold | 4.0 ns (stretch 3.0) | 1.845 ns | ss, -40 C | extracted | CI run of commit 8dd879a |
+| access_hot | 4.0 ns (stretch 3.0) | 1.848 ns | ss, 125 C | extracted | CI run of commit 8dd879a |
+| bitline_split, least | 90 mV | 246.3 mV at sf (tt 277.1) | all five | extracted | CI run of commit 8dd879a |
+| bitline_split_ss_hot | 90 mV | 236.0 mV | ss, 125 C | extracted | CI run of commit 8dd879a |
 | sa_offset, sigma of 50 | 15 mV | 7.11 mV (worst 7.73 at ff) | tt | schematic | sense amplifier unchanged; offset runs in the block notes |
 | read_snm, least of 50 | 100 mV | 228.0 mV (worst 151.6 at fs) | tt | schematic | bitcell unchanged; snm runs in the block notes |
 | power, average | 250 uW | 177.1 uW | tt | extracted | me-power-tt |
-| standby_stretch | 0.5 uA (stretch) | missed at ff, see signoff/pending | ff | extracted | CI run |
+| standby_stretch | 0.5 uA (stretch) | 4.45 uA, missed | ff | extracted | CI run of commit 8dd879a |
 | model_access | 10 % | not built | | | |
 | logic_bench, logic_reset, flow and slack rows | | not built | | | |
-| wordline_overlap (project) | 10 % | 2.22 % at ff (tt 1.69) | tt, ss, ff | extracted | x-macro-C |
+| wordline_overlap (project) | 10 % | 2.22 % at ff (tt 1.69) | tt, ss, ff | extracted | raw files of the CI run of commit 8dd879a, read after the start-up cycle |
 | trim_code0_split (project) | within 5 mV | -0.19 to -0.26 mV | all five | extracted | x-trim_read-C |
 | trim_step_split (project) | 45 mV | 51.4 mV at ss (tt 72.2) | all five | extracted | x-trim_read-C |
 | sae_monotonic (project) | 1 | 1 | all five | schematic | x-sae_delay-C |

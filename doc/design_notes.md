@@ -49,6 +49,15 @@ The slowest read of the ss run at 125 C (run x-macro-ss, ss_temp_125) took 1.848
 
 The output stage and the EVAL hold delay take 62 % of the time, and the trim window only 18 %. The goal of 1.5 ns needs about 0.35 ns from the output latch and buffer or from the hold delay, because the chosen code cannot come down by more than a unit or two. The ss run at -40 C of this set was stopped for the change to a start from zero, and its figures come from the CI run.
 
+## Crossings
+
+The short benches ran once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, slow with best-case wires and fast with worst-case wires) with `make crossings`, outside CI. The crossings notes hold every figure and failure. In short:
+
+- Every row met at every crossing where it ran: read_snm, sa_offset, offset_repeat, decoder_rows, latch_gap, precharge_restore, sae_monotonic, trim_code0_split and trim_step_split (least 51.5 mV at slow_bcs), retention at fast_hot_low at code 4, and power at fast_wcs at code 4 (237.0 uW). The decoder, sense and write runs were made before the START and output latch changes and were not run again. The sae_delay, trim_read, precharge, retention and power runs are of the final circuit.
+- Failures met on the way: the precharge probe lost with the wire segments, the preset lost on the extracted array, retention at code 0 after the trim window moved, and a cold operating point at slow_bcs that needed source stepping. Each was mended or explained there.
+- The standby stretch goal is missed at fast_hot_low (3.60 uA) and fast_wcs (4.24 uA), as at ff.
+- Finding F5: the macro deck cut to 30 ns and the retention deck ran through without the 1 Tohm shunt at fast_hot_low and ff. The 27 nodes that the shunt moves at the cold crossing are stack nodes that drive no gate. The shunt stays in the macro and retention benches with that reason.
+
 ## Macro runs of the first circuit
 
 Each run below is `signoff sim signoff/sram32x4.toml macro --corner CORNER` on 2026-12-25, on the schematic netlists at trim code 0, with the node shunt in place. Every corner also ran at 125 C, which is the same point for ff and fs. The CPU times were taken with eight runs sharing the machine's eight cores.
@@ -219,3 +228,9 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Symptom: with the largest internal step at 0.5 ns, the macro run on the extracted array at code 4 stopped with "Timestep too small, trouble with node clk" at 5.39 ns at tt and at 5.88 ns at ss, 125 C (runs x-macro-tt and x-macro-ss, 2026-12-25). With 0.2 ns the sf run at -40 C stopped the same way at 5.53 ns (run x-macro-sf). Cut to 30 ns at sf, the deck stopped at 5.53 ns with a 0.2 ns step and at 1.10 ns with 0.1 ns, and ran through with the 50 ps step and with 0.2 ns and reltol = 1e-4 (runs conv-b-sf, conv-d-sf, conv-e-sf, conv-f-sf).
 - Cause: the operating point. At the cold corners dynamic gmin stepping fails and true gmin stepping leaves the stack nodes that only leakage holds (see the crossings notes) where the transient cannot follow them, and the first large step then fails. A stop at 1.1 ns, before any input moves, is not an edge problem. The trim_read deck at ss spent over 20 CPU-minutes in the same gmin stepping.
 - Fix: the macro and trim_read decks start from zero (uic). The first cycle is idle, the macro writes every word before it reads it, and trim_read writes its word before its reads. Cut to 30 ns, the macro deck with uic ran through at tt, sf and ss at 125 C with both 0.2 ns (1,368, 1,581 and 1,330 iterations) and 0.5 ns (1,240, 1,430 and 1,244) as largest step (runs conv-g-C and conv-h-C). The deck keeps 0.2 ns. The full runs at every corner are those of the CI run (Run times).
+
+### Wordline overlap read during the start from zero
+
+- Symptom: the CI run of commit 8dd879a failed wordline_overlap at tt, ss and ff with 36.4 to 38.1 % of VDD, against 1.7 to 2.2 % in the runs from the operating point.
+- Cause: the macro deck now starts from zero, so every wordline moves while the supply settles in the first cycle, and the measure took the whole run.
+- Fix: the overlap is taken after the first cycle, which is idle. Read again from the raw files of that CI run, it gives 1.69 % at tt, 1.51 % at ss and 2.22 % at ff, and errors, access and split are unchanged.

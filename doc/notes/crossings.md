@@ -39,12 +39,19 @@ Rows, judged by `signoff sim` at each crossing:
 | offset_repeat (mV) | at most 0.1 | 0 | 0 | 0 | 0 |
 | decoder_rows (cycles) | 0 | 0 | 0 | 0 | 0 |
 | latch_gap (ns) | at least 0.05 | 0.119 | 0.130 | 0.182 | 0.098 |
-| precharge_restore (ns) | at most 2.0 | 0.164 | 0.141 | 0.200 | 0.130 |
+| precharge_restore (ns), extracted array | at most 2.0 | 0.157 | 0.150 | 0.212 | 0.124 |
 | retention_ff (bits), first run | 0 | 0 | 0 | 0 | 0 |
-| power (uW) | at most 250 | 210.8 | 158.7 | 123.9 | **251.7** |
+| retention_ff (bits), code 4, extracted array | 0 | | 0 | | |
+| power (uW), first runs | at most 250 | 210.8 | 158.7 | 123.9 | **251.7** |
+| power (uW), code 4, extracted array | at most 250 | | | | 237.0 |
+| sae_monotonic | 1 | 1 | 1 | 1 | 1 |
+| trim_code0_split (mV), extracted array | within 5 | -0.28 | -0.16 | -0.26 | -0.19 |
+| trim_step_split (mV), extracted array | at least 45 | 68.7 | 60.8 | 51.5 | 65.3 |
 | standby_stretch (uA) | at most 0.5, stretch | 0.0024 | **3.60** | 0.0020 | **4.24** |
 
-Power is a row of the typical corner only, and standby a stretch goal at ff, so neither miss breaks a limit of the specification. The power miss at fast_wcs is 1.7 uW, at 1.32 V and hot with worst-case wires. The standby misses are the one already open at ff (array 1.00 uA and periphery 2.60 uA at fast_hot_low, 1.17 uA and 3.07 uA at fast_wcs).
+The second set of runs, made later on 2026-12-25 after the trim window was mended and the array was drawn, reran sae_delay, trim_read and precharge at every crossing, power at fast_wcs and retention at fast_hot_low, on the extracted array and with power at trim code 4, with `python3 scripts/crossings.py --only BENCH` (runs cross-BENCH-CROSSING, overwritten in place). On the macro at every crossing, code 0 fires SAE 45 to 109 ps before the data-line split begins, code 1 reads every bit right, and each step above code 0 adds at least 51.5 mV. The chain alone is monotonic everywhere, with steps of 42.5 to 119.4 ps. Retention at fast_hot_low read all 128 bits back at code 4 (split 233.6 mV, 830 s of transient CPU), so the 64 errors of the second run came from code 0 alone.
+
+Power is a row of the typical corner only, and standby a stretch goal at ff, so neither miss breaks a limit of the specification. The first power miss at fast_wcs was 1.7 uW, at code 0 with the estimated array wires. At code 4 on the extracted array, power at fast_wcs is 237.0 uW, under the 250 uW of the tt row. The standby misses are the one already open at ff (array 1.00 uA and periphery 2.60 uA at fast_hot_low, 1.17 uA and 3.07 uA at fast_wcs).
 
 Figures of the benches without a row:
 
@@ -63,7 +70,7 @@ Figures of the benches without a row:
 | retention access_ns, first run | 1.16 | 1.21 | 1.95 | 0.89 |
 | retention split_mv, first run | 693 | 485 | 556 | 565 |
 
-The sense bench drives SAE from a timed source 0.1 ns after the wordline at every corner, so its split at SAE is not the macro's. Its 80 mV at slow_bcs says only that the slow corner needs a later trim code than that fixed timing. The losing SA output peaks at 427 mV at fast_hot_low, a little above the 0.42 V seen at fs in the first circuit, and Q still holds through every write and idle cycle there.
+The sense bench drives SAE from a timed source 0.1 ns after the wordline at every corner, so its split at SAE is not the macro's. Its 80 mV at slow_bcs says only that the slow corner needs a later trim code than that fixed timing. The losing SA output peaked at 427 mV at fast_hot_low in these runs, made before the output latch's stacks took the other output's inverse (design notes, Losing SA output still high when the output latch opens), and Q still held through every write and idle cycle there.
 
 ## Failures
 
@@ -71,14 +78,14 @@ The sense bench drives SAE from a timed source 0.1 ns after the wordline at ever
 
 - Symptom: the precharge bench gave no figure at any crossing on the working array netlist ("no such vector as v(xarray.bl0_r15)").
 - Cause: the bench measures the far end of bitline 0 at an internal node of the array's estimated wire ladder, and that ladder left the array netlist with the drawn array. The extracted array names its nodes differently again.
-- Fix: none yet. The bench must probe a node that both the schematic and the extracted array keep. With the array netlist that still has the ladder, the bench met its row at every crossing (table above).
+- Fix: the extraction carries capacitance only, so the bench now reads the bitline at its port. On the extracted array it met its row at every crossing (table above).
 - Runs: build/runs/cross1-precharge-CROSSING (no figure) and build/runs/cross-precharge-CROSSING (met).
 
 ### Macro benches refuse the extracted array
 
 - Symptom: with the array's layout in the sign-off configuration, retention, power and standby stopped at once at fast_hot_low and fast_wcs with ".ic syntax error" on `v(xmem.xarray.xcell_r0_c0.q)`.
 - Cause: the extracted array is flat, so the cell nodes that the checkerboard's initial conditions name do not exist.
-- Fix: none yet. The initial conditions must name the extracted nets.
+- Fix: the initial conditions name the extracted storage nodes (xcell_r0_c0_q), so a run on the cell netlist stops instead.
 - Runs: build/runs/cross2-retention-fast_hot_low, cross2-power-fast_hot_low, cross2-standby-fast_hot_low and the same at fast_wcs.
 
 ### Standby operating point at slow_bcs
@@ -92,7 +99,7 @@ The sense bench drives SAE from a timed source 0.1 ns after the wordline at ever
 
 - Symptom: the second retention run at fast_hot_low gave 64 errors, an access of 4.95 ns and a split at SAE of 0 mV.
 - Cause: the retention, power and standby benches still hold the trim pins at code 0, and the SAE delay of that day fires code 0 before the data-line split begins, as the trim window now requires. Every read then resolves on no split. The first run, with the earlier SAE delay, read every bit back at all four crossings, and so did the copy without the shunt at fast_hot_low.
-- Fix: none yet. These benches must run at the macro's chosen code. Their power and standby figures above were also taken at code 0.
+- Fix: the retention, power and standby benches run at the macro's code 4. The first power and standby figures above were taken at code 0.
 - Run: build/runs/cross-retention-fast_hot_low.
 
 ### First figures on the array without wire loads
