@@ -234,3 +234,9 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Symptom: the CI run of commit 8dd879a failed wordline_overlap at tt, ss and ff with 36.4 to 38.1 % of VDD, against 1.7 to 2.2 % in the runs from the operating point.
 - Cause: the macro deck now starts from zero, so every wordline moves while the supply settles in the first cycle, and the measure took the whole run.
 - Fix: the overlap is taken after the first cycle, which is idle. Read again from the raw files of that CI run, it gives 1.69 % at tt, 1.51 % at ss and 2.22 % at ff, and errors, access and split are unchanged.
+
+### Bitcell fault not caught by read_snm
+
+- Symptom: the CI run of commit 8dd879a failed the planted fault bitcell_pulldown_access_width: no read_snm item went from pass to fail.
+- Cause: with the pull-down at the access width (cell ratio 1) the read SNM falls only to 104.3 mV, worst of 50 samples at fs, and 175.5 mV at tt (runs fb-fs and fb-tt, signoff sim of the snm bench on a copy with the patch), against 228.0 and 151.6 mV without it. The minimum pull-up and the 0.3 um access device keep the cell stable, so the 100 mV limit is not crossed.
+- Fix: none. The cell is not made weaker and the limit is not eased, so the fault stays in and is listed in signoff/pending as a miss until a row that can see it is built.
