@@ -35,9 +35,20 @@ Each run is `signoff sim signoff/sram32x4.toml macro --corner C -j 2` on 2026-12
 | fs | 0 | 1.468 | 260.5 | 1.72 | 0.399 | 0.574 | 0.831 | 0.945 | 1.468 | 73,897 | 18,151 | 1338 |
 | fs_temp_125 | 0 | 1.468 | 260.5 | 1.72 | 0.399 | 0.574 | 0.831 | 0.945 | 1.468 | 73,897 | 18,151 | 1368 |
 
+The CI run of commit 8dd879a made the same six runs with the final deck (from zero, 0.2 ns largest step), read here with the wordline overlap taken after the start-up cycle:
+
+| Run | Errors | access_ns | split_mv | wl_overlap_pct | EVAL | wordline | SAE | sense | Q | Iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.158 | 277.1 | 1.69 | 0.317 | 0.451 | 0.661 | 0.742 | 1.158 | 79,822 | 1027 |
+| ss | 0 | 1.845 | 258.1 | 1.51 | 0.475 | 0.690 | 1.043 | 1.176 | 1.845 | 83,798 | 1063 |
+| ss at 125 C | 0 | 1.848 | 236.0 | 1.67 | 0.488 | 0.705 | 1.033 | 1.178 | 1.848 | 77,649 | 985 |
+| ff | 0 | 0.839 | 256.2 | 2.22 | 0.243 | 0.342 | 0.476 | 0.541 | 0.839 | 78,874 | 1032 |
+| sf | 0 | 1.459 | 246.3 | 1.86 | 0.383 | 0.566 | 0.835 | 0.940 | 1.459 | 84,437 | 1053 |
+| fs | 0 | 1.468 | 260.5 | 1.72 | 0.399 | 0.574 | 0.831 | 0.945 | 1.468 | 73,957 | 956 |
+
 ### Where the access goes at ss
 
-The slowest read of the ss run at 125 C (run x-macro-ss, ss_temp_125) took 1.848 ns from CLK falling to Q at 90 %, against the access goal of 1.5 ns. It splits as follows.
+The slowest read of the ss run at 125 C (run x-macro-ss, ss_temp_125, the same as in the CI run) took 1.848 ns from CLK falling to Q at 90 %, against the access goal of 1.5 ns. It splits as follows.
 
 | Step | Time (ns) | Share |
 |---|---|---|
@@ -47,7 +58,7 @@ The slowest read of the ss run at 125 C (run x-macro-ss, ss_temp_125) took 1.848
 | SAE to the first SA output resolved | 0.145 | 8 % |
 | SA output to Q at 90 % (output latch, buffer, kit inverter load) | 0.670 | 36 % |
 
-The output stage and the EVAL hold delay take 62 % of the time, and the trim window only 18 %. The goal of 1.5 ns needs about 0.35 ns from the output latch and buffer or from the hold delay, because the chosen code cannot come down by more than a unit or two. The ss run at -40 C of this set was stopped for the change to a start from zero, and its figures come from the CI run.
+The output stage and the EVAL hold delay take 62 % of the time, and the trim window only 18 %. The goal of 1.5 ns needs about 0.35 ns from the output latch and buffer or from the hold delay, because the chosen code cannot come down by more than a unit or two. At -40 C the CI run gives 1.845 ns, split the same way within 25 ps a step.
 
 ## Crossings
 
@@ -81,22 +92,19 @@ The partition script, run on the typical macro run above, prints the wordline de
 
 ## Run times
 
-The CI run of commit 241a921 on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, eight cores) took 1605 s from start to end, of which `signoff run` took 1600 s. Its verdict was SIGNOFF OPEN with every failure on the open list. After the Q loads moved to their own supply, the CI run of commit 07ca527 took 1694 s with the same verdict, and changed only the power (159.9 uW), the standby current at ff (4.13 uA) and the least split (344.9 mV at sf). The table gives the sum over each bench's runs in the sign-off run of commit 241a921, each run taken from its deck to its log on one ngspice thread.
+The CI run of commit 8dd879a on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, eight cores) took 3193 s from start to end and 224.7 CPU-minutes of user time, with the extracted array in every macro run. It ended with SIGNOFF FAIL, on the wordline overlap read during the start from zero and on the bitcell fault (design failures below), and did not reach the array's own configuration. The table gives the sum of ngspice's elapsed time over each bench's runs in that run, where the deck prints it. The benches without a figure print no run statistics, and their share is the rest of the 224.7 minutes (about 50 CPU-minutes, mostly the 250 offset samples).
 
 | Bench | Runs | Sum of run times (s) |
 |---|---|---|
-| macro | 6 (tt, ss, ss at 125 C, ff, sf, fs) | 5831 |
-| offset | 250 (50 samples at five corners) | 2225 |
-| sae_delay | 5 | 1887 |
-| retention | 2 (ff, fs) | 1099 |
-| decoder | 5 | 338 |
-| precharge | 5 | 224 |
-| power | 1 (tt) | 50 |
-| snm | 250 (50 samples at five corners) | 44 |
-| standby | 1 (ff) | 38 |
-| sense, write | none, no row uses them | |
+| macro | 6 (tt, ss, ss at 125 C, ff, sf, fs) | 6136 |
+| retention | 2 (ff, fs) | 2361 |
+| planted fault on the sae_delay units (trim_read) | 5 | 1008 |
+| trim_read | 5 | 940 |
+| power | 1 (tt) | 184 |
+| standby | 1 (ff) | 55 |
+| offset, snm, sae_delay, precharge, decoder, bitcell fault (snm) | 250, 250, 5, 5, 5, 250 | not printed |
 
-That is 11,736 s, or about 196 CPU-minutes, for one sign-off run. A macro run takes 16 to 20 minutes on its own, so a machine with two cores would need well over an hour and a half. The sae_delay bench took 57 s at tt before it gained the array column for the split rate, and about 340 to 400 s a corner after, because the 128 cells are evaluated in each of its eight transients. In the separate `signoff sim` runs, the sense bench took 20 s and the write bench 2 s at tt.
+Against the first circuit's 196 CPU-minutes and 28 minutes, the sae_delay bench fell from 1887 s to about 72 s a corner, and trim_read and its fault added about 33 CPU-minutes. The macro runs cost 1,000 to 1,060 s each against 1,050 to 1,190 s before, so the extracted array did not lengthen them by more than a fifth, but the retention runs grew from 1,099 to 2,361 s. CI is over its budget of 180 CPU-minutes and 30 minutes on 8 cores, which signoff/pending records.
 
 ### Largest internal step of the macro run
 
