@@ -13,13 +13,13 @@ xarrayonly bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 bl
 * The precharge and column mux devices are typed here as kit devices at the sizes of their
 * blocks, because a block without a layout would leave the row on a schematic.
 .subckt column_load BL BLB PCHB SEL SELB DL DLB VDD VSS
-Xpull_bl BL PCHB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xpull_blb BLB PCHB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xequalise BL PCHB BLB VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xnbl BL SEL DL VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xpbl BL SELB DL VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnblb BLB SEL DLB VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xpblb BLB SELB DLB VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpull_bl BL PCHB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the precharge pull-up
+Xpull_blb BLB PCHB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ as the precharge pull-up
+Xequalise BL PCHB BLB VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ as the precharge equaliser
+Xnbl BL SEL DL VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as the column mux NMOS
+Xpbl BL SELB DL VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as the column mux PMOS
+Xnblb BLB SEL DLB VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ as the column mux NMOS
+Xpblb BLB SELB DLB VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as the column mux PMOS
 .ends column_load
 
 xcolumn0 bl0 blb0 pchb sel0 sel0b dl0 dlb0 vdd 0 column_load

@@ -219,6 +219,15 @@ def run_statistics(log_text):
     return found
 
 
+def report(folder, figures):
+    """Print the figures, with ngspice's run statistics where the run's log holds them."""
+    log = folder / "run.log"
+    if log.exists():
+        figures.update(run_statistics(log.read_text(errors="replace")))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 SEQUENCES = {"macro": pattern.macro_cycles, "retention": pattern.retention_cycles}
 
 
@@ -257,11 +266,7 @@ def main(argv):
     data = rawfile.read(folder / f"{bench}.raw")
     # only the macro deck saves EVAL and the sense amplifier outputs
     figures = measure(data, SEQUENCES[bench](), vdd, path=bench == "macro")
-    log = folder / "run.log"
-    if log.exists():
-        figures.update(run_statistics(log.read_text(errors="replace")))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(folder, figures)
 
 
 if __name__ == "__main__":

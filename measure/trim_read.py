@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import pattern, rawfile
-from measure.macro import INSTANCE, NS, MeasureError, crossing, decide, falling_clock, run_statistics, vector
+from measure.macro import INSTANCE, NS, MeasureError, crossing, decide, falling_clock, report, vector
 
 ONSET_MV = 5.0      # the split has begun once the least bit passes this
 
@@ -93,7 +93,7 @@ def measure(data, cycles, codes, vdd):
     for code in range(pattern.TRIM_CODES):
         figures[f"sae_code{code}_ns"] = sae_ns[code]
     figures["errors"] = sum(errors)
-    figures["split_code0_mv"] = max(splits[(word, 0)] for word in words)
+    figures["split_code0_mv"] = max((splits[(word, 0)] for word in words), key=abs)
     figures["code0_lead_ps"] = min(leads)
     figures["step_split_code0_mv"] = min(splits[(word, 1)] - splits[(word, 0)] for word in words)
     figures["step_split_min_mv"] = min(steps)
@@ -108,11 +108,7 @@ def main(argv):
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = rawfile.read(folder / "trim_read.raw")
     figures = measure(data, pattern.trim_read_cycles(), pattern.trim_read_codes(), vdd)
-    log = folder / "run.log"
-    if log.exists():
-        figures.update(run_statistics(log.read_text(errors="replace")))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(folder, figures)
 
 
 if __name__ == "__main__":

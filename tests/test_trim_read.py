@@ -75,6 +75,19 @@ def test_code0_split_takes_the_larger_read(late, early):
     assert result["code0_lead_ps"] == pytest.approx(-10.0 + 5.0 / 1.5, abs=0.5)
 
 
+@pytest.mark.parametrize("wrong", [ONES, ZEROS])
+def test_code0_split_keeps_a_wrong_way_read(wrong):
+    index = read_index(wrong, 0)
+    data = synthesize(sae_by_read={index: 0.47})
+    cycle = pattern.trim_read_cycles()[index]
+    t = data["time"] * 1e9
+    window = (t >= cycle.fall_ns) & (t < cycle.end_ns)
+    for bit in range(pattern.BITS):
+        dl, dlb = data[f"v(xmem.dl{bit})"], data[f"v(xmem.dlb{bit})"]
+        dl[window], dlb[window] = dlb[window].copy(), dl[window].copy()
+    assert figures(data)["split_code0_mv"] == pytest.approx(-30.0, abs=0.2)
+
+
 def test_one_short_step_sets_the_least():
     # SAE of the read of ONES at code 4 comes 20 ps early: step 3 to 4 is 45 mV, 4 to 5 is 105 mV
     data = synthesize(sae_by_read={read_index(ONES, 4): 0.42 + 4 * 0.05 - 0.02})

@@ -59,9 +59,9 @@ The macro, power, retention and standby benches run at the fixed trim code 4 unt
 | access_hot | 4.0 ns (stretch 3.0) | 1.848 ns | ss, 125 C | extracted | CI run of commit 8dd879a |
 | bitline_split, least | 90 mV | 246.3 mV at sf (tt 277.1) | all five | extracted | CI run of commit 8dd879a |
 | bitline_split_ss_hot | 90 mV | 236.0 mV | ss, 125 C | extracted | CI run of commit 8dd879a |
-| sa_offset, sigma of 50 | 15 mV | 7.11 mV (worst 7.73 at ff) | tt | schematic | sense amplifier unchanged; offset runs in the block notes |
-| read_snm, least of 50 | 100 mV | 228.0 mV (worst 151.6 at fs) | tt | schematic | bitcell unchanged; snm runs in the block notes |
-| power, average | 250 uW | 177.1 uW | tt | extracted | me-power-tt |
+| sa_offset, sigma of 50 | 15 mV | 7.68 mV, worst of five corners (tt 7.11 in the block notes) | all five | schematic | CI run of commit 8dd879a |
+| read_snm, least of 50 | 100 mV | 151.6 mV, worst of five corners (tt 228.0 in the block notes) | all five | schematic | CI run of commit 8dd879a |
+| power, average | 250 uW | 170.9 uW | tt | extracted | CI run of commit 8dd879a |
 | standby_stretch | 0.5 uA (stretch) | 4.45 uA, missed | ff | extracted | CI run of commit 8dd879a |
 | model_access | 10 % | not built | | | |
 | logic_bench, logic_reset, flow and slack rows | | not built | | | |
@@ -69,7 +69,11 @@ The macro, power, retention and standby benches run at the fixed trim code 4 unt
 | trim_code0_split (project) | within 5 mV | -0.19 to -0.26 mV | all five | extracted | x-trim_read-C |
 | trim_step_split (project) | 45 mV | 51.4 mV at ss (tt 72.2) | all five | extracted | x-trim_read-C |
 | sae_monotonic (project) | 1 | 1 | all five | schematic | x-sae_delay-C |
-| retention_ff, precharge_restore, decoder_rows, latch_gap, offset_repeat (project) | | in CI | | | CI run |
+| retention_ff (project) | 0 bits | 0 | ff, fs | extracted | CI run of commit 8dd879a |
+| precharge_restore (project) | 2.0 ns | 0.212 ns, worst of five corners | all five | extracted | CI run of commit 8dd879a |
+| decoder_rows (project) | 0 cycles | 0 | all five | schematic | CI run of commit 8dd879a |
+| latch_gap (project) | 0.05 ns | 0.102 ns, worst of five corners | all five | schematic | CI run of commit 8dd879a |
+| offset_repeat (project) | 0.1 mV | 0 in every sample | all five | schematic | CI run of commit 8dd879a |
 | array_split (array alone) | 300 ps | 92.0 ps at ss (tt 56.7) | tt, ss, ff | extracted | signoff run of the array configuration, block notes |
 
 At tt the SAE chain alone runs from 248.8 ps at code 0 to 683.2 ps at code 7, in steps of 57.5 to 73.0 ps. On the macro, code 0 fires SAE 46 to 105 ps before the data-line split begins, and each code above adds 51 to 177 mV of split (trim_read, design notes). At tt the slowest read splits into 0.317 ns to EVAL, 0.451 ns to the wordline, 0.661 ns to SAE, 0.742 ns to the first SA output and 1.158 ns to Q. The drawn array passes the kit's DRC and LVS, and the kit's own KLayout LVS deck matches it too (block notes, Bitcell, array and precharge). The extracted bitlines carry 9.6 to 10.2 fF and the wordlines 8.0 to 8.6 fF of wiring. The kit rule script gives 11.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 1.055 um as the least space beside a wide Metal3 line (0.24 um), and the array holds no line wide enough for the other wide-metal rules. Rows of the specification that are not met or not built yet are listed in signoff/pending with their reasons.

@@ -207,7 +207,7 @@ With the new SAE chain and the extracted array, the 0.5 ns step stopped the macr
 
 - Symptom: with the array's layout named in the macro configuration, every bench that presets the array (power, retention, standby, trim_read) stopped with ".ic syntax error" once the preset named the extracted nodes, and a test deck showed that ngspice drops an .ic on a missing node with only a warning when another node of the line exists.
 - Cause: the extraction is flat, so a cell's storage node is xcell_r0_c0_q, not the schematic's xcell_r0_c0.q.
-- Fix: the preset names the extracted nodes only, so a run on the cell netlist stops instead of running unpreset. The power bench at tt then gave 177.1 uW on the extracted array (run me-power-tt).
+- Fix: the preset names the extracted nodes only, so a run on the cell netlist stops instead of running unpreset. The power bench at tt then gave 177.1 uW on the extracted array, still at code 0 (run me-power-tt).
 
 ### Precharge bench probe lost with the wire segments
 
@@ -248,3 +248,15 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Symptom: the CI run of commit 8dd879a failed the planted fault bitcell_pulldown_access_width: no read_snm item went from pass to fail.
 - Cause: with the pull-down at the access width (cell ratio 1) the read SNM falls only to 104.3 mV, worst of 50 samples at fs, and 175.5 mV at tt (runs fb-fs and fb-tt, signoff sim of the snm bench on a copy with the patch), against 228.0 and 151.6 mV without it. The minimum pull-up and the 0.3 um access device keep the cell stable, so the 100 mV limit is not crossed.
 - Fix: none. The cell is not made weaker and the limit is not eased, so the fault stays in and is listed in signoff/pending as a miss until a row that can see it is built.
+
+### trim_read at ss stalled in its operating point
+
+- Symptom: the trim_read run at ss on the extracted array had not finished after 30 minutes and gave no figure (run x-trim_read-ss, the first of that name), while the other four corners took 150 to 300 CPU-seconds. A copy of the run was still going after 18 CPU-minutes (run conv-tr-ss), as was one with a 0.2 ns largest step (conv-trd-ss). Cut to 6, 24 and 35 ns, the same deck was still in gmin stepping after 2 CPU-minutes, with and without the checkerboard preset.
+- Cause: the operating point at -40 C (see Macro run stopped at the first clock edge).
+- Fix: the deck starts from zero (uic). The full ss run then took 200 s (probe deck u.sp) and 299 s in run x-trim_read-ss, with a code-0 split of -0.26 mV and a least step of 51.4 mV.
+
+### Crossing runs removed each other's project copies
+
+- Symptom: the retention run at fast_hot_low stopped after 1 s with a Python FileNotFoundError from signoff (run cross-retention-fast_hot_low, first of that name).
+- Cause: two crossings runners were started at once, and each rebuilds the scaled project copies under build/crossings, so one removed the tree the other was using.
+- Fix: one runner at a time. The retention run made again alone read all 128 bits back (crossings notes).
