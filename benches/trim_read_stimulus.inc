@@ -22,12 +22,17 @@ VCE CE_drive 0 PWL(
 + )
 RCE CE_drive CE 200
 VWE WE_drive 0 PWL(
-+ 0.000n {vdd} 20.000n {vdd} 20.100n 0 100.000n 0 100.100n {vdd} 110.000n {vdd}
-+ 110.100n 0 190.000n 0 190.100n {vdd}
++ 0.000n {vdd} 30.000n {vdd} 30.100n 0 190.000n 0 190.100n {vdd}
 + )
 RWE WE_drive WE 200
 VA0 A0_drive 0 PWL(
-+ 0.000n 0 10.000n 0 10.100n {vdd} 190.000n {vdd} 190.100n 0
++ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 30.000n 0
++ 30.100n {vdd} 40.000n {vdd} 40.100n 0 50.000n 0 50.100n {vdd} 60.000n {vdd}
++ 60.100n 0 70.000n 0 70.100n {vdd} 80.000n {vdd} 80.100n 0 90.000n 0
++ 90.100n {vdd} 100.000n {vdd} 100.100n 0 110.000n 0 110.100n {vdd} 120.000n {vdd}
++ 120.100n 0 130.000n 0 130.100n {vdd} 140.000n {vdd} 140.100n 0 150.000n 0
++ 150.100n {vdd} 160.000n {vdd} 160.100n 0 170.000n 0 170.100n {vdd} 180.000n {vdd}
++ 180.100n 0
 + )
 RA0 A0_drive A0 200
 VA1 A1_drive 0 PWL(
@@ -47,43 +52,58 @@ VA4 A4_drive 0 PWL(
 + )
 RA4 A4_drive A4 200
 VD0 D0_drive 0 PWL(
-+ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 110.000n 0
-+ 110.100n {vdd} 190.000n {vdd} 190.100n 0
++ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 40.000n 0
++ 40.100n {vdd} 50.000n {vdd} 50.100n 0 60.000n 0 60.100n {vdd} 70.000n {vdd}
++ 70.100n 0 80.000n 0 80.100n {vdd} 90.000n {vdd} 90.100n 0 100.000n 0
++ 100.100n {vdd} 110.000n {vdd} 110.100n 0 120.000n 0 120.100n {vdd} 130.000n {vdd}
++ 130.100n 0 140.000n 0 140.100n {vdd} 150.000n {vdd} 150.100n 0 160.000n 0
++ 160.100n {vdd} 170.000n {vdd} 170.100n 0 180.000n 0 180.100n {vdd} 190.000n {vdd}
++ 190.100n 0
 + )
 RD0 D0_drive D0 200
 VD1 D1_drive 0 PWL(
-+ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 110.000n 0
-+ 110.100n {vdd} 190.000n {vdd} 190.100n 0
++ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 40.000n 0
++ 40.100n {vdd} 50.000n {vdd} 50.100n 0 60.000n 0 60.100n {vdd} 70.000n {vdd}
++ 70.100n 0 80.000n 0 80.100n {vdd} 90.000n {vdd} 90.100n 0 100.000n 0
++ 100.100n {vdd} 110.000n {vdd} 110.100n 0 120.000n 0 120.100n {vdd} 130.000n {vdd}
++ 130.100n 0 140.000n 0 140.100n {vdd} 150.000n {vdd} 150.100n 0 160.000n 0
++ 160.100n {vdd} 170.000n {vdd} 170.100n 0 180.000n 0 180.100n {vdd} 190.000n {vdd}
++ 190.100n 0
 + )
 RD1 D1_drive D1 200
 VD2 D2_drive 0 PWL(
-+ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 110.000n 0
-+ 110.100n {vdd} 190.000n {vdd} 190.100n 0
++ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 40.000n 0
++ 40.100n {vdd} 50.000n {vdd} 50.100n 0 60.000n 0 60.100n {vdd} 70.000n {vdd}
++ 70.100n 0 80.000n 0 80.100n {vdd} 90.000n {vdd} 90.100n 0 100.000n 0
++ 100.100n {vdd} 110.000n {vdd} 110.100n 0 120.000n 0 120.100n {vdd} 130.000n {vdd}
++ 130.100n 0 140.000n 0 140.100n {vdd} 150.000n {vdd} 150.100n 0 160.000n 0
++ 160.100n {vdd} 170.000n {vdd} 170.100n 0 180.000n 0 180.100n {vdd} 190.000n {vdd}
++ 190.100n 0
 + )
 RD2 D2_drive D2 200
 VD3 D3_drive 0 PWL(
-+ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 110.000n 0
-+ 110.100n {vdd} 190.000n {vdd} 190.100n 0
++ 0.000n 0 10.000n 0 10.100n {vdd} 20.000n {vdd} 20.100n 0 40.000n 0
++ 40.100n {vdd} 50.000n {vdd} 50.100n 0 60.000n 0 60.100n {vdd} 70.000n {vdd}
++ 70.100n 0 80.000n 0 80.100n {vdd} 90.000n {vdd} 90.100n 0 100.000n 0
++ 100.100n {vdd} 110.000n {vdd} 110.100n 0 120.000n 0 120.100n {vdd} 130.000n {vdd}
++ 130.100n 0 140.000n 0 140.100n {vdd} 150.000n {vdd} 150.100n 0 160.000n 0
++ 160.100n {vdd} 170.000n {vdd} 170.100n 0 180.000n 0 180.100n {vdd} 190.000n {vdd}
++ 190.100n 0
 + )
 RD3 D3_drive D3 200
 .param stop_ns=200.0
 VTRIM0 TRIM0_drive 0 PWL(
-+ 0.000n 0 31.000n 0 31.100n {vdd} 41.000n {vdd} 41.100n 0 51.000n 0
-+ 51.100n {vdd} 61.000n {vdd} 61.100n 0 71.000n 0 71.100n {vdd} 81.000n {vdd}
-+ 81.100n 0 91.000n 0 91.100n {vdd} 101.000n {vdd} 101.100n 0 121.000n 0
-+ 121.100n {vdd} 131.000n {vdd} 131.100n 0 141.000n 0 141.100n {vdd} 151.000n {vdd}
-+ 151.100n 0 161.000n 0 161.100n {vdd} 171.000n {vdd} 171.100n 0 181.000n 0
-+ 181.100n {vdd} 191.000n {vdd} 191.100n 0
++ 0.000n 0 51.000n 0 51.100n {vdd} 71.000n {vdd} 71.100n 0 91.000n 0
++ 91.100n {vdd} 111.000n {vdd} 111.100n 0 131.000n 0 131.100n {vdd} 151.000n {vdd}
++ 151.100n 0 171.000n 0 171.100n {vdd} 191.000n {vdd} 191.100n 0
 + )
 RTRIM0 TRIM0_drive TRIM0 200
 VTRIM1 TRIM1_drive 0 PWL(
-+ 0.000n 0 41.000n 0 41.100n {vdd} 61.000n {vdd} 61.100n 0 81.000n 0
-+ 81.100n {vdd} 101.000n {vdd} 101.100n 0 131.000n 0 131.100n {vdd} 151.000n {vdd}
-+ 151.100n 0 171.000n 0 171.100n {vdd} 191.000n {vdd} 191.100n 0
++ 0.000n 0 71.000n 0 71.100n {vdd} 111.000n {vdd} 111.100n 0 151.000n 0
++ 151.100n {vdd} 191.000n {vdd} 191.100n 0
 + )
 RTRIM1 TRIM1_drive TRIM1 200
 VTRIM2 TRIM2_drive 0 PWL(
-+ 0.000n 0 61.000n 0 61.100n {vdd} 101.000n {vdd} 101.100n 0 151.000n 0
-+ 151.100n {vdd} 191.000n {vdd} 191.100n 0
++ 0.000n 0 111.000n 0 111.100n {vdd} 191.000n {vdd} 191.100n 0
 + )
 RTRIM2 TRIM2_drive TRIM2 200

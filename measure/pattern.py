@@ -166,24 +166,26 @@ TRIM_READ_WORD = 31     # row 15 and column 7 hold the bitline and wordline ends
 
 
 def trim_read_operations():
-    """The inverse of the checkerboard word, then the word itself, each read once at every code."""
-    word = TRIM_READ_WORD
-    operations = [idle(), write(word, inverse(word))]
-    operations += [read(word, inverse(word)) for _ in range(TRIM_CODES)]
-    operations.append(write(word, checkerboard(word)))
-    operations += [read(word, checkerboard(word)) for _ in range(TRIM_CODES)]
+    """The far word and its pair neighbour written with the inverse of the checkerboard, which
+    flips both, then read back to back at every code. The two hold inverse data, so Q changes
+    on every read that is right."""
+    far = TRIM_READ_WORD
+    near = far ^ 1
+    operations = [idle(), write(far, inverse(far)), write(near, inverse(near))]
+    for _ in range(TRIM_CODES):
+        operations += [read(far, inverse(far)), read(near, inverse(near))]
     operations.append(idle())
     return operations
 
 
 def trim_read_codes():
-    """TRIM code of every trim_read cycle; each read steps the code, others hold it at 0."""
+    """TRIM code of every trim_read cycle; each pair of reads steps the code, others hold it at 0."""
     codes = []
-    code = 0
+    reads = 0
     for kind, _, _ in trim_read_operations():
         if kind == "read":
-            codes.append(code)
-            code = (code + 1) % TRIM_CODES
+            codes.append(reads // 2)
+            reads += 1
         else:
             codes.append(0)
     return codes

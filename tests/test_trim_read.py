@@ -39,7 +39,7 @@ def test_known_answer():
     assert result["step_split_max_mv"] == pytest.approx(75.0, abs=0.2)
     assert result["step_split_code0_mv"] == pytest.approx(30.0, abs=0.2)
     assert result["code0_lead_ps"] == pytest.approx(30.0 + 5.0 / 1.5, abs=0.5)
-    assert result["sae_code3_ns"] == pytest.approx(0.57, abs=1e-3)
+    assert result["sae_code3_ns"] == pytest.approx(0.57, abs=2e-3)  # one 2 ps sample of the falling clock
     assert result["errors"] == 0
 
 
