@@ -140,6 +140,85 @@ def kit_values(geometry, current, swing):
     return values, sources
 
 
+# COLUMN PERIPHERY
+# While a read develops, the cell discharges its bitline and, through the open column mux and the
+# sense amplifier's isolation device, the data line and the latch node behind it. Each entry is
+# one device terminal on that path: junction and overlap for a drain or source, the whole gate
+# for a gate.
+PERIPHERY = [
+    ("cells/precharge.sp", "Xpull_bl0", "drain"),
+    ("cells/precharge.sp", "Xequalise0", "drain"),
+    ("cells/column_mux.sp", "Xnbl0", "drain"),
+    ("cells/column_mux.sp", "Xpbl0", "drain"),
+    ("cells/column_mux.sp", "Xnbl0", "source"),
+    ("cells/column_mux.sp", "Xpbl0", "source"),
+    ("cells/column_mux.sp", "Xnbl1", "source"),
+    ("cells/column_mux.sp", "Xpbl1", "source"),
+    ("cells/write_driver.sp", "Xnpull_dl", "drain"),
+    ("cells/sense_amp.sp", "Xpiso", "drain"),
+    ("cells/sense_amp.sp", "Xpiso", "source"),
+    ("cells/sense_amp.sp", "Xnlatch", "drain"),
+    ("cells/sense_amp.sp", "Xplatch", "drain"),
+    ("cells/sense_amp.sp", "Xnlatchb", "gate"),
+    ("cells/sense_amp.sp", "Xplatchb", "gate"),
+    ("cells/sense_amp.sp", "Xpoutb", "gate"),
+    ("cells/sense_amp.sp", "Xnoutb", "gate"),
+]
+DATA_LINE_WIRE = [("cells/column_mux.sp", "Cdl0_near"), ("cells/column_mux.sp", "Cdl0_far")]
+MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def instance_line(root, path, name):
+    for line in (root / path).read_text().splitlines():
+        if line.split()[:1] == [name]:
+            return line.split("$")[0].split()
+    raise ValueError(f"{name} not found in {path}")
+
+
+def periphery_capacitance(root):
+    """Capacitance the discharging bitline carries beyond its cells, in farads, with the terms
+    by device."""
+    mos = MOS_PARAMETERS.read_text()
+    terms = []
+    for path, name, terminal in PERIPHERY:
+        words = instance_line(root, path, name)
+        model = MODELS[words[5]]
+        sizes = {key: spice_number(value) for key, value in (word.split("=") for word in words[6:])}
+        oxide = EPSILON_0 * model_parameter(mos, model, "epsroxo") / model_parameter(mos, model, "toxo")
+        if terminal == "gate":
+            value = oxide * sizes["w"] * sizes["l"]
+        else:
+            area, perimeter = (sizes["ad"], sizes["pd"]) if terminal == "drain" else (sizes["as"], sizes["ps"])
+            value = (model_parameter(mos, model, "cjorbot") * area + model_parameter(mos, model, "cjorsti") * perimeter
+                     + oxide * model_parameter(mos, model, "lov") * sizes["w"])
+        terms.append((f"{name} {terminal}", value))
+    for path, name in DATA_LINE_WIRE:
+        terms.append((f"{name} wire", spice_number(instance_line(root, path, name)[3])))
+    return sum(value for _, value in terms), terms
+
+
+def wordline_rise(raw_path, vdd):
+    """Wordline from half VDD to 90 % on the first read of the typical macro run."""
+    from measure import pattern, rawfile
+    data = rawfile.read(raw_path)
+    time = data["time"]
+    cycle = next(c for c in pattern.macro_cycles() if c.kind == "read")
+    wordline = data[f"v(xmem.wl{cycle.address >> 1})"]
+    half = first_crossing(time, wordline, vdd / 2, cycle.fall_ns * 1e-9)
+    high = first_crossing(time, wordline, 0.9 * vdd, half) if half is not None else None
+    if None in (half, high):
+        raise RuntimeError(f"{raw_path}: the first read's wordline does not rise")
+    return high - half
+
+
 def table_text(values, bits):
     lines = [f"{'columns':>8} {'rows':>5} {'t_row ps':>10} {'t_col ps':>10} {'total ps':>10}"]
     for columns, rows, t_row, t_col, total in partitions(values, bits):
@@ -218,8 +297,8 @@ def drawn_array(root):
     return module
 
 
-RAW_PLACES = ["build/signoff/sram32x4/spec/macro/tt/macro.raw",
-              "build/signoff/sram32x4.sim.macro/spec/macro/tt/macro.raw"]
+RAW_PLACES = ["build/signoff/sram32x4/spec/macro/tt/macro/macro.raw",
+              "build/signoff/sram32x4.sim.macro/spec/macro/tt/macro/macro.raw"]
 SWING = 0.1   # the split the sense amplifier is given, volts
 BITS = 128
 
@@ -268,12 +347,23 @@ def main(argv):
     length = array.COLUMNS * array.CELL_W + array.PORT_STUB
     print(f"drawn wordline: {length:.2f} um of {geometry.wordline_layer} at {array.WIRE:.2f} um, "
           f"{values.row_resistance * length / array.CELL_W:.1f} ohm, t_row {built[2] * 1e12:.3f} ps")
+    periphery, terms = periphery_capacitance(root)
+    cells = values.column_capacitance * 16
+    t_col_periphery = (cells + periphery) * SWING / current
+    print(f"column periphery on the discharging line: {periphery * 1e15:.2f} fF beside {cells * 1e15:.2f} fF "
+          f"of cells, t_col {t_col_periphery * 1e12:.1f} ps")
+    for name, value in terms:
+        print(f"  {name:24s} {value * 1e15:7.3f} fF")
     raw = next((root / place for place in RAW_PLACES if (root / place).exists()), None)
     if raw is None:
         print("no typical macro run found (make macro); simulated delays not shown")
         return 1
     t_col_sim = simulated_bitline_delay(raw, 1.2, SWING)
-    print(f"typical macro run ({raw.relative_to(root)}): t_col {t_col_sim * 1e12:.1f} ps")
+    rise = wordline_rise(raw, 1.2)
+    print(f"typical macro run ({raw.relative_to(root)}): wordline half to 90 % {rise * 1e12:.1f} ps")
+    print(f"t_col, wordline at half VDD to {SWING * 1000:.0f} mV at the sense amplifier: equations "
+          f"{built[3] * 1e12:.1f} ps, with the periphery {t_col_periphery * 1e12:.1f} ps, and with the "
+          f"wordline's rise {(t_col_periphery + rise) * 1e12:.1f} ps; simulated {t_col_sim * 1e12:.1f} ps")
     return 0
 
 

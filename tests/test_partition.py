@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 from model import partition
@@ -40,3 +42,30 @@ def test_kit_parameter_reader_fails_on_a_missing_name():
 def test_kit_parameter_reader_takes_the_quoted_factor_value():
     text = ".model m psp103va type = +1\n+ toxo          =  '2.2404e-09*scale'  epsroxo = 3.9\n"
     assert partition.model_parameter(text, "m", "toxo") == pytest.approx(2.2404e-9, rel=1e-9, abs=0)
+
+
+def test_spice_numbers():
+    assert partition.spice_number("1.02p") == pytest.approx(1.02e-12)
+    assert partition.spice_number("3u") == pytest.approx(3e-6)
+    assert partition.spice_number("37.5") == pytest.approx(37.5)
+    with pytest.raises(ValueError):
+        partition.spice_number("3 u")
+
+
+def test_missing_periphery_device_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/sense_amp.sp").write_text(".subckt sense_amp DL\n.ends\n")
+    with pytest.raises(ValueError):
+        partition.instance_line(tmp_path, "cells/sense_amp.sp", "Xpiso")
+
+
+def test_periphery_gate_term_is_the_whole_gate():
+    root = pathlib.Path(__file__).parent.parent
+    total, terms = partition.periphery_capacitance(root)
+    mos = partition.MOS_PARAMETERS.read_text()
+    model = "sg13g2_lv_nmos_psp"
+    oxide = partition.EPSILON_0 * partition.model_parameter(mos, model, "epsroxo") / partition.model_parameter(
+        mos, model, "toxo")
+    assert dict(terms)["Xnlatchb gate"] == pytest.approx(oxide * 2.4e-6 * 0.3e-6, rel=1e-6)
+    assert total == pytest.approx(sum(value for _, value in terms))
+    assert 20e-15 < total < 80e-15
