@@ -4,7 +4,7 @@ GENERATED := cells/sram_array.sp cells/row_decoder.sp benches/macro_stimulus.inc
 	benches/power_stimulus.inc benches/standby_stimulus.inc benches/trim_read_stimulus.inc benches/checkerboard_ic.inc \
 	benches/array_checkerboard_ic.inc
 
-.PHONY: all setup netlists gds array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean
+.PHONY: all setup netlists gds array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params
 
 all: netlists
 
@@ -63,6 +63,20 @@ macro: setup netlists
 
 partition: setup
 	$(PYTHON) -m model.partition
+
+# TRIM SEARCH
+# The logic bench's typical case reads the model parameters of one typical model bench run.
+model-params: setup netlists gds
+	signoff sim signoff/sram32x4.toml model --corner tt -j 1 --out build/runs/model-params
+	mkdir -p model/params
+	{ echo "# typed out by make model-params from the model bench at tt (build/runs/model-params); do not edit"; \
+		cat build/runs/model-params/spec/model/tt/model.params; } > model/params/tt.params
+
+logic:
+	$(PYTHON) tb/run_logic.py
+
+flow:
+	sh flow/trim_search/run.sh
 
 # CROSSINGS
 # Run by hand once before the corners close, never from CI. JOBS runs share the cores, one

@@ -11,7 +11,9 @@ sram32x4 retention bench: checkerboard preset, one read, CLK parked low for 20 u
 .option rshunt=1e12
 
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmem.SAE) v(xmem.DL0) v(xmem.DL1) v(xmem.DL2) v(xmem.DL3) v(xmem.DLB0) v(xmem.DLB1) v(xmem.DLB2) v(xmem.DLB3) v(xmem.WL0) v(xmem.WL1) v(xmem.WL2) v(xmem.WL3) v(xmem.WL4) v(xmem.WL5) v(xmem.WL6) v(xmem.WL7) v(xmem.WL8) v(xmem.WL9) v(xmem.WL10) v(xmem.WL11) v(xmem.WL12) v(xmem.WL13) v(xmem.WL14) v(xmem.WL15)
-.tran 50p {stop_ns*1e-9} 0 1n
+* The largest internal step of 5 ns lets the 20 us park go in long steps; the reads are still
+* held to the clock's breakpoints and the truncation error.
+.tran 50p {stop_ns*1e-9} 0 5n
 
 .control
 set filetype=binary

@@ -37,7 +37,7 @@ module sram32x4 (
   // PARAMETER FILE
   task automatic load(input string path);
     int fd, count, code;
-    string name;
+    string name, rest;
     bit [9:0] seen;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -45,7 +45,9 @@ module sram32x4 (
     offset_mean_mv = 0.0;
     while ($fscanf(fd, "%s", name) == 1) begin
       count = 1;
-      if (name == "clk_start_ns") begin
+      if (name.substr(0, 0) == "#") begin
+        void'($fgets(rest, fd));
+      end else if (name == "clk_start_ns") begin
         count = $fscanf(fd, "%f", clk_start_ns);
         seen[0] = 1;
       end else if (name == "start_sae_ns") begin

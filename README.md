@@ -2,7 +2,7 @@
 
 sram32x4 is a 128-bit SRAM hard macro, 32 words of 4 bits, on IHP SG13G2 sg13_lv devices. It holds the calibration constants of an energy-metering microcontroller and works from -40 to 125 C at 1.08 to 1.32 V with a 100 MHz clock. The sense-enable timing is set by a 3-bit trim code on pins, so a production march test can pick the shortest code that still reads right and add two guard codes.
 
-Every block is a hand-written SPICE subcircuit. The 16 by 8 bitcell array is drawn by a klayout.db script (doc/array_layout.png), checked by the kit's DRC and by LVS, and every macro bench simulates its extracted capacitance. The other blocks are simulated on their schematics. The timed model and the trim search logic are not built yet, so the benches run at the fixed trim code 4.
+Every block is a hand-written SPICE subcircuit. The 16 by 8 bitcell array is drawn by a klayout.db script (doc/array_layout.png), checked by the kit's DRC and by LVS, and every macro bench simulates its extracted capacitance. The other blocks are simulated on their schematics. A timed real-number SystemVerilog model of the macro (model/sram32x4.sv) takes its parameters from macro simulations at the same corner, and the trim search (rtl/trim_search.sv) runs on it in Icarus to pick the code that the transistor macro is then run at. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -80,14 +80,14 @@ At tt the SAE chain alone runs from 248.8 ps at code 0 to 683.2 ps at code 7, in
 
 ## Set-up and tests
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and the sign-off tool `signoff`, which are on the design machine, plus the Python packages in requirements.txt (NumPy, pytest and the klayout module). Two commands do all the set-up and the work:
+The project needs ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and the sign-off tool `signoff`, which are on the design machine, plus the Python packages in requirements.txt. Two commands do all the set-up and the work:
 
 ```
 make macro    # the typical macro run: prints errors, access_ns, split_mv and the run statistics
 make test     # netlist check, pytest cases, kit rule script, signoff run on every configuration, partition script
 ```
 
-Other targets: `make gds` draws the array into build/gds, `make array_lvs` runs the kit's own KLayout LVS deck on it, `make array_png` redraws doc/array_layout.png, `make rules` measures the kit's latch-up and wide-metal rules on the drawn array, and `make crossings` runs the short benches at the crossings of the supply, temperature and wire corners. The crossings are never run by CI.
+Other targets: `make gds` draws the array into build/gds, `make array_lvs` runs the kit's own KLayout LVS deck on it, `make array_png` redraws doc/array_layout.png, `make rules` measures the kit's latch-up and wide-metal rules on the drawn array, and `make crossings` runs the short benches at the crossings of the supply, temperature and wire corners. `make logic` runs the trim search's testbench and reset test on the model, `make flow` takes the trim search through the kit's OpenROAD flow, and `make model-params` types out the model's typical parameter file (model/params/tt.params) from a typical model bench run. The crossings, the production trim sweep and the chosen-code spread are never run by CI; their targets are listed in the datasheet.
 
 `make test` runs `signoff run` on signoff/sram32x4.toml and on signoff/sram_array.toml, the array alone. The last line of each is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
 
@@ -100,7 +100,10 @@ Other targets: `make gds` draws the array into build/gds, `make array_lvs` runs 
 | crossings | the crossings configuration, kept out of signoff so that CI never runs it |
 | benches | ngspice decks, one a bench, and the stimulus files typed out by scripts/gen_stimulus.py |
 | measure | post-processing of the macro, retention, trim_read, decoder and butterfly runs |
-| model | the partition script, which redoes the delay equations of the reference paper for this kit |
+| model | the timed SystemVerilog model, its parameter extraction, the command that runs the model and macro benches, and the partition script, which redoes the delay equations of the reference paper for this kit |
+| rtl, tb | the trim search and its testbench and reset test |
+| flow | the trim search's configuration and script for the kit's OpenROAD flow |
+| production | the production trim sweep's configuration, kept out of signoff like the crossings |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests | pytest cases, their inputs and the planted faults |
 | doc | design review, design notes, block notes and the array layout plot |

@@ -16,9 +16,43 @@ The trim window was moved so that code 0 fails at every corner (finding F1 of th
 
 Code 0 fires SAE before the split begins at every corner, 46 to 105 ps ahead of its onset, and its split stays under 0.4 mV. On the array without wire loads the lead was 29 to 68 ps (trim-trim_read runs), so the extracted bitlines and wordline moved the onset later by about 20 to 35 ps. Every step above code 0 adds at least 51 mV, and the least sits at ss and sf. The errors at code 0 are the four bits whose data matches the sign of the residual split, which is the same for both words.
 
-At tt the split first passes three sigma of the SA offset at tt (3 x 7.11 = 21.3 mV) at code 2 (84.0 mV), so the macro, power, retention and standby benches run at code 4 until the model's search picks a code for each corner. On the schematic array without wire loads the same rule gave code 3 (trim-trim_read-tt), which is why the first runs of the macro at code 3 were stopped and made again at code 4.
+At tt the split first passes three sigma of the SA offset at tt (3 x 7.11 = 21.3 mV) at code 2 (84.0 mV), so the macro, power, retention and standby benches ran at code 4 until the model's search could pick a code for each corner. The macro now runs at the code the search picks, which is 4 at every corner (below), and the power, retention and standby decks keep code 4. On the schematic array without wire loads the same rule gave code 3 (trim-trim_read-tt), which is why the first runs of the macro at code 3 were stopped and made again at code 4.
 
 The planted fault (each unit's switch on VSS past its starving device) gave a least step of 14.7 mV at ss on the extracted array (copy of the project with the patch, run fault-ss), so trim_step_split fails there.
+
+## Timed model and trim search
+
+The model (model/sram32x4.sv) times a read as CLK falling to START, START to SAE at the code on TRIM, and SAE to Q at 90 %. Each of its four sense amplifiers draws one offset from a fixed seed, and a bit reads right only when the split at SAE beats that offset in the data's direction. Energy is counted per read, write and idle cycle, with the supply current of a settled idle cycle as leakage. Every term comes from the model command (`python3 -m model.bench`), which runs trim_read on the whole macro with the extracted array and a 10-sample offset draw at the corner of the run, writes the parameter file, and runs the search on the model in Icarus. The control and decoder path is read from the same trim_read run (CLK to START), and SAE to Q is timed inside the macro, with the real SAE driver, four sense amplifiers and the kit inverter on Q (finding G1).
+
+trim_read now writes the far word (row 15, column 7) and its pair neighbour (column 6) with the inverse of the checkerboard and reads them back to back at every code. The two hold inverse data, so Q changes on every read that is right and SAE to Q can be timed at each code. A code whose reads are wrong borrows SAE to Q from the next code above that has a clean read.
+
+Before the model was folded into the macro command we checked that its terms add up to the macro's access.
+
+| Corner | CLK to START | START to SAE, code 4 | SAE to Q, code 4 | Sum (ns) | trim_read far word (ns) | Whole macro run (ns) | Error |
+|---|---|---|---|---|---|---|---|
+| tt | 0.138 | 0.510 | 0.497 | 1.145 | 1.142 | 1.158 (CI run of commit 8dd879a) | -1.1 % |
+| ss, -40 C | 0.201 | 0.838 | 0.789 | 1.828 | 1.824 | 1.846 (m-macro-ss) | -0.9 % |
+| ss, 125 C | | | | 1.803 | | 1.848 (m-macro-ss) | -2.4 % |
+
+The tt terms are from run m-model-tt and the ss terms from m-macro-ss (`signoff sim signoff/sram32x4.toml model --corner tt` and `... macro --corner ss -j 2`, 2026-12-25). The model is a few per cent fast at ss, 125 C, because the slowest read of the whole run is not the far word.
+
+The model bench at the five corners (runs sheet-model-C, `signoff sim signoff/sram32x4.toml model --corner C -j 1`, 2026-12-25) gives the following. Offsets are the 10-sample draw of that run, and the search draws its four offsets from seed 1.
+
+| Corner | Split at code 0 (mV) | Code-0 lead on the onset (ps) | Least step (mV) | Offset mean, sigma (mV) | First error-free code | Chosen code | Guard split (mV) | Model access (ns) | Error against trim_read |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.32 | 59.0 | 74.1 | -1.2, 8.3 | 2 | 4 | 192.6 | 1.145 | 0.26 % |
+| ss | -0.33 | 98.9 | 47.8 | -1.8, 7.2 | 2 | 4 | 171.3 | 1.828 | 0.22 % |
+| ff | -0.23 | 46.3 | 64.7 | -1.0, 9.1 | 2 | 4 | 190.3 | 0.836 | 0.01 % |
+| sf | -0.28 | 94.5 | 53.3 | -1.9, 7.7 | 2 | 4 | 169.4 | 1.456 | 0.01 % |
+| fs | -0.26 | 60.1 | 73.3 | -1.2, 8.1 | 2 | 4 | 173.0 | 1.459 | 0.01 % |
+
+Code 0 fails at every corner and code 1, with 8 to 11 mV of split, fails against the part's offsets at every corner, so the search settles on code 2 and picks code 4 everywhere. That is also the fixed code the macro ran at before the model existed. The least step at ss fell from 51.4 to 47.8 mV with the new sequence, because the least is now taken over two columns.
+
+The model's access row (model_access) compares the model with the far word's reads at the chosen code in the same trim_read run, so it checks that the model's equations reproduce the transistors' timing. The macro command adds the project row model_access_macro against the worst read of the whole macro run at the chosen code.
+
+### Planted sae_delay fault on the model
+
+With every unit's switch on VSS past its starving device, the first error-free code moves from 2 to 3 and the guard split falls from 192.6 to 111.3 mV at tt, from 171.3 to 103.8 mV at ss and from 190.3 to 101.9 mV at ff (runs fault-model-C on a copy with the patch). trim_read's least step falls to 12.7, 14.6 and 6.1 mV, so trim_step_split catches the fault at every one of those corners, but the guard split stays above 90 mV. The shrunk unit is still 30 to 55 ps at these corners, and two of them sit on the steep part of the discharge, so the guard split the model adds does not fall as far as finding G4 expected. The design is not weakened and the limit is not eased, so the second fault entry stays in and is listed in signoff/pending as a miss.
 
 ## Macro runs on the extracted array
 
@@ -120,6 +154,24 @@ ngspice takes the .tran step as its largest internal step, so `.tran 50p STOP` w
 The iterations fell to 0.64 to 0.68 of the 50 ps run, access moved by 5 ps or less and the split by 3.5 mV or less. The trim_read bench keeps the 50 ps step, because it reads splits of a few millivolts at code 0.
 
 With the new SAE chain and the extracted array, the 0.5 ns step stopped the macro run at tt and at ss, 125 C (see Macro run stopped at the first clock edge, below), so the macro deck now takes 0.2 ns and starts from zero. On the first 30 ns of the macro deck at tt, 0.2 ns took 1,243 iterations and 321 timepoints against 2,184 and 710 with the 50 ps step (runs conv-d-tt and conv-b, copies of the macro deck cut to 30 ns, from the operating point).
+
+### Solver options for the CPU budget
+
+The macro deck of the CI run of commit 8dd879a at tt, on the extracted array at code 4, was cut to its first 300 ns (writes only) and to its first 700 ns (the 32 writes and 18 reads), and run with other options. The runs were plain ngspice in /tmp on 2026-12-25 while other runs shared the cores, so the CPU seconds compare only within a column. The last three columns are from the 700 ns runs: the worst access of the reads, the least split at SAE and the latest SAE after CLK falls.
+
+| Options | 300 ns: iterations | CPU (s) | 700 ns: iterations | CPU (s) | Access (ns) | Split (mV) | SAE (ps) |
+|---|---|---|---|---|---|---|---|
+| gear, 0.2 ns, Sparse 1.3 (the deck as it was) | 14,399 | 176 | 36,496 | 515 | 1.158 | 282.0 | 661.0 |
+| gear, 0.2 ns, KLU | 14,399 | 135 | | | | | |
+| trap, 0.2 ns, Sparse | 12,319 | 149 | | | | | |
+| gear, 0.2 ns, abstol 1e-10, vntol 1e-5 | 13,928 | 164 | | | | | |
+| gear, 0.2 ns, trtol 20 | 11,466 | 140 | | | | | |
+| gear, 0.5 ns, KLU | 12,936 | 123 | 33,664 | 363 | 1.148 | 282.0 | 659.2 |
+| gear, 0.5 ns, KLU, trtol 20 | 10,513 | 105 | 27,071 | 298 | 1.114 | 237.6 | 626.9 |
+| trap, 0.5 ns, KLU | 10,718 | 103 | 27,922 | 300 | 1.210 | 341.0 | 687.5 |
+| trap, 0.5 ns, KLU, trtol 20 | 9,464 | 94 | lost a clock edge | | | | |
+
+KLU takes the same iterations as Sparse in about three quarters of the time. The 0.5 ns step moves access by 10 ps and SAE by 2 ps. A looser truncation error and the trapezoidal rule each move SAE by 25 to 35 ps and the split by 45 to 60 mV, so neither was kept. The configuration now gives KLU to every deck, the macro deck takes 0.5 ns (and Sparse, see Macro deck stopped at sf under KLU), and the retention deck takes 5 ns as its largest step, so its 20 us park goes in long steps. The retention deck at ff with KLU and 5 ns read all 128 bits back in 27,159 iterations and 319 s, against 58,647 iterations in the CI run of commit 8dd879a (run R2 in /tmp). With the model in the macro command, each macro run also carries trim_read and the offset draw, about 280 CPU-seconds.
 
 ## Design failures
 
@@ -260,3 +312,47 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Symptom: the retention run at fast_hot_low stopped after 1 s with a Python FileNotFoundError from signoff (run cross-retention-fast_hot_low, first of that name).
 - Cause: two crossings runners were started at once, and each rebuilds the scaled project copies under build/crossings, so one removed the tree the other was using.
 - Fix: one runner at a time. The retention run made again alone read all 128 bits back (crossings notes).
+
+### Wrong-bit count of the model off by a factor
+
+- Symptom: a short Icarus test of the model read 3 wrong bits in one read and counted 12.
+- Cause: Icarus 13 gives a wrong result for `wrong_bits += $countones(value ^ stored)` on an int.
+- Fix: the bits are compared one at a time in a loop. The same test then counted 3.
+- Run: Icarus test of model/sram32x4.sv with a hand parameter file, 2026-12-25.
+
+### Parameter names not matched in the model
+
+- Symptom: the model stopped at time 0 on a valid parameter file, and vvp printed operand width mismatches for every name.
+- Cause: Icarus 13 does not compare string variables in a case statement.
+- Fix: the parameter names are matched with an if chain on string equality.
+- Run: the same Icarus test, 2026-12-25.
+
+### Macro deck stopped at sf under KLU
+
+- Symptom: with KLU in the configuration's options, the macro deck at sf, -40 C stopped at 0.33 ns with "Timestep too small, trouble with node clk" (run m-macro-sf). The same deck with Sparse 1.3 ran through, with both 0.5 and 0.2 ns as its largest step, and KLU stopped at the same time with either step. An initial condition on CLK did not help (30 ns copies of that deck, /tmp runs a to f).
+- Cause: the start from zero at -40 C. The two solvers pivot differently, and the first large step from the all-zero state fails under KLU. trim_read starts from zero too, and ran through under KLU at all five corners (runs sheet-model-C).
+- Fix: the macro deck sets `.option sparse` after the configuration's options. The other decks keep KLU.
+
+### Power grid rings did not fit the trim search block
+
+- Symptom: the flow stopped in the power grid with PDN-0351 (rings 6.4 by 5.9 um too big) with a core margin of 10 um.
+- Cause: the platform's ring needs the margin it was set up with.
+- Fix: the platform's margin of 17.5 um.
+
+### Flow slacks read as zero
+
+- Symptom: the first timing script printed all four slacks as 0.0000, which would have met the slack rows whose limit is 0.
+- Cause: OpenSTA's worst slack is in seconds and was printed with four decimals.
+- Fix: the slack is scaled to ns, and the figure script refuses a slack that is not finite or above 100 ns, since an unconstrained design reports infinite slack. OpenSTA here has no -corner on report_worst_slack, so each timing session loads one corner, and its fanout violation count crashed unless report_check_types ran first.
+
+### Trim search compared Q in its own cycle
+
+- Symptom: with Q allowed 2.5 ns after CLK falls, the slow corner's setup slack was 0.984 ns with 1.65 ns of compare logic after Q, so the specification's access of 4 ns would have left about -0.5 ns (by hand from that run).
+- Cause: Q came straight into the compare logic.
+- Fix: Q is captured in a flop with nothing in front of it and compared one cycle later. Each code then takes 130 cycles.
+
+### Reset test saw unknown flops before the first clock
+
+- Symptom: the reset test counted unknown outputs after reset on a design whose flops all have an asynchronous reset.
+- Cause: an initial value of 0 on rst_n in its declaration gives no falling edge, so the flops stayed unknown until the first clock edge.
+- Fix: the test drives rst_n from x to 0 at 0.2 ns.
