@@ -34,14 +34,14 @@ PLAN = [
     ("offset", 5, CROSSINGS),
     ("write", 0, CROSSINGS),
     ("sae_delay", 0, CROSSINGS),
-    ("trim_read", 0, CROSSINGS),
+    ("model", 0, CROSSINGS),
     ("retention", 0, CROSSINGS),
     ("power", 0, CROSSINGS),
     ("standby", 0, CROSSINGS),
 ]
 
 # Rough CPU minutes a run, for the order of the queue
-LENGTH = {"retention": 10, "sae_delay": 6, "trim_read": 6, "decoder": 1, "power": 1, "precharge": 1, "standby": 1}
+LENGTH = {"retention": 10, "sae_delay": 6, "model": 6, "decoder": 1, "power": 1, "precharge": 1, "standby": 1}
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 ELEMENT = re.compile(r"^([RrCc]\S*)(\s+\S+\s+\S+\s+)(\S+)(.*)$")
