@@ -4,7 +4,7 @@ GENERATED := cells/sram_array.sp cells/row_decoder.sp benches/macro_stimulus.inc
 	benches/power_stimulus.inc benches/standby_stimulus.inc benches/trim_read_stimulus.inc benches/checkerboard_ic.inc \
 	benches/array_checkerboard_ic.inc
 
-.PHONY: all setup netlists gds array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params
+.PHONY: all setup netlists gds array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params plots spread production
 
 all: netlists
 
@@ -77,6 +77,24 @@ logic:
 
 flow:
 	sh flow/trim_search/run.sh
+
+# DATASHEET
+# Plots and the chosen-code spread are made from named runs, and the production sweep runs its own;
+# none of them is run by CI. MODEL_RUNS are model bench runs, one a corner.
+MODEL_RUNS ?= $(foreach corner,tt ss ff sf fs,build/runs/sheet-model-$(corner))
+SNM_RUN ?= build/runs/sheet-snm-fs
+OFFSET_RUN ?= build/runs/sheet-offset-tt
+
+plots: setup
+	$(PYTHON) scripts/plot_trim.py $(MODEL_RUNS)
+	$(PYTHON) scripts/plot_butterfly.py $(SNM_RUN)
+	$(PYTHON) scripts/plot_offset.py $(OFFSET_RUN)
+
+spread: setup
+	$(PYTHON) scripts/spread.py -j 3 $(MODEL_RUNS)
+
+production: setup netlists gds
+	$(PYTHON) scripts/production_sweep.py -j 3
 
 # CROSSINGS
 # Run by hand once before the corners close, never from CI. JOBS runs share the cores, one

@@ -63,7 +63,9 @@ for any of them.
      - moderate
      - A part whose first error-free code is 6 or 7 gets one or no guard code and no flag.
      - The trim search flags a short guard above code 5 and a failure with no error-free code.
-     - Not covered yet. It comes with the trim search and its logic bench.
+     - Logic bench (``tb/run_logic.py``, row ``logic_bench``): cases with the first error-free
+       code at 0, 1, 5, 6 and 7 and with none, checking the chosen code and both flags. The
+       planted fault ``trim_search_one_guard`` is caught by it.
    * - R8
      - serious
      - The 128-cycle macro run takes 20 to 28 CPU-minutes, past the default run limit.
@@ -93,7 +95,9 @@ for any of them.
        at a supply and temperature extreme is never seen.
      - Rows that hold the code found at the production trim point, for each process corner at the
        supply and temperature extremes, with zero errors and 90 mV of split.
-     - Not covered yet. It comes with the model and the trim search.
+     - Production trim sweep (``make production``, results in the datasheet) at the four supply and
+       temperature ends of every process corner, and the project rows ``production_errors`` and
+       ``production_split`` at the worst point found there.
    * - C3
      - serious
      - An offset bisection by alterparam and reset can redraw the mismatch at each step and report
@@ -116,8 +120,8 @@ for any of them.
        timing limit.
      - SAE is budgeted from the intended split, and a row requires code 0 to fail and the first
        error-free code to lie between 1 and 5.
-     - Code 0 half: trim_read and row ``trim_code0_split`` at every corner. The first error-free
-       code on the model comes with the model and the trim search.
+     - Row ``trim_code0_split`` at every corner, and row ``first_code`` (the search on the model
+       finds its first error-free code between 1 and 5) at every corner, both on the model bench.
    * - F1
      - serious
      - At code 0 the split at SAE is already 344 to 427 mV at every corner, because the SAE base
@@ -125,8 +129,8 @@ for any of them.
      - START is a NAND of the buffered clock, latched CE and latched read, ahead of EVAL's hold
        delay. The replica driver and wordline stay in the base, and no multiplexer sits on the
        code-0 path.
-     - trim_read bench at every corner. Project rows ``trim_code0_split`` (at most 5 mV) and
-       ``trim_step_split`` (at least 45 mV).
+     - trim_read on the whole macro, inside the model bench at every corner. Project rows
+       ``trim_code0_split`` (at most 5 mV) and ``trim_step_split`` (at least 45 mV).
    * - F2
      - moderate
      - The sae_delay bench carries a full array column in each of its eight transients, 31 of
@@ -166,31 +170,38 @@ for any of them.
        faster than the macro, so model_access fails.
      - SAE to Q is measured inside the macro with the real SAE driver, four SAs and the kit
        inverter on Q, and the model's terms must add up to the macro's access first.
-     - Not covered yet. It comes with the model. The macro bench already prints the slowest
-       read's path times (``path_sae_ns``, ``path_q_ns``).
+     - The model's terms come from trim_read on the whole macro, and they were added up against
+       the macro's access at tt and ss before the model was folded in (design notes, Timed model
+       and trim search). Row ``model_access`` at every corner and project rows
+       ``model_access_macro`` and ``model_access_macro_ss_hot`` against the whole macro run.
    * - G2
      - serious
      - Benches share no results, so every macro command would rerun the search's parameter decks.
      - One command bench a corner runs the parameter decks once for the search, the model and the
        macro.
-     - Not covered yet. It comes with the model.
+     - The macro command (``python3 -m model.bench macro``) runs trim_read, the offset draw, the
+       search on the model and the macro deck in one run a corner. CI's time is in the design notes.
    * - G3
      - serious
      - The sae_delay bench's column has an ideal wordline source, so its code-0 split reads about
        0 mV even for a chain that fires far too late.
      - The split at each code is measured on the real path by trim_read.
-     - trim_read bench and row ``trim_code0_split``. On the first circuit's chain it read the
-       code-0 split far above 5 mV (design notes, Code 0 leaves no read margin to find).
+     - trim_read inside the model bench and row ``trim_code0_split``. On the first circuit's chain
+       it read the code-0 split far above 5 mV (design notes, Code 0 leaves no read margin to
+       find).
    * - G4
      - serious
      - A starving device four times too wide moves the step too little for any row to see.
      - The planted fault wires each unit's switch to VSS past its starving device.
-     - Planted fault ``sae_unit_switch_to_vss``, caught by ``trim_step_split``. The entry caught
-       by the split of the model's guard codes comes with the model.
+     - Planted fault ``sae_unit_switch_to_vss``, caught by ``trim_step_split``. The second entry,
+       ``sae_unit_switch_to_vss_model``, aims at ``guard_split`` on the model, which stays at 101.9
+       to 111.3 mV with the patch, because the shrunk unit is still 30 to 55 ps. It is listed as a
+       miss (design notes, Planted sae_delay fault on the model).
    * - G5
      - moderate
      - With code 0 at 10 mV, half of all parts pass code 0, and a chain scaled with the cut leaves
        fs behind the onset.
      - Code 0 leads the split's onset at every corner, with tt about 30 ps ahead.
-     - Row ``trim_code0_split`` at all five corners. The model's search failing code 0 comes with
-       the model.
+     - Row ``trim_code0_split`` at all five corners, and row ``first_code`` (at least 1) on the
+       model's search at all five corners. The chosen-code spread over 1,000 model parts a corner
+       has no part passing code 0 (datasheet).
