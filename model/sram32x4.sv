@@ -21,7 +21,7 @@ module sram32x4 (
   real sae_q_ns [CODES];            // SAE rising to Q valid, by code
   real offset_mean_mv;              // optional, zero if absent
   real offset_sigma_mv;
-  real read_pj, write_pj, idle_pj;  // supply energy of one cycle
+  real read_pj, write_pj, idle_pj;  // supply energy of one cycle, less leakage
   real leak_ua;
   real vdd;
 

@@ -48,42 +48,48 @@ The host drives inputs on the rising edge of CLK and samples Q on the next risin
 
 ## Results
 
-The macro, power, retention and standby benches run at the fixed trim code 4 until the model's search picks a code for each corner. Code 2 is the first whose split at tt beats three sigma of the SA offset at tt (21.3 mV), and two guard codes are added. Every macro bench simulates the capacitance extracted from the drawn array, and every other block its schematic, so a figure marked extracted below is from the macro with the extracted array. The runs named below are `signoff sim signoff/sram32x4.toml BENCH --corner C -j 1` (or `-j 2`) on 2026-12-25, and the sign-off run in CI of the commit that carries this table, whose figures are in the design notes (Run times). Sampled rows use 50 mismatch samples with fixed seeds. None of these is from the model.
+The macro runs at the code the trim search picks on the model at each corner, which is code 4 at every corner (code 2 is the first that reads without error, and two guard codes are added). The power, retention and standby decks hold code 4. Every macro-level bench simulates the capacitance extracted from the drawn array and every other block its schematic, so a figure marked extracted below is from the macro with the extracted array, and a figure marked model is from the SystemVerilog model with parameters from trim_read at the same corner. Figures are from the CI run of commit 36f74b5 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, 2026-12-25) unless another run is named. Sampled rows use 50 mismatch samples with fixed seeds. The datasheet (doc/datasheet.md) holds the same table with the read margin, the production trim sweep and the chosen-code spread over 1,000 model parts a corner.
 
-| Row | Limit | Value | Corner | Source | Run |
-|---|---|---|---|---|---|
-| function_tt, errors | 0 bits | 0 | tt | extracted | x-macro-tt |
-| function, errors | 0 bits | 0 at every corner | all five | extracted | CI run of commit 8dd879a |
-| function_ss_hot, errors | 0 bits | 0 | ss, 125 C | extracted | x-macro-ss |
-| access_cold | 4.0 ns (stretch 3.0) | 1.845 ns | ss, -40 C | extracted | CI run of commit 8dd879a |
-| access_hot | 4.0 ns (stretch 3.0) | 1.848 ns | ss, 125 C | extracted | CI run of commit 8dd879a |
-| bitline_split, least | 90 mV | 246.3 mV at sf (tt 277.1) | all five | extracted | CI run of commit 8dd879a |
-| bitline_split_ss_hot | 90 mV | 236.0 mV | ss, 125 C | extracted | CI run of commit 8dd879a |
-| sa_offset, sigma of 50 | 15 mV | 7.68 mV, worst of five corners (tt 7.11 in the block notes) | all five | schematic | CI run of commit 8dd879a |
-| read_snm, least of 50 | 100 mV | 151.6 mV, worst of five corners (tt 228.0 in the block notes) | all five | schematic | CI run of commit 8dd879a |
-| power, average | 250 uW | 170.9 uW | tt | extracted | CI run of commit 8dd879a |
-| standby_stretch | 0.5 uA (stretch) | 4.45 uA, missed | ff | extracted | CI run of commit 8dd879a |
-| model_access | 10 % | not built | | | |
-| logic_bench, logic_reset, flow and slack rows | | not built | | | |
-| wordline_overlap (project) | 10 % | 2.22 % at ff (tt 1.69) | tt, ss, ff | extracted | raw files of the CI run of commit 8dd879a, read after the start-up cycle |
-| trim_code0_split (project) | within 5 mV | -0.19 to -0.26 mV | all five | extracted | x-trim_read-C |
-| trim_step_split (project) | 45 mV | 51.4 mV at ss (tt 72.2) | all five | extracted | x-trim_read-C |
-| sae_monotonic (project) | 1 | 1 | all five | schematic | x-sae_delay-C |
-| retention_ff (project) | 0 bits | 0 | ff, fs | extracted | CI run of commit 8dd879a |
-| precharge_restore (project) | 2.0 ns | 0.212 ns, worst of five corners | all five | extracted | CI run of commit 8dd879a |
-| decoder_rows (project) | 0 cycles | 0 | all five | schematic | CI run of commit 8dd879a |
-| latch_gap (project) | 0.05 ns | 0.102 ns, worst of five corners | all five | schematic | CI run of commit 8dd879a |
-| offset_repeat (project) | 0.1 mV | 0 in every sample | all five | schematic | CI run of commit 8dd879a |
-| array_split (array alone) | 300 ps | 92.0 ps at ss (tt 56.7) | tt, ss, ff | extracted | signoff run of the array configuration, block notes |
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| function_tt, function, function_ss_hot: errors | 0 bits | 0 at every corner and at ss, 125 C | all five, ss at 125 C | extracted |
+| access_cold | 4.0 ns (stretch 3.0) | 1.846 ns | ss, -40 C | extracted |
+| access_hot | 4.0 ns (stretch 3.0) | 1.848 ns | ss, 125 C | extracted |
+| bitline_split, least | 90 mV | 244.6 mV at sf (tt 274.5) | all five | extracted |
+| bitline_split_ss_hot | 90 mV | 240.3 mV | ss, 125 C | extracted |
+| sa_offset, sigma of 50 | 15 mV | 7.68 mV at ff, worst of five corners | all five | schematic |
+| read_snm, least of 50 | 100 mV | 151.6 mV at fs, worst of five corners | all five | schematic |
+| power, average | 250 uW | 170.9 uW | tt | extracted |
+| standby_stretch | 0.5 uA (stretch) | 4.45 uA, missed (array 1.16 uA) | ff | extracted |
+| model_access | 10 % | 0.26 % at tt, worst of five corners | all five | model against extracted |
+| logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | | logic on the model |
+| flow_violations | 0 | 0 | | flow |
+| setup and hold slack, slow and fast | 0 ns | 1.075 and 0.293 ns slow, 1.038 and 0.124 ns fast | flow's own corners | flow |
+| model_access_macro (project) | 10 % | 0.94 % at ss, 2.44 % at ss, 125 C | all five, ss at 125 C | model against extracted |
+| first_code (project) | 1 to 5 | 2 at every corner | all five | model |
+| guard_split (project) | 90 mV | 169.4 mV at sf (tt 192.6) | all five | model |
+| trim_code0_split (project) | within 5 mV | -0.23 to -0.33 mV | all five | extracted |
+| trim_step_split (project) | 45 mV | 47.8 mV at ss (tt 74.1) | all five | extracted |
+| production_errors, production_split (project) | 0 bits, 90 mV | 0 bits, 211.3 mV | sf, 1.08 V, 125 C | extracted |
+| wordline_overlap (project) | 10 % | 2.22 % at ff | tt, ss, ff | extracted |
+| retention_ff (project) | 0 bits | 0 | ff, fs | extracted |
+| sae_monotonic (project) | 1 | 1 | all five | schematic |
+| precharge_restore (project) | 2.0 ns | 0.212 ns at ss | all five | extracted |
+| decoder_rows (project) | 0 cycles | 0 | all five | schematic |
+| latch_gap (project) | 0.05 ns | 0.102 ns at ff | all five | schematic |
+| offset_repeat (project) | 0.1 mV | 0 in every sample | all five | schematic |
+| array_split (array alone) | 300 ps | 92.0 ps at ss (42.6 to 92.0) | tt, ss, ff | extracted |
 
-At tt the SAE chain alone runs from 248.8 ps at code 0 to 683.2 ps at code 7, in steps of 57.5 to 73.0 ps. On the macro, code 0 fires SAE 46 to 105 ps before the data-line split begins, and each code above adds 51 to 177 mV of split (trim_read, design notes). At tt the slowest read splits into 0.317 ns to EVAL, 0.451 ns to the wordline, 0.661 ns to SAE, 0.742 ns to the first SA output and 1.158 ns to Q. The drawn array passes the kit's DRC and LVS, and the kit's own KLayout LVS deck matches it too (block notes, Bitcell, array and precharge). The extracted bitlines carry 9.6 to 10.2 fF and the wordlines 8.0 to 8.6 fF of wiring. The kit rule script gives 11.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 1.055 um as the least space beside a wide Metal3 line (0.24 um), and the array holds no line wide enough for the other wide-metal rules. Rows of the specification that are not met or not built yet are listed in signoff/pending with their reasons.
+signoff prints the rows of the macro, model and production commands as met "on the schematic", because it does not look into a command. Those commands simulate the netlist signoff writes for them, whose sram_array is the one extracted from the drawn array, so the table marks them extracted.
+
+At ss the slowest read goes 0.475 ns to EVAL, 0.692 ns to the wordline, 1.042 ns to SAE, 1.176 ns to the first SA output and 1.846 ns to Q. On the macro, code 0 fires SAE 46 to 99 ps before the data-line split begins, and each code above adds at least 47.8 mV of split. The model's access is within 2.5 % of the whole macro run at every corner. The drawn array passes the kit's DRC and LVS, and the kit's own KLayout LVS deck matches it too (block notes, Bitcell, array and precharge). The kit rule script gives 11.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 1.055 um as the least space beside a wide Metal3 line (0.24 um), and the array holds no line wide enough for the other wide-metal rules. Of the four planted faults, the sae_delay unit fault is caught by trim_step_split, the array spacing fault by the array's DRC and the one-guard-code fault by logic_bench. The bitcell fault and the sae_delay fault's second entry, aimed at the model's guard split, are not caught, and both are listed in signoff/pending with their figures. Rows and items of the specification that are not met are listed there with their reasons.
 
 ## Set-up and tests
 
 The project needs ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` and the sign-off tool `signoff`, which are on the design machine, plus the Python packages in requirements.txt. Two commands do all the set-up and the work:
 
 ```
-make macro    # the typical macro run: prints errors, access_ns, split_mv and the run statistics
+make macro    # the typical macro run at the searched code: prints errors, access_ns, split_mv, the chosen code and the model's access
 make test     # netlist check, pytest cases, kit rule script, signoff run on every configuration, partition script
 ```
 

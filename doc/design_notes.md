@@ -94,6 +94,34 @@ The slowest read of the ss run at 125 C (run x-macro-ss, ss_temp_125, the same a
 
 The output stage and the EVAL hold delay take 62 % of the time, and the trim window only 18 %. The goal of 1.5 ns needs about 0.35 ns from the output latch and buffer or from the hold delay, because the chosen code cannot come down by more than a unit or two. At -40 C the CI run gives 1.845 ns, split the same way within 25 ps a step.
 
+## Standby stretch
+
+The standby stretch row (0.5 uA at ff, 1.32 V, 125 C, clock stopped high, CE low) reads 4.45 uA on the committed design. Each block was given its own supply source in a copy of the standby deck, and each device's current was taken from its terminal currents, on the tree of commit a96974f at code 4 with Q, A, D and WE at 0 (about 98 CPU-seconds a run). The block currents add up to the measured 4.451 uA.
+
+| Block | Current (nA) | Largest parts |
+|---|---|---|
+| Array | 1164 | about 9.1 nA a cell |
+| sae_delay | 832 | seven unit restoring PMOS (275), eight merge PMOS (170), unit switches (130), SAE driver PMOS (121), TRIM decode (75) |
+| row_decoder | 820 | sixteen wordline-driver PMOS (437), predecode drivers (181), address latches (83), predecode NAND2s (72) |
+| control | 548 | EVAL driver PMOS (98), PCHB NAND PMOS (102), WEN driver (51), clock buffer (51), latch outputs (45), START driver (33) |
+| write drivers | 496 | data-line pull-downs on precharged lines (215), their gate drivers (170) |
+| output buffers | 369 | Q driver PMOS with Q at 0 (109), hold latch and dummy (97), enable driver (77), delayed-SAE chain (61) |
+| sense amplifiers | 185 | output PMOS (122), tails (57) |
+| column mux and precharge | 39 | |
+
+At ff, 125 C and 1.32 V, a 1 um PMOS at zero gate voltage leaks 15.1 nA at 0.13 um, 8.4 at 0.15, 4.2 at 0.2 and 2.4 at 0.3 um, while its current at ss halves from 0.13 to 0.3 um. An NMOS leaks more as it gets longer (7.1 nA at 0.13 um, 21 at 0.2, 37 at 0.3, 46.5 at 0.5), from the reverse short-channel effect, so only stacking helps the NMOS. Two devices in series leak 1.57 nA (NMOS) and 4.58 nA (PMOS).
+
+Three attempts were made on copies of the tree of commit a96974f, each building on the one before.
+
+| Attempt | Change | Standby, array, periphery (uA) | Binding rows run |
+|---|---|---|---|
+| base | | 4.451, 1.164, 3.288 | |
+| 1 | PMOS at 0.3 um on nodes that switch only while CLK is high or stay static (latches, select drivers, LE complements, predecode, mux select complements, write data latch, TRIM decode); the PCHB NAND's untimed pull-up cut to 0.5 by 0.3 um | 3.976, 1.164, 2.812 | decoder at ss and ff met (latch_gap 0.156 and 0.088 ns); trim_read at ss met (least step 49.9 mV) |
+| 2 | plus a 16 um header gated by LE on the sixteen wordline-driver PMOS | 3.597, 1.164, 2.433 | trim_read at ss missed trim_step_split (43.0 mV), because the wordline came about 9 ps later |
+| 3 | plus an 8 um header gated by START on the seven unit pull-ups, longer units, and a 3 um header gated by LE on each write driver's gate drivers | 3.244, 1.164, 2.081 | trim_read met at all five corners (least step 50.2 mV at ss); sense at ss, retention at ff and the macro at ss met (access 1.886 and 1.892 ns against 1.845 and 1.848); power at tt 182.5 uW against 170.9 |
+
+None of the three reaches the stretch goal, because the array alone draws 1.16 uA against 0.5 uA, and the cell is not changed for a stretch row. The best figure, 3.24 uA, is from attempt 3 on a copy (runs sb-a3b-C). It is not taken into the design: its idle unit-header rail floats up to 1.39 V at ss, -40 C, about 0.3 V above VDD, it adds 41 ps of access at ss and 11.5 uW at tt, the sae_delay fault's least step rises from 14.7 to 35.9 mV at ss, and each attempt would need the whole corner set run again. Attempt 1 alone gains 0.48 uA with the fewest side effects and is the one to take up when the periphery is next changed. The row stays printed with the committed design's figure, and signoff/pending holds it with the best figure.
+
 ## Crossings
 
 The short benches ran once at the crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, slow with best-case wires and fast with worst-case wires) with `make crossings`, outside CI. The crossings notes hold every figure and failure. In short:
@@ -125,6 +153,21 @@ The retention bench (`signoff sim signoff/sram32x4.toml retention --corner CORNE
 The partition script, run on the typical macro run above, prints the wordline delay to the far column as 0.2 ps and the bitline delay to a 100 mV split as 87.4 ps. Its equations give 0.05 ps and 15 ps for the built 16 by 8 array and choose 32 columns by 4 rows for 128 bits. The bitline figure of the equations is low, because they take the full read current into the bitline capacitance alone. The simulated delay runs from the wordline at half VDD, so it also holds the rest of the wordline's rise, and the split is read at the sense amplifier behind the column mux and the data line.
 
 ## Run times
+
+The CI run of commit 36f74b5 on 2026-12-25 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, eight cores, timed with `time`) took 2876 s from start to end and 237.1 CPU-minutes (235.5 user and 1.6 system). It ended SIGNOFF OPEN on sram32x4, with only the two listed fault misses open, and SIGNOFF PASS on the array. Two ngspice runs of a standby study shared the cores for its first 20 minutes. The spec group took 2131 s and the faults 710 s. The table gives each run's wall time from its folder's first and last file, and the macro deck's own elapsed time.
+
+| Bench | Runs | Wall a run (s) | Of which the macro deck (s) |
+|---|---|---|---|
+| macro (trim_read, offset draw, search, macro deck) | 6 | 1354 to 1491 | 1064 to 1179 |
+| model (trim_read, offset draw, search) | 5 | 265 to 290 | |
+| production (trim_read and offset draw at 1.2 V, 25 C, search, trim_read at the end) | 1 | 363 | |
+| retention | 2 (ff, fs) | 271 and 262 (ngspice analysis) | |
+| power | 1 (tt) | 64 (ngspice analysis) | |
+| standby | 1 (ff) | 27 (ngspice analysis) | |
+
+The longest run, the macro command at ss, took 24.9 minutes, under the 30 minutes a run. The whole of CI is over its budget of 220 CPU-minutes by about 17 minutes. The six macro commands take about 140 of the 237 CPU-minutes, and the two entries of the sae_delay fault rerun the model bench at five corners each, about 47 more. The retention runs fell from 1,180 to about 270 s each with the 5 ns largest step. What was tried on the macro deck is in the table below (Solver options for the CPU budget). The next step is the macro deck itself, because a macro command at 0.2 ns or 0.5 ns still costs 17 to 19 CPU-minutes under load.
+
+### Earlier runs
 
 The CI run of commit 8dd879a on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME, eight cores) took 3193 s from start to end and 224.7 CPU-minutes of user time, with the extracted array in every macro run. It ended with SIGNOFF FAIL, on the wordline overlap read during the start from zero and on the bitcell fault (design failures below), and did not reach the array's own configuration. The table gives the sum of ngspice's elapsed time over each bench's runs in that run, where the deck prints it. The benches without a figure print no run statistics, and their share is the rest of the 224.7 minutes (about 50 CPU-minutes, mostly the 250 offset samples).
 
@@ -356,3 +399,15 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Symptom: the reset test counted unknown outputs after reset on a design whose flops all have an asynchronous reset.
 - Cause: an initial value of 0 on rst_n in its declaration gives no falling edge, so the flops stayed unknown until the first clock edge.
 - Fix: the test drives rst_n from x to 0 at 0.2 ns.
+
+### Wordline-driver header cost the step split at ss
+
+- Symptom: with a header gated by LE on the wordline-driver PMOS (standby attempt 2), trim_read at ss gave a least step of 42.9 mV, then 43.0 mV with the header widened from 8 to 16 um (runs sb-a2-trim_read-ss on a copy).
+- Cause: the wordline rose about 9 ps later, so the split's onset moved against SAE, and the least step (codes 5 to 6) falls where the split rate sags at ss. About 8 mV of step was lost.
+- Fix: none within attempt 2. Attempt 3 lengthened the units and met the row again, but was not taken into the design (Standby stretch).
+
+### Unit header on the code-0 path
+
+- Symptom: with the merge pull-ups also behind the unit header (first version of standby attempt 3), code 0 fired SAE 40 ps later at ss, a lead of 74.5 ps (run sb-a3-trim_read-ss on a copy).
+- Cause: the code-0 path runs through a merge pull-up.
+- Fix: the merges were put back on VDD, which gave 371.9 ps at code 0 against 371.8 on a chain-only deck.
