@@ -50,6 +50,10 @@ Code 0 fails at every corner and code 1, with 8 to 11 mV of split, fails against
 
 The model's access row (model_access) compares the model with the far word's reads at the chosen code in the same trim_read run, so it checks that the model's equations reproduce the transistors' timing. The macro command adds the project row model_access_macro against the worst read of the whole macro run at the chosen code.
 
+### Production trim sweep
+
+`make production` (runs production-C, 2026-12-25, 4,642 CPU-seconds) searched each process corner at 1.2 V and 25 C, where it chose code 4 at every corner, and read trim_read at that code at 1.08 and 1.32 V, each at -40 and 125 C. All 20 points read with zero errors. The least split is 211.3 mV, at sf, 1.08 V and 125 C, and a part trimmed to code 3 would keep 136.9 mV there. No point failed. Every point with the split at every code is in the notes Production trim sweep, and the CI rows production_errors and production_split hold the sf point (0 bits and 211.3 mV in the CI run of commit 36f74b5).
+
 ### Planted sae_delay fault on the model
 
 With every unit's switch on VSS past its starving device, the first error-free code moves from 2 to 3 and the guard split falls from 192.6 to 111.3 mV at tt, from 171.3 to 103.8 mV at ss and from 190.3 to 101.9 mV at ff (runs fault-model-C on a copy with the patch). trim_read's least step falls to 12.7, 14.6 and 6.1 mV, so trim_step_split catches the fault at every one of those corners, but the guard split stays above 90 mV. The shrunk unit is still 30 to 55 ps at these corners, and two of them sit on the steep part of the discharge, so the guard split the model adds does not fall as far as finding G4 expected. The design is not weakened and the limit is not eased, so the second fault entry stays in and is listed in signoff/pending as a miss.
