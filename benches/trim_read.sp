@@ -1,4 +1,4 @@
-sram32x4 trim_read bench: the far word and its inverse read at every trim code
+sram32x4 trim_read bench: the far word and its pair neighbour, holding inverse data, read at every trim code
 .include $ROOT/cells/sram32x4.sp
 .include $ROOT/benches/trim_read_stimulus.inc
 .include $ROOT/benches/checkerboard_ic.inc

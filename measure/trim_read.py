@@ -76,7 +76,7 @@ def measure(data, cycles, codes, vdd):
 
     words = sorted({word for word, _ in splits})
     if len(words) != 2 or words[0] ^ words[1] != pattern.FULL:
-        raise MeasureError("the reads must hold one word and its inverse")
+        raise MeasureError("the reads must hold one data word and its inverse")
     for word in words:
         for code in range(pattern.TRIM_CODES):
             if (word, code) not in splits:

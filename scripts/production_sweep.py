@@ -148,8 +148,8 @@ def notes(results, wires):
         "production/production.toml. At each corner it runs trim_read and the 10-sample offset draw at "
         f"{vdd:g} V and {temp:g} C, runs the trim search on the model made from them, and then runs "
         "trim_read at the chosen code at 1.08 and 1.32 V, each at -40 and 125 C. trim_read reads the far "
-        "word and its inverse, so the split below is the least over the four bits and both words, and the errors count the "
-        "bits of those two reads that are wrong or undecided.",
+        "word and its pair neighbour, which hold inverse data, so the split below is the least over the four bits and "
+        "both words, and the errors count the bits of those reads that are wrong or undecided.",
         "",
         "Each sign-off corner keeps its process and its interconnect corner through the sweep, so only the "
         "supply and the temperature move. The ss and ff corners select the kit's wcs and bcs resistor and "

@@ -139,7 +139,7 @@ The split at code 1 is 8.3 to 18.3 mV, one to two sigma of the offset, so parts 
 
 ## Access, power and standby
 
-Access runs from CLK falling to the last bit of Q at 90 % of its swing into the kit inverter. The model adds CLK to START, START to SAE at the code and SAE to Q, each measured on trim_read at the same corner, and the trim_read column is the slowest read of trim_read at the chosen code. The access rows of the specification are judged on the whole macro run at the chosen code, the last column (CI 36f74b5). The model is within 2.5 % of it at every corner.
+Access runs from CLK falling to the last bit of Q at 90 % of its swing into the kit inverter. The model adds CLK to START, START to SAE at the code and SAE to Q, each measured on trim_read at the same corner (runs sheet-model-C), and the trim_read column is the slowest read of trim_read at the chosen code. The access rows of the specification are judged on the whole macro run at the chosen code, the last column (CI 36f74b5). The model is within 2.5 % of it at every corner.
 
 | Corner | Chosen code | CLK to START (ns) | CLK to SAE (ns) | Model access (ns) | trim_read access (ns) | Model against trim_read (%) | Macro access (ns) |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ Access runs from CLK falling to the last bit of Q at 90 % of its swing into the 
 | sf | 4 | 0.158 | 0.835 | 1.456 | 1.456 | 0.007 | 1.459 |
 | fs | 4 | 0.174 | 0.831 | 1.459 | 1.459 | 0.012 | 1.469 |
 
-Average power over read 1, read 0, write 1 and write 0 at 100 MHz is a row at tt only. The model's figure at the chosen code is given at every corner, from the supply energy of each operation on trim_read and the leakage in its last idle cycle.
+Average power over read 1, read 0, write 1 and write 0 at 100 MHz is a row at tt only. The model's figure at the chosen code is given at every corner, from the supply energy of each operation on trim_read and the leakage in its last idle cycle (runs sheet-model-C), and the transistor figure is the power row (CI 36f74b5).
 
 | Corner | Read (pJ) | Write (pJ) | Leakage term (uA) | Model power (uW) | Transistor power (uW) |
 |---|---|---|---|---|---|

@@ -54,6 +54,10 @@ The model's access row (model_access) compares the model with the far word's rea
 
 `make production` (runs production-C, 2026-12-25, 4,642 CPU-seconds) searched each process corner at 1.2 V and 25 C, where it chose code 4 at every corner, and read trim_read at that code at 1.08 and 1.32 V, each at -40 and 125 C. All 20 points read with zero errors. The least split is 211.3 mV, at sf, 1.08 V and 125 C, and a part trimmed to code 3 would keep 136.9 mV there. No point failed. Every point with the split at every code is in the notes Production trim sweep, and the CI rows production_errors and production_split hold the sf point (0 bits and 211.3 mV in the CI run of commit 36f74b5).
 
+### Trim search through the flow
+
+The trim search goes through the kit's stock OpenROAD flow with both Liberty corners for repair and a 10 ns clock, with Q allowed the specification's 4.0 ns after CLK falls. After routing, one OpenROAD session a corner times it with a 5 % derate on a nominal extraction from the flow's own rules file, since the flow has no per-corner wire model. Run m-flow (`signoff sim signoff/sram32x4.toml flow --corner tt -j 1`, 2026-12-25, 78 CPU-seconds) and the CI run of commit 36f74b5 gave 0 violations, setup and hold slack of 1.075 and 0.293 ns at slow_1p08V_125C and 1.038 and 0.124 ns at fast_1p32V_m40C.
+
 ### Planted sae_delay fault on the model
 
 With every unit's switch on VSS past its starving device, the first error-free code moves from 2 to 3 and the guard split falls from 192.6 to 111.3 mV at tt, from 171.3 to 103.8 mV at ss and from 190.3 to 101.9 mV at ff (runs fault-model-C on a copy with the patch). trim_read's least step falls to 12.7, 14.6 and 6.1 mV, so trim_step_split catches the fault at every one of those corners, but the guard split stays above 90 mV. The shrunk unit is still 30 to 55 ps at these corners, and two of them sit on the steep part of the discharge, so the guard split the model adds does not fall as far as finding G4 expected. The design is not weakened and the limit is not eased, so the second fault entry stays in and is listed in signoff/pending as a miss.
@@ -385,24 +389,28 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Symptom: the flow stopped in the power grid with PDN-0351 (rings 6.4 by 5.9 um too big) with a core margin of 10 um.
 - Cause: the platform's ring needs the margin it was set up with.
 - Fix: the platform's margin of 17.5 um.
+- Run: the first flow run of the trim search on a copy of the tree in /tmp, 2026-12-25; its log was not kept in the project.
 
 ### Flow slacks read as zero
 
 - Symptom: the first timing script printed all four slacks as 0.0000, which would have met the slack rows whose limit is 0.
 - Cause: OpenSTA's worst slack is in seconds and was printed with four decimals.
 - Fix: the slack is scaled to ns, and the figure script refuses a slack that is not finite or above 100 ns, since an unconstrained design reports infinite slack. OpenSTA here has no -corner on report_worst_slack, so each timing session loads one corner, and its fanout violation count crashed unless report_check_types ran first.
+- Run: the first timing script on the routed trim search in a copy of the tree in /tmp, 2026-12-25; tests/test_flow_figures.py now holds the refusals.
 
 ### Trim search compared Q in its own cycle
 
 - Symptom: with Q allowed 2.5 ns after CLK falls, the slow corner's setup slack was 0.984 ns with 1.65 ns of compare logic after Q, so the specification's access of 4 ns would have left about -0.5 ns (by hand from that run).
 - Cause: Q came straight into the compare logic.
 - Fix: Q is captured in a flop with nothing in front of it and compared one cycle later. Each code then takes 130 cycles.
+- Run: the flow on the first RTL in a copy of the tree in /tmp, 2026-12-25, with Q allowed 2.5 ns; the -0.5 ns at 4.0 ns is arithmetic on that run, not a run of its own.
 
 ### Reset test saw unknown flops before the first clock
 
 - Symptom: the reset test counted unknown outputs after reset on a design whose flops all have an asynchronous reset.
 - Cause: an initial value of 0 on rst_n in its declaration gives no falling edge, so the flops stayed unknown until the first clock edge.
-- Fix: the test drives rst_n from x to 0 at 0.2 ns.
+- Fix: the test drives rst_n from x to 0 at 0.2 ns. With one register's reset removed on a copy, the test then counted 13 unknown outputs, and 0 on the committed RTL.
+- Run: the reset test in Icarus (tb/trim_search_reset_tb.sv) on 2026-12-25.
 
 ### Wordline-driver header cost the step split at ss
 
