@@ -4,7 +4,7 @@ GENERATED := cells/sram_array.sp cells/row_decoder.sp benches/macro_stimulus.inc
 	benches/power_stimulus.inc benches/standby_stimulus.inc benches/trim_read_stimulus.inc benches/checkerboard_ic.inc \
 	benches/array_checkerboard_ic.inc
 
-.PHONY: all setup netlists gds array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params plots spread production
+.PHONY: all setup netlists gds kit-lvs array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params plots spread production
 
 all: netlists
 
@@ -18,27 +18,36 @@ netlists:
 	$(PYTHON) scripts/gen_stimulus.py
 
 # LAYOUT
+# One klayout.db script a drawn leaf, layout/LEAF.py, writing build/gds/LEAF.gds.
+DRAWN := sram_array
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
 
 gds:
-	$(PYTHON) scripts/draw_array.py
+	@for leaf in $(DRAWN); do $(PYTHON) layout/$$leaf.py || exit 1; done
 
 # The kit's own LVS deck reads neither '$$' comments nor MOSFETs called as X, so the
 # netlist it is given has the comments cut and the kit devices as M lines. Deep mode keeps
 # the bitcell as a cell, because the flat compare of the 128 cells did not finish in 10
 # minutes. The script exits 0 on a mismatch, so its summary line is checked.
-array_lvs: gds
-	rm -rf build/klayout_lvs
-	mkdir -p build/klayout_lvs
-	{ echo "* sram_array with its bitcell"; cat cells/bitcell.sp cells/sram_array.sp \
-		| sed -E 's/ *\$$ .*//; s/^X([^ ]+( [^ ]+){4} sg13_)/M\1/'; } > build/klayout_lvs/sram_array.cdl
-	$(PYTHON) $(KIT_LVS)/run_lvs.py --layout=build/gds/sram_array.gds --netlist=build/klayout_lvs/sram_array.cdl \
-		--topcell=sram_array --run_mode=deep --run_dir=build/klayout_lvs > build/klayout_lvs/run.log 2>&1 || true
-	@grep -E '\| (Status|Outcome) ' build/klayout_lvs/run.log
-	@grep -qE '\| Status +\| PASS ' build/klayout_lvs/run.log
+LVS_NETLIST_sram_array := cells/bitcell.sp cells/sram_array.sp
+kit-lvs-%: gds
+	rm -rf build/klayout_lvs/$*
+	mkdir -p build/klayout_lvs/$*
+	{ echo "* $* for the kit's LVS deck"; cat $(or $(LVS_NETLIST_$*),cells/$*.sp) \
+		| sed -E 's/ *\$$ .*//; s/^X([^ ]+( [^ ]+){4} sg13_)/M\1/'; } > build/klayout_lvs/$*/$*.cdl
+	$(PYTHON) $(KIT_LVS)/run_lvs.py --layout=build/gds/$*.gds --netlist=build/klayout_lvs/$*/$*.cdl \
+		--topcell=$* --run_mode=deep --run_dir=build/klayout_lvs/$* > build/klayout_lvs/$*/run.log 2>&1 || true
+	@grep -E '\| (Status|Outcome) ' build/klayout_lvs/$*/run.log
+	@grep -qE '\| Status +\| PASS ' build/klayout_lvs/$*/run.log
+
+# Every drawn leaf through the kit's deck; the result of each is printed, failures too.
+kit-lvs:
+	@status=0; for leaf in $(DRAWN); do echo "kit LVS: $$leaf"; $(MAKE) -s kit-lvs-$$leaf || status=1; done; exit $$status
+
+array_lvs: kit-lvs-sram_array
 
 array_png: gds
-	$(PYTHON) scripts/draw_array.py --png doc/array_layout.png
+	$(PYTHON) layout/sram_array.py --png doc/array_layout.png
 
 # The committed netlists must be what the scripts type out now.
 check-generated: netlists
@@ -51,9 +60,9 @@ pytest: setup
 signoff: netlists gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# The kit's latch-up tie distance and wide-metal spacing, measured on the drawn array
+# The kit's latch-up tie distance and wide-metal spacing, measured on every drawn leaf
 rules: gds
-	$(PYTHON) scripts/kit_rules.py build/gds/sram_array.gds
+	@status=0; for leaf in $(DRAWN); do echo "$$leaf:"; $(PYTHON) layout/kit_rules.py build/gds/$$leaf.gds || status=1; done; exit $$status
 
 test: check-generated pytest rules signoff partition
 

@@ -291,7 +291,9 @@ def simulated_bitline_delay(raw_path, vdd, swing):
 def drawn_array(root):
     """The array drawing script, for its cell frame and wire width."""
     import importlib.util
-    spec = importlib.util.spec_from_file_location("draw_array", root / "scripts/draw_array.py")
+    if str(root / "layout") not in sys.path:
+        sys.path.insert(0, str(root / "layout"))
+    spec = importlib.util.spec_from_file_location("sram_array", root / "layout/sram_array.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -7,7 +7,7 @@ COLUMNS = 8
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The array is drawn (scripts/draw_array.py), so the netlist holds the cells alone and the
+# The array is drawn (layout/sram_array.py), so the netlist holds the cells alone and the
 # extraction of the drawn array brings the wire capacitance.
 
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import kit_rules_case as case  # noqa: E402
 
-SCRIPT = ROOT / "scripts" / "kit_rules.py"
+SCRIPT = ROOT / "layout" / "kit_rules.py"
 spec = importlib.util.spec_from_file_location("kit_rules", SCRIPT)
 kit_rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(kit_rules)

@@ -4,24 +4,13 @@ import os
 
 import klayout.db as db
 
+from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing, grid,
+                     write_png)
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROWS = 16
 COLUMNS = 8
 TIE_AFTER_ROW = 7
-
-# LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # DEVICES, as cells/bitcell.sp
 ACCESS_W = 0.30
@@ -30,8 +19,6 @@ PULLUP_W = 0.15
 GATE_L = 0.13
 
 # KIT RULES USED
-CONTACT = 0.16
-VIA = 0.19
 CONTACT_PAD = CONTACT + 2 * 0.07  # Cnt.c, Cnt.d
 GATE_ENDCAP = 0.18  # Gat.c
 WIRE = 0.20  # Metal2 and Metal3, M2.a
@@ -68,40 +55,6 @@ PSD_WINDOW_X = NWELL_X + 0.31  # pSD.a beside the opening for the well tie
 # TOP LEVEL
 PORT_STUB = 0.7
 BUS_W = 0.5
-
-
-def grid(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    def __init__(self, layout, cell, mirror_point=None):
-        self.layout = layout
-        self.cell = cell
-        self.mirror_point = mirror_point
-
-    def box(self, layer, x0, y0, x1, y1):
-        boxes = [(x0, y0, x1, y1)]
-        if self.mirror_point:
-            cx, cy = self.mirror_point
-            boxes.append((cx - x1, cy - y1, cx - x0, cy - y0))
-        index = self.layout.layer(*layer)
-        for left, bottom, right, top in boxes:
-            self.cell.shapes(index).insert(db.Box(grid(left), grid(bottom), grid(right), grid(top)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def contact(self, x, y):
-        self.square(CONT, x, y, CONTACT)
-
-    def via(self, layer, x, y):
-        self.square(layer, x, y, VIA)
-
-    def label(self, layer, text, x, y, pin_box=None):
-        if pin_box:
-            self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.Box(*[grid(v) for v in pin_box]))
-        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(grid(x), grid(y))))
 
 
 def draw_bitcell(layout):
@@ -262,19 +215,6 @@ def draw_array(layout, bitcell, tie):
     return top
 
 
-def draw_png(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, False)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                                       "sg13g2.lyp"))
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 700)
-
-
 def main():
     parser = argparse.ArgumentParser(description="Draw the bitcell and the 16 x 8 array.")
     parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
@@ -290,7 +230,7 @@ def main():
     layout.write(os.path.join(arguments.output, "sram_array.gds"))
 
     if arguments.png:
-        draw_png(os.path.join(arguments.output, "sram_array.gds"), arguments.png)
+        write_png(os.path.join(arguments.output, "sram_array.gds"), arguments.png)
 
 
 if __name__ == "__main__":

@@ -93,7 +93,7 @@ make macro    # the typical macro run at the searched code: prints errors, acces
 make test     # netlist check, pytest cases, kit rule script, signoff run on every configuration, partition script
 ```
 
-Other targets: `make gds` draws the array into build/gds, `make array_lvs` runs the kit's own KLayout LVS deck on it, `make array_png` redraws doc/array_layout.png, `make rules` measures the kit's latch-up and wide-metal rules on the drawn array, and `make crossings` runs the short benches at the crossings of the supply, temperature and wire corners. `make logic` runs the trim search's testbench and reset test on the model, `make flow` takes the trim search through the kit's OpenROAD flow, and `make model-params` types out the model's typical parameter file (model/params/tt.params) from a typical model bench run. The crossings, the production trim sweep and the chosen-code spread are never run by CI; their targets are listed in the datasheet.
+Other targets: `make gds` draws every drawn leaf into build/gds, `make kit-lvs` runs the kit's own KLayout LVS deck on each (`make kit-lvs-LEAF` on one), `make array_png` redraws doc/array_layout.png, `make rules` measures the kit's latch-up and wide-metal rules on every drawn leaf, and `make crossings` runs the short benches at the crossings of the supply, temperature and wire corners. `make logic` runs the trim search's testbench and reset test on the model, `make flow` takes the trim search through the kit's OpenROAD flow, and `make model-params` types out the model's typical parameter file (model/params/tt.params) from a typical model bench run. The crossings, the production trim sweep and the chosen-code spread are never run by CI; their targets are listed in the datasheet.
 
 `make test` runs `signoff run` on signoff/sram32x4.toml and on signoff/sram_array.toml, the array alone. The last line of each is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
 
@@ -102,7 +102,8 @@ Other targets: `make gds` draws the array into build/gds, `make array_lvs` runs 
 | Folder | Contents |
 |---|---|
 | cells | one subcircuit a block; sram_array and row_decoder are typed out by the scripts in scripts, and their first line says so |
-| scripts | the netlist and stimulus generators, the array drawing, the kit rule script and the crossings runner |
+| scripts | the netlist and stimulus generators and the crossings runner |
+| layout | one klayout.db drawing script a drawn leaf, their shared layer table, and the kit rule script |
 | crossings | the crossings configuration, kept out of signoff so that CI never runs it |
 | benches | ngspice decks, one a bench, and the stimulus files typed out by scripts/gen_stimulus.py |
 | measure | post-processing of the macro, retention, trim_read, decoder and butterfly runs |

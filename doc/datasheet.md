@@ -216,4 +216,4 @@ First error-free and chosen code of 1,000 model parts at each corner, written by
 
 ![Array layout](array_layout.png)
 
-The drawn 16 by 8 bitcell array, written by `make array_png` (scripts/draw_array.py).
+The drawn 16 by 8 bitcell array, written by `make array_png` (layout/sram_array.py).

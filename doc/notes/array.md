@@ -10,7 +10,7 @@ The bitcell is a 6T cell on sg13_lv devices, all at L = 0.13 um.
 | Pull-down (2) | 0.6 | twice the access width, for read stability |
 | Pull-up (2) | 0.15 | minimum, weaker than the access device, for writes |
 
-The array is drawn by `scripts/draw_array.py` with klayout.db under the kit's ordinary logic rules. The bitcell is one cell, point-symmetric about its centre, and is stepped 16 by 8 with rows mirrored about their shared edges and columns about theirs, so every contact on a cell edge and every well is shared with the neighbour. The drawing writes `build/gds/sram_array.gds` (`make gds`), and `doc/array_layout.png` is made by the same script (`make array_png`).
+The array is drawn by `layout/sram_array.py` with klayout.db under the kit's ordinary logic rules. The bitcell is one cell, point-symmetric about its centre, and is stepped 16 by 8 with rows mirrored about their shared edges and columns about theirs, so every contact on a cell edge and every well is shared with the neighbour. The drawing writes `build/gds/sram_array.gds` (`make gds`), and `doc/array_layout.png` is made by the same script (`make array_png`).
 
 | Item | Drawn |
 |---|---|
@@ -33,7 +33,7 @@ The precharge has per column two 1.2 um PMOS pull-ups and a 0.6 um PMOS equalise
 |---|---|---|
 | Kit DRC deck (signoff) | `signoff run signoff/sram_array.toml` | no violation |
 | LVS by Magic and netgen (signoff) | same run | 768 devices and 34 ports match |
-| Kit KLayout LVS deck | `make array_lvs` | PASS in deep mode, netlists match, 4.6 s of CPU |
+| Kit KLayout LVS deck | `make kit-lvs-sram_array` | PASS in deep mode, netlists match, 4.6 s of CPU |
 | Array read, tt / ss / ff | same run, array_read bench | 56.7 / 92.0 / 42.6 ps to 100 mV of split (limit 300 ps) |
 | Planted fault, Metal2 space 10 nm short | same run, faults | caught by M2.b |
 
@@ -87,7 +87,7 @@ The write rows with samples come from a copy of the sf run with the mismatch mod
 - With 0.6 um pull-ups and 0.3 um equalisers, restore_ns was 0.36 at ss (precharge bench, ss). A copy of that run with 50 fF added on BL0 for a data line gave 1.36 ns, too close to 2 ns. We widened the pull-ups to 1.2 um and the equalisers to 0.6 um, which gave 0.72 ns with the added 50 fF and 0.21 ns with the array alone (precharge bench, ss). The mux resistance in series with that load was not modelled.
 - The same copy with 1.6 um pull-ups did not finish within 100 s and was stopped. The 1.6 um run of the bench itself finished normally (restore_ns 0.175 at ss), so the cause was not pursued.
 - A test that swapped the two curve files expected a wrong answer. Swapping them mirrors the butterfly about the diagonal, which keeps both squares and exchanges the lobes, so the test now checks that the lobes change places.
-- The kit's KLayout LVS deck first reported a mismatch with an empty schematic. Its reader takes a `$` comment as part of the line and does not read MOSFETs called as X, so `make array_lvs` cuts the comments and turns the kit devices into M lines in the netlist it gives the deck. The deck's script also exits 0 on a mismatch, so the target checks its summary line.
+- The kit's KLayout LVS deck first reported a mismatch with an empty schematic. Its reader takes a `$` comment as part of the line and does not read MOSFETs called as X, so `make kit-lvs-sram_array` cuts the comments and turns the kit devices into M lines in the netlist it gives the deck. The deck's script also exits 0 on a mismatch, so the target checks its summary line.
 - In flat mode the same deck did not finish its compare of the 128 cells in more than 10 CPU-minutes and was stopped. Deep mode, which keeps the bitcell as a cell, passed in 5 s.
 
 ## Open points
