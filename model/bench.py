@@ -170,8 +170,10 @@ def model_figures(split_figures, extracted, search):
         "leak_ua": extracted["leak_ua"],
     })
     figures.update(search)
+    # The model against the very trim_read run its terms come from, so this only checks that the
+    # terms add up. The model_access row takes the whole macro run (macro.access_error_pct).
     figures["read_access_ns"] = extracted["access_ns"][code] if extracted["access_ns"][code] is not None else -1
-    figures["access_error_pct"] = error_pct(search["model_access_ns"], extracted["access_ns"][code])
+    figures["terms_error_pct"] = error_pct(search["model_access_ns"], extracted["access_ns"][code])
     return figures
 
 
