@@ -21,4 +21,10 @@ sram32x4 power bench: read 1, read 0, write 1 and write 0 at 100 MHz
 .meas tran write0_uw param='-1e6*vdd*charge_write0/10e-9'
 .meas tran average_uw param='(read1_uw+read0_uw+write1_uw+write0_uw)/4'
 
+* DESELECTED
+* A CE-low cycle after a CE-low cycle, with the clock running: no access and no restore.
+.meas tran charge_deselected integ i(VDD) from={deselected_from} to={deselected_to}
+.meas tran deselected_pj param='-1e12*vdd*charge_deselected'
+.meas tran deselected_uw param='-1e6*vdd*charge_deselected/10e-9'
+
 .end

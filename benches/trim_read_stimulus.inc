@@ -1,5 +1,5 @@
 * typed out by scripts/gen_stimulus.py from measure/pattern.py; do not edit
-* trim_read sequence: 20 cycles, ends at 200.0 ns
+* trim_read sequence: 21 cycles, ends at 210.0 ns
 VCLK CLK_drive 0 PWL(
 + 0.000n {vdd} 5.000n {vdd} 5.100n 0 10.000n 0 10.100n {vdd} 15.000n {vdd}
 + 15.100n 0 20.000n 0 20.100n {vdd} 25.000n {vdd} 25.100n 0 30.000n 0
@@ -14,7 +14,7 @@ VCLK CLK_drive 0 PWL(
 + 150.100n {vdd} 155.000n {vdd} 155.100n 0 160.000n 0 160.100n {vdd} 165.000n {vdd}
 + 165.100n 0 170.000n 0 170.100n {vdd} 175.000n {vdd} 175.100n 0 180.000n 0
 + 180.100n {vdd} 185.000n {vdd} 185.100n 0 190.000n 0 190.100n {vdd} 195.000n {vdd}
-+ 195.100n 0
++ 195.100n 0 200.000n 0 200.100n {vdd} 205.000n {vdd} 205.100n 0
 + )
 RCLK CLK_drive CLK 200
 VCE CE_drive 0 PWL(
@@ -91,7 +91,7 @@ VD3 D3_drive 0 PWL(
 + 190.100n 0
 + )
 RD3 D3_drive D3 200
-.param stop_ns=200.0
+.param stop_ns=210.0
 VTRIM0 TRIM0_drive 0 PWL(
 + 0.000n 0 51.000n 0 51.100n {vdd} 71.000n {vdd} 71.100n 0 91.000n 0
 + 91.100n {vdd} 111.000n {vdd} 111.100n 0 131.000n 0 131.100n {vdd} 151.000n {vdd}

@@ -131,7 +131,8 @@ def retention_cycles():
 
 
 def power_operations():
-    """Array set to the checkerboard by .ic; each measured cycle changes stored or output data."""
+    """Array set to the checkerboard by .ic; each measured cycle changes stored or output data.
+    The deselected cycle follows a CE-low cycle, so it carries no restore of an access."""
     return [
         idle(),
         read(0, checkerboard(0)),       # Q to 0000
@@ -139,10 +140,12 @@ def power_operations():
         read(0, checkerboard(0)),       # read 0
         write(3, FULL),                 # write 1 over 0000
         write(2, 0),                    # write 0 over 1111
+        idle(),                         # restores the write's lines
+        idle(),                         # deselected, clock running
     ]
 
 
-POWER_MEASURED = {"read1": 2, "read0": 3, "write1": 4, "write0": 5}
+POWER_MEASURED = {"read1": 2, "read0": 3, "write1": 4, "write0": 5, "deselected": 7}
 
 
 def power_cycles():
@@ -174,7 +177,8 @@ def trim_read_operations():
     operations = [idle(), write(far, inverse(far)), write(near, inverse(near))]
     for _ in range(TRIM_CODES):
         operations += [read(far, inverse(far)), read(near, inverse(near))]
-    operations.append(idle())
+    # The first CE-low cycle restores the last read's lines, the second is the model's idle cycle.
+    operations += [idle(), idle()]
     return operations
 
 

@@ -111,11 +111,15 @@ def extract(data, cycles, codes, vdd):
         raise MeasureError("the last idle cycle was not simulated")
     leak_a = -np.trapezoid(current[window], time[window]) / (LEAK_WINDOW_NS * NS)
     leak_pj = 1e12 * leak_a * vdd * pattern.PERIOD_NS * NS
+    # Idle energy is taken only from a CE-low cycle after a CE-low cycle. One after an access
+    # carries the restore of that access's lines, which belongs to the access.
     energy = {"read": [], "write": [], "idle": []}
-    for cycle in cycles[1:]:
+    for previous, cycle in zip(cycles, cycles[1:]):
+        if cycle.kind == "idle" and previous.kind != "idle":
+            continue
         energy[cycle.kind].append(1e12 * vdd * cycle_charge(time, current, cycle) - leak_pj)
     if any(len(values) == 0 for values in energy.values()):
-        raise MeasureError("the run needs a read, a write and an idle cycle after the first")
+        raise MeasureError("the run needs a read, a write and a CE-low cycle after a CE-low cycle")
 
     return {
         "clk_start_ns": max(clk_start),

@@ -44,6 +44,20 @@ def test_known_answer():
     assert result["wrong"] == [False] * 8
 
 
+def test_idle_energy_leaves_the_restore_with_the_read():
+    idles = [index for index, cycle in enumerate(pattern.trim_read_cycles()) if cycle.kind == "idle"]
+    assert pattern.trim_read_cycles()[idles[-2] - 1].kind == "read"
+    assert idles[-1] == idles[-2] + 1
+    assert extract(synthesize())["idle_pj"] == pytest.approx(1e12 * VDD * CHARGE["idle"], rel=0.01)
+
+
+def test_run_without_two_idle_cycles_in_a_row_fails():
+    cycles = pattern.trim_read_cycles()[:-1]
+    codes = pattern.trim_read_codes()[:-1]
+    with pytest.raises(MeasureError):
+        params.extract(synthesize(), cycles, codes, VDD)
+
+
 def test_reversed_supply_gives_negative_energy():
     data = synthesize()
     data["i(vdd)"] = -data["i(vdd)"]

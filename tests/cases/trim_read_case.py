@@ -11,6 +11,7 @@ SAE_EDGE_NS = 0.02
 START_NS = 0.2          # START rises this long after CLK falls on a read
 LEAK_A = 1e-6           # supply current between pulses
 CHARGE = {"read": 1.5e-12, "write": 2.0e-12, "idle": 0.5e-12}   # each cycle's pulse, 1 ns long
+RESTORE = 0.7e-12       # added to a CE-low cycle that follows a read
 
 
 def synthesize(onset_ns=0.45, sae_ns=0.42, unit_ns=0.05, rate_mv_per_ps=1.5, unit_by_word=None,
@@ -19,7 +20,8 @@ def synthesize(onset_ns=0.45, sae_ns=0.42, unit_ns=0.05, rate_mv_per_ps=1.5, uni
     onset_ns after CLK falls, START rises START_NS and SAE sae_ns + code * unit_ns after CLK falls,
     and Q crosses 90 % 0.39 ns after SAE. unit_by_word gives one word its own unit, sae_by_read
     moves SAE in one read (by index), and q_by_read makes one read return other data on Q. The
-    supply draws LEAK_A and, 1 ns after each rising edge, its cycle's CHARGE over 1 ns."""
+    supply draws LEAK_A and, 1 ns after each rising edge, its cycle's CHARGE over 1 ns, with
+    RESTORE more in a CE-low cycle after a read."""
     cycles = pattern.trim_read_cycles()
     codes = pattern.trim_read_codes()
     end = cycles[-1].end_ns if stop_ns is None else stop_ns
@@ -36,7 +38,10 @@ def synthesize(onset_ns=0.45, sae_ns=0.42, unit_ns=0.05, rate_mv_per_ps=1.5, uni
         low = (t >= cycle.fall_ns) & (t < cycle.end_ns)
         clk[low] = 0.0
         pulse = (t >= cycle.start_ns + 1.0) & (t < cycle.start_ns + 2.0)
-        supply[pulse] -= CHARGE[cycle.kind] / 1e-9
+        charge = CHARGE[cycle.kind]
+        if cycle.kind == "idle" and index > 0 and cycles[index - 1].kind == "read":
+            charge += RESTORE
+        supply[pulse] -= charge / 1e-9
         if cycle.kind != "read":
             continue
         start[low] = VDD * np.clip((t[low] - cycle.fall_ns - START_NS) / SAE_EDGE_NS + 0.5, 0.0, 1.0)
