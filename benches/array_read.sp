@@ -32,16 +32,17 @@ xcolumn6 bl6 blb6 pchb sel0 sel0b dl3 dlb3 vdd 0 column_load
 xcolumn7 bl7 blb7 pchb sel1 sel1b dl3 dlb3 vdd 0 column_load
 
 * DATA LINES
-* Each data line carries 2.55 fF of wire and 15.1 fF for its sense amplifier and write driver,
-* which is their input capacitance at 1 MHz at tt with the line at 1.15 V and SAE and WEN low.
-Cdata0 dl0 0 17.6f
-Cdata_bar0 dlb0 0 17.6f
-Cdata1 dl1 0 17.6f
-Cdata_bar1 dlb1 0 17.6f
-Cdata2 dl2 0 17.6f
-Cdata_bar2 dlb2 0 17.6f
-Cdata3 dl3 0 17.6f
-Cdata_bar3 dlb3 0 17.6f
+* Each data line carries 0.85 fF of wire (the macro's 5 um of Metal2 from the mux to the sense
+* amplifier) and 15.1 fF for its sense amplifier and write driver, which is their input
+* capacitance at 1 MHz at tt with the line at 1.15 V and SAE and WEN low.
+Cdata0 dl0 0 15.95f
+Cdata_bar0 dlb0 0 15.95f
+Cdata1 dl1 0 15.95f
+Cdata_bar1 dlb1 0 15.95f
+Cdata2 dl2 0 15.95f
+Cdata_bar2 dlb2 0 15.95f
+Cdata3 dl3 0 15.95f
+Cdata_bar3 dlb3 0 15.95f
 
 * CONTROLS
 * Column 7 is selected onto DL3 and DLB3, and the precharge turns off before the wordline rises.

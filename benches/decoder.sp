@@ -1,5 +1,8 @@
 Row decoder and control: ascending rows, CE-low, write, read, then clock parked low
 
+* The macro's wires between blocks come from its top level.
+.include $ROOT/cells/sram32x4.sp
+
 * SUPPLY
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -24,8 +27,18 @@ Va4 a4_source 0 PWL(0 0 80n 0 80.1n {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd
 Ra4 a4_source A4 200
 
 * DEVICES UNDER TEST
-Xcontrol CLK CE WE A0 LE PCHB EVAL SEL0 SEL1 WEN START VDD VSS control
+Xcontrol CLK CE WE A0 le_drive pchb_drive eval_drive sel0_drive sel1_drive wen_drive start_drive VDD VSS control
 Xdecoder A4 A3 A2 A1 LE EVAL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
+
+* WIRES TO THE OTHER BLOCKS
+* As in the macro, every probed net is the receiving end; WEN is read at the bit 3 write driver.
+Xle_wire le_drive LE le_write0 le_write1 le_write2 le_write3 VSS wire_le
+Xwen_wire wen_drive wen_write0 wen_write1 wen_write2 WEN VSS wire_wen
+Xeval_wire eval_drive EVAL VSS wire_eval
+Xpchb_wire pchb_drive PCHB VSS wire_across
+Xsel0_wire sel0_drive SEL0 VSS wire_across
+Xsel1_wire sel1_drive SEL1 VSS wire_across
+Xstart_wire start_drive START VSS wire_start
 
 * WORDLINE LOADS
 * Each row carries 20 um of Metal2 in two sections, and each section ends in one gate of 8 access widths (8 x 0.3u) in place of 8 cells.
@@ -68,12 +81,18 @@ Xsel1_inv_n sel1_complement SEL1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0
 Csel1_complement sel1_complement VSS 10f
 
 * WRITE DRIVER, SENSE START AND LATCH LOADS
-Xwen_load VSS WEN VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 4 write drivers, two 1u pull-down gates each
+.subckt write_driver_load LE WEN VDD VSS
+Xwen VSS WEN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ two 1u pull-down gates
+Xle_p le_complement LE VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ data latch, pass gate and LE inverter
+Xle_n le_complement LE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ data latch, pass gate and LE inverter
+.ends write_driver_load
+Xwrite_load0 le_write0 wen_write0 VDD VSS write_driver_load
+Xwrite_load1 le_write1 wen_write1 VDD VSS write_driver_load
+Xwrite_load2 le_write2 wen_write2 VDD VSS write_driver_load
+Xwrite_load3 le_write3 WEN VDD VSS write_driver_load
 Xstart_load_p start_replica START VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ replica wordline driver, P as in the decoder
 Xstart_load_n start_replica START VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ replica wordline driver, N as in the decoder
 Cstart_replica start_replica VSS 15f
-Xle_load_p le_complement LE VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 4 data latches, pass gates and LE inverters
-Xle_load_n le_complement LE VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 data latches, pass gates and LE inverters
 
 * ANALYSIS
 .control

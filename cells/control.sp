@@ -19,24 +19,12 @@ Xled4_n clk_late led3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 
 * PCHB AND LE
 * The NAND drives PCHB itself, so PCHB rises two stages after CLK falls and well before EVAL.
-Xpch_pa pch_drive clk_buffer VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 24 precharge gates plus wire, about 45 fF
-Xpch_pb pch_drive clk_late VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 24 precharge gates plus wire, about 45 fF
-Xpch_na pch_drive clk_buffer pch_stack VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ clock nearest output
+Xpch_pa PCHB clk_buffer VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 24 precharge gates plus wire, about 45 fF
+Xpch_pb PCHB clk_late VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 24 precharge gates plus wire, about 45 fF
+Xpch_na PCHB clk_buffer pch_stack VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ clock nearest output
 Xpch_nb pch_stack clk_late VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2-stack, late edge sets the fall
-Xle_p le_drive pch_drive VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 11 latches plus 50 um wire
-Xle_n le_drive pch_drive VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ skewed strong, latches close at once
-
-* LE WIRE
-Rle_wire1 le_drive le_mid 62.5  $ 50 um Metal2 in two sections, 2.5 ohm and 0.17 fF a um
-Cle_wire1 le_mid VSS 4.25f
-Rle_wire2 le_mid LE 62.5
-Cle_wire2 LE VSS 4.25f
-
-* PCHB WIRE
-Rpch_wire1 pch_drive pch_mid 31.25  $ 25 um Metal2 in two sections
-Cpch_wire1 pch_mid VSS 2.125f
-Rpch_wire2 pch_mid PCHB 31.25
-Cpch_wire2 PCHB VSS 2.125f
+Xle_p LE PCHB VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 11 latches plus the wire to the decoder and write drivers
+Xle_n LE PCHB VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ skewed strong, latches close at once
 
 * LOCAL LE COMPLEMENT
 Xleb_p leb LE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ three latches
@@ -79,14 +67,10 @@ Xa0q_p a0_q a0_xb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 Xa0q_n a0_q a0_xb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives SEL0 driver
 
 * COLUMN SELECT
-Xsel0_p sel0_drive a0_q VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 pass gates plus 20 um wire
-Xsel0_n sel0_drive a0_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Xsel1_p sel1_drive a0_xb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 pass gates plus 20 um wire
-Xsel1_n sel1_drive a0_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
-Rsel0_wire sel0_drive SEL0 50  $ 20 um Metal2
-Csel0_wire SEL0 VSS 3.4f
-Rsel1_wire sel1_drive SEL1 50  $ 20 um Metal2
-Csel1_wire SEL1 VSS 3.4f
+Xsel0_p SEL0 a0_q VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 8 pass NMOS and the complement inverter plus the wire across the mux
+Xsel0_n SEL0 a0_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
+Xsel1_p SEL1 a0_xb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 8 pass NMOS and the complement inverter plus the wire across the mux
+Xsel1_n SEL1 a0_xb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced with 2u PMOS
 
 * EVAL DELAY CHAIN
 * Holds EVAL back past latch close and predecode, so a late address edge cannot discharge a second row.
@@ -102,22 +86,16 @@ Xevn_pc eval_n ce_q VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u
 Xevn_na eval_n clkb eval_s1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ clkb nearest output
 Xevn_nb eval_s1 clkb_late eval_s2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3-stack, 3x unit
 Xevn_nc eval_s2 ce_q VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3-stack, 3x unit
-Xev_p eval_drive eval_n VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 16 footers, 16 precharge gates, 50 um wire
-Xev_n eval_drive eval_n VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ skewed strong, fast fall ends every wordline
-Reval_wire1 eval_drive eval_mid_wire 62.5  $ 50 um Metal2 in two sections
-Ceval_wire1 eval_mid_wire VSS 4.25f
-Reval_wire2 eval_mid_wire EVAL 62.5
-Ceval_wire2 EVAL VSS 4.25f
+Xev_p EVAL eval_n VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 16 footers, 16 precharge gates and the wire up the decoder
+Xev_n EVAL eval_n VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ skewed strong, fast fall ends every wordline
 
 * WRITE ENABLE
 Xwen_pa wen_n EVAL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
 Xwen_pb wen_n we_q VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND2 pull-up
 Xwen_na wen_n EVAL wen_s VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ EVAL nearest output, WEN falls at once
 Xwen_nb wen_s we_q VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2-stack, 2x unit
-Xwen_p wen_drive wen_n VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 write drivers plus 40 um wire
-Xwen_n wen_drive wen_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ balanced with 4u PMOS
-Rwen_wire wen_drive WEN 100  $ 40 um Metal2
-Cwen_wire WEN VSS 6.8f
+Xwen_p WEN wen_n VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 write drivers plus the wire across them
+Xwen_n WEN wen_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ balanced with 4u PMOS
 
 * SENSE START
 * START skips the EVAL hold delay and rises two gates after clkb, so the SAE chain has the
@@ -129,9 +107,7 @@ Xst_pc start_n we_xb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 Xst_na start_n clkb start_s1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ clkb nearest output
 Xst_nb start_s1 ce_q start_s2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3-stack, timed edge
 Xst_nc start_s2 we_xb VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ low on a write or with CE low
-Xst_p start_drive start_n VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ sized for the code-0 lead on the split onset
-Xst_n start_drive start_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ START falls at once with CLK
-Rstart_wire start_drive START 50  $ 20 um Metal2
-Cstart_wire START VSS 3.4f
+Xst_p START start_n VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ sized for the code-0 lead on the split onset
+Xst_n START start_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ START falls at once with CLK
 
 .ends control

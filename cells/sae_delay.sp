@@ -212,12 +212,7 @@ Xpgate_h gate_pstack merge_high VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad
 Xngate_l saeb merge_low gate_stack VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ timed edge
 Xngate_h saeb merge_high gate_stack VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ timed edge
 Xngate_s gate_stack START VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 2-stack, timed edge
-Xpsae sae_near saeb VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ drives 4 SAs, 4 output latches and wire
-Xnsae sae_near saeb VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ SAE falls promptly with START
-
-* SAE WIRE
-Csae_near sae_near VSS 2.55f  $ 30 um Metal2 across four bits, half at each end
-Rsae sae_near SAE 75
-Csae_far SAE VSS 2.55f
+Xpsae SAE saeb VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ drives 4 SAs, 4 output latches and wire
+Xnsae SAE saeb VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ SAE falls promptly with START
 
 .ends
