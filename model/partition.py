@@ -164,7 +164,8 @@ PERIPHERY = [
     ("cells/sense_amp.sp", "Xpoutb", "gate"),
     ("cells/sense_amp.sp", "Xnoutb", "gate"),
 ]
-DATA_LINE_WIRE = [("cells/column_mux.sp", "Cdl0_near"), ("cells/column_mux.sp", "Cdl0_far")]
+# The data line's wire lives in the top level, mux to write driver to sense amplifier
+DATA_LINE_WIRE = [("cells/sram32x4.sp", name) for name in ("Cwrite_near", "Cwrite_far", "Csense_near", "Csense_far")]
 MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
 
 
