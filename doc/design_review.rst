@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working from the
 requirements and the plan alone. Each finding below was shown with a failing case and fixed in the
 plan before any circuit was drawn. A second reading of the plan and the specification added
-cases C1 to C5, which were worked against the built blocks where they exist. No limit was eased
-for any of them.
+cases C1 to C5, which were worked against the built blocks where they exist. The first circuit
+was reviewed in the same way (F1 to F6, G1 to G5), and so was the model stage (H1 to H5, J1 to
+J5). J2 and J5 concern the drawn sense amplifier and the faults of drawn blocks, and are covered
+with those layouts. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +174,8 @@ for any of them.
        inverter on Q, and the model's terms must add up to the macro's access first.
      - The model's terms come from trim_read on the whole macro, and they were added up against
        the macro's access at tt and ss before the model was folded in (design notes, Timed model
-       and trim search). Row ``model_access`` at every corner and project rows
-       ``model_access_macro`` and ``model_access_macro_ss_hot`` against the whole macro run.
+       and trim search). Row ``model_access`` on the macro command at every corner and project
+       row ``model_access_macro_ss_hot``, both against the whole macro run (H1).
    * - G2
      - serious
      - Benches share no results, so every macro command would rerun the search's parameter decks.
@@ -205,3 +207,67 @@ for any of them.
      - Row ``trim_code0_split`` at all five corners, and row ``first_code`` (at least 1) on the
        model's search at all five corners. The chosen-code spread over 1,000 model parts a corner
        has no part passing code 0 (datasheet).
+   * - H1
+     - serious
+     - model_access compared the model with the far word's reads of the very trim_read run its
+       parameters come from, so it agreed by construction (0.01 to 0.26 %) and could not see a
+       model that misses the whole macro's slowest read.
+     - The locked row takes ``macro.access_error_pct``, the model against the worst read of the
+       whole macro run at the chosen code, at every corner. The project row that did the same is
+       gone. The model bench prints its own check as ``terms_error_pct``, held by no row.
+     - Row ``model_access`` on the macro command. Run a-macro-ss: 0.66 % at ss.
+   * - H2
+     - serious
+     - No planted circuit fault moved a figure of the model far enough to be caught.
+     - Planted fault ``start_from_eval``: START taken from EVAL, still qualified by the latched
+       read, as in the first circuit.
+     - Fault entry on row ``first_code``. On a patched copy the first error-free code is 0 at all
+       five corners, with 241 to 322 mV at code 0 (runs fault-start-C, design notes, Planted START
+       fault).
+   * - H3
+     - moderate
+     - The model's idle energy came from the CE-low cycle after a read, which carries that read's
+       bitline restore (1.21 pJ at tt), and a deselected macro had no measured figure.
+     - trim_read ends with two CE-low cycles and the model takes its idle energy from the second.
+       The power bench prints a CE-low cycle after a CE-low cycle, and the datasheet states it.
+     - ``tests/test_model_params.py`` (idle energy without the restore). Run a-power-tt: 31.7 uW
+       deselected at tt, against the model's 0.319 pJ idle energy.
+   * - H4
+     - moderate
+     - Every read discharges one line of all eight columns to 0 V, because the wordline stays
+       open for the whole low half, and the next precharge restores the full swing.
+     - Recorded as the next power lever, a wordline closed once SAE has fired. Not taken before
+       the periphery is drawn.
+     - None yet.
+   * - H5
+     - moderate
+     - signoff prints the rows of the macro, model and production commands as met on the
+       schematic, though those commands simulate the extracted array.
+     - A pending row whose reason starts with 'tool:', beside the true source in the README and
+       datasheet.
+     - ``signoff/pending``, key ``command_rows_source``.
+   * - J1
+     - serious
+     - Adding the whole macro run to the model bench would make every model run a macro run and
+       rerun it in each fault entry on that bench.
+     - model_access takes its figure from the macro command instead (H1), so the model bench
+       stays short.
+     - Model bench runs of 276 to 318 CPU-seconds a corner, and the START fault's entry about 26
+       CPU-minutes (design notes).
+   * - J3
+     - serious
+     - The wire loads between blocks lived inside the leaves, so a drawn leaf would drop them to
+       pass LVS and they would vanish from every macro run. The wire resistors were 2.5 ohm/um.
+     - The wires of LE, WEN, EVAL, PCHB, SEL0, SEL1, START, SAE and the data lines are in
+       cells/sram32x4.sp at 0.44 ohm/um and 0.169 or 0.183 fF/um, tapped where the floorplan puts
+       each load. The block benches use the same wires.
+     - trim_read at every corner (runs a-model-C) and the macro at ss (run a-macro-ss) on the
+       moved wires. Wire table in the design notes (Wires between blocks).
+   * - J4
+     - serious
+     - trim_step_split had 2.8 mV of margin at ss, and the drawn periphery adds capacitance to the
+       read path.
+     - Starving devices narrowed from 0.7 to 0.5 um while sae_delay is a schematic. Code 0 still
+       leads the split's onset.
+     - Row ``trim_step_split`` at every corner: 62.5 mV at sf and 69.7 mV at ss (runs a-model-C).
+       Row ``trim_code0_split`` within 0.31 mV, code-0 lead 39 to 98 ps.

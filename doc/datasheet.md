@@ -150,17 +150,19 @@ Access runs from CLK falling to the last bit of Q at 90 % of its swing into the 
 | sf | 4 | 0.158 | 0.835 | 1.456 | 1.456 | 0.007 | 1.459 |
 | fs | 4 | 0.174 | 0.831 | 1.459 | 1.459 | 0.012 | 1.469 |
 
-Average power over read 1, read 0, write 1 and write 0 at 100 MHz is a row at tt only. The model's figure at the chosen code is given at every corner, from the supply energy of each operation on trim_read and the leakage in its last idle cycle (runs sheet-model-C), and the transistor figure is the power row (CI 36f74b5).
+Average power over read 1, read 0, write 1 and write 0 at 100 MHz is a row at tt only. The model's figure at the chosen code is given at every corner, from the supply energy of each operation on trim_read and the leakage in its last CE-low cycle (runs a-model-C, and model-params at tt, 2026-12-25), and the transistor figure is the power bench at code 4 (run a-power-tt, 2026-12-25). Both are on the extracted array with the periphery as schematic. The model's idle energy is taken from a CE-low cycle after a CE-low cycle, so the restore of a read's lines stays with the read.
 
-| Corner | Read (pJ) | Write (pJ) | Leakage term (uA) | Model power (uW) | Transistor power (uW) |
-|---|---|---|---|---|---|
-| tt | 1.90 | 1.25 | 0.25 | 158.0 | 170.9 |
-| ss | 1.46 | 0.85 | 0.14 | 115.8 | |
-| ff | 2.57 | 1.75 | 3.85 | 221.1 | |
-| sf | 1.52 | 0.93 | 0.15 | 122.4 | |
-| fs | 1.56 | 1.08 | 0.95 | 133.2 | |
+| Corner | Read (pJ) | Write (pJ) | Idle (pJ) | Leakage term (uA) | Model power (uW) | Transistor power (uW) |
+|---|---|---|---|---|---|---|
+| tt | 1.88 | 1.24 | 0.32 | 0.13 | 156.1 | 169.7 |
+| ss | 1.45 | 0.84 | 0.25 | 0.06 | 114.9 | |
+| ff | 2.54 | 1.73 | 0.43 | 3.70 | 218.4 | |
+| sf | 1.50 | 0.92 | 0.26 | 0.07 | 121.1 | |
+| fs | 1.55 | 1.07 | 0.26 | 0.79 | 131.9 | |
 
-Standby current with the clock stopped high and CE low, at ff, 1.32 V and 125 C, is a stretch row of 0.5 uA. It reads 4.45 uA, of which 1.16 uA flows in the array and 3.29 uA in the periphery (CI 36f74b5), so the stretch goal is missed by the array alone. Three attempts on the periphery brought it to 3.24 uA at best on copies of the design, and none is taken into it (design notes, Standby stretch).
+A deselected macro with the clock running, CE low after a CE-low cycle, draws 31.7 uW at tt (0.317 pJ a cycle) on the power bench (run a-power-tt, `signoff sim signoff/sram32x4.toml power --corner tt`, 2026-12-25). Its four operations there are read 1 192.0 uW, read 0 180.9 uW, write 1 163.4 uW and write 0 142.3 uW.
+
+Standby current with the clock stopped high and CE low, at ff, 1.32 V and 125 C, is a stretch row of 0.5 uA. It reads 4.45 uA, of which 1.16 uA flows in the array and 3.29 uA in the periphery (CI 36f74b5, and the same to 0.01 uA in run a-standby-ff on the wires between blocks as they now stand), so the stretch goal is missed by the array alone. Three attempts on the periphery brought it to 3.24 uA at best on copies of the design, and none is taken into it (design notes, Standby stretch).
 
 ## Production trim sweep
 

@@ -2,6 +2,31 @@
 
 These notes hold the macro-level runs and every design failure met while bringing the macro up. The block notes (Bitcell, array and precharge; Row decoder and control; Sense path and SAE delay) hold each block's own sizing runs and failures.
 
+## Wires between blocks
+
+The wires that join one block to another live in the top level (cells/sram32x4.sp), so a leaf that gets drawn holds no R or C of its own and its LVS sees no ideal element. Each line is a chain of pi sections with its loads tapped where the floorplan places them. The predecode lines stay inside row_decoder until it is drawn, and the replica wordline stays inside sae_delay, of which it is a part.
+
+Resistance is the kit's typical sheet resistance of Metal2 and Metal3 (88 mohm/sq) at the minimum width of 0.20 um, 0.44 ohm a um. Capacitance is the OpenROAD platform's layer figure for the kit, 0.169 fF a um on Metal2 and 0.183 fF on Metal3, which is correlated on routed designs and so holds the coupling to neighbours. The tech LEF's plate and fringe terms give about 0.093 fF a um for an isolated line, so the figure taken is the pessimistic one for the split rate. The wires used to carry 2.5 ohm a um, close to the platform's correlated Metal2 figure and about six times the sheet resistance of a 0.20 um line.
+
+The lengths come from the floorplan of the plan (Beyond the specification, Floorplan and budgets). x runs from the array's column 0 edge, the column periphery sits under the array and control sits over sae_delay in the corner to its left. The leaf heights are not drawn yet, so we took precharge 3 um, column mux 6 um, write driver 5 um, sense amplifier 6 um and output buffer 5 um, 25 um in all. Runs across the periphery are Metal3 and runs along it are Metal2. A bit tile is 7.58 um wide and its load is tapped at its middle.
+
+| Line | Before, inside the leaf | Now, in the top level | Loads |
+|---|---|---|---|
+| LE | control, 50 um of Metal2, 125 ohm, 8.5 fF | 12 um of Metal2 to the decoder's foot and 30.3 um of Metal3 along the write drivers, 7.58 fF, 11.7 ohm to bit 3 | decoder latches; each write driver at its tap |
+| WEN | control, 40 um, 100 ohm, 6.8 fF | 30.3 um of Metal3, 5.55 fF, 11.7 ohm to bit 3 | each write driver at its tap |
+| PCHB | control, 25 um, 62.5 ohm, 4.25 fF | 30.3 um of Metal3 across the precharge, 5.55 fF | the 24 gates at the middle, 6.7 ohm |
+| SEL0, SEL1 | control, 20 um each, 50 ohm, 3.4 fF | 30.3 um of Metal3 across the mux each, 5.55 fF | the mux at the middle, 6.7 ohm |
+| EVAL | control, 50 um, 125 ohm, 8.5 fF | 22 um of Metal2 up the decoder, 3.72 fF | the 32 decoder gates at the middle, 4.8 ohm |
+| START | control, 20 um, 50 ohm, 3.4 fF | 5 um of Metal2, 2.2 ohm, 0.85 fF | the replica driver |
+| SAE | sae_delay, 30 um, 75 ohm, 5.1 fF | 30.3 um of Metal3 along the sense amplifiers, 5.5 um of Metal2 down the corner's edge and 30.3 um of Metal3 along the output buffers, 12.0 fF, 11.7 ohm to bit 3 | each sense amplifier and output buffer at its tap |
+| DL, DLB | column_mux, 15 um, 37.5 ohm, 2.55 fF | 5 um of Metal2 from the mux's bottom edge through the write driver into the sense amplifier, 2.2 ohm, 0.85 fF | write driver at 2.5 um, sense amplifier at the end |
+
+Every probed net keeps its name at the receiving end: LE and EVAL at the decoder, START at sae_delay, SAE at the sense amplifier of bit 3, PCHB, SEL0 and SEL1 at their block, DL and DLB at the sense amplifier. The benches that run a block without the top level (decoder, sae_delay and sense) instantiate the same wire subcircuits from cells/sram32x4.sp, and array_read takes the new 0.85 fF in its data-line load.
+
+Once a column leaf is drawn, its extraction also carries the part of a line that runs inside it, so until the whole macro is extracted flat, the top level counts that part twice. The double count is small beside the loads (about 1.4 fF a bit tile on SAE, LE and WEN).
+
+The moved wires left the split rate higher and the code-0 lead a little shorter. On trim_read, the least step at ss rose from 47.8 mV (sheet-model-ss) to 51.6 mV (a-j3-model-ss), most likely because the data line lost 1.7 fF. The code-0 lead at ff fell from 46.3 ps (sheet-model-ff) to 39.5 ps (a-j3-model-ff), because the SAE line now carries 12.0 fF against 5.1 fF. Those runs are `signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/a-j3-model-C` on 2026-12-25, before the unit was re-centred.
+
 ## Trim window
 
 The trim window was moved so that code 0 fails at every corner (finding F1 of the design review). The trim_read bench runs the whole macro with the extracted array for 20 cycles, writes the far word (row 15, column 7) as 0000 and as 1111, and reads each at every code. The table is from `signoff sim signoff/sram32x4.toml trim_read --corner C -j 1`, runs x-trim_read-C on 2026-12-25. The split is the least over the four bits and both words, in the direction of the data.
@@ -19,6 +44,29 @@ Code 0 fires SAE before the split begins at every corner, 46 to 105 ps ahead of 
 At tt the split first passes three sigma of the SA offset at tt (3 x 7.11 = 21.3 mV) at code 2 (84.0 mV), so the macro, power, retention and standby benches ran at code 4 until the model's search could pick a code for each corner. The macro now runs at the code the search picks, which is 4 at every corner (below), and the power, retention and standby decks keep code 4. On the schematic array without wire loads the same rule gave code 3 (trim-trim_read-tt), which is why the first runs of the macro at code 3 were stopped and made again at code 4.
 
 The planted fault (each unit's switch on VSS past its starving device) gave a least step of 14.7 mV at ss on the extracted array (copy of the project with the patch, run fault-ss), so trim_step_split fails there.
+
+### Unit re-centred for the drawn periphery
+
+Drawing the column periphery will add capacitance to the read path, about 2 to 3 fF on some 34 fF, and trim_step_split had 2.8 mV of margin at ss. While sae_delay is still a schematic, the seven starving devices were narrowed from 0.7 to 0.5 um, which lengthens the unit from about 106 to 131 ps at ss. The code-0 path runs through no unit, so code 0 keeps its place ahead of the split's onset. trim_read at ss, on the moved wires, before and after:
+
+| Run | Starving device | Split at code 0 to 7 (mV) | Least step (mV) | Code-0 lead (ps) | First error-free code | Chosen code | Guard split (mV) |
+|---|---|---|---|---|---|---|---|
+| a-j3-model-ss | 0.7 um | -0.3, 17.3, 99.9, 192.1, 271.1, 331.9, 383.5, 565.4 | 51.6 | 97.0 | 2 | 4 | 171.2 |
+| a-model-ss | 0.5 um | -0.3, 29.4, 148.7, 256.5, 331.5, 421.6, 667.7, 856.2 | 69.7 | 98.3 | 1 | 3 | 227.2 |
+
+The width was chosen from four copies at ss (runs try-w0.6, try-w0.55, try-w0.5 and try-w0.45, the same bench on a copy of the tree): 0.6 um gave a least step of 49.1 mV, 0.55 um 65.4 mV, 0.5 um 69.9 mV and 0.45 um 67.3 mV. The least step at ss does not follow the unit's length (see the design failure Least step fell with a longer unit), so 0.5 um was taken for its margin on both sides.
+
+The model bench on the final netlists at the five corners (`signoff sim signoff/sram32x4.toml model --corner C -j 1`, 2026-12-25, runs a-model-C, and model-params for tt, made by `make model-params`):
+
+| Corner | Split at code 0 to 7 (mV) | Least step (mV) | Code-0 lead (ps) | First error-free code | Chosen code | Guard split (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.3, 32.4, 161.0, 283.0, 390.6, 504.6, 722.9, 859.2 | 107.6 | 53.6 | 1 | 3 | 250.6 | 281 |
+| ss | -0.3, 29.4, 148.7, 256.5, 331.5, 421.6, 667.7, 856.2 | 69.7 | 98.3 | 1 | 3 | 227.2 | 285 |
+| ff | -0.2, 24.3, 129.8, 255.8, 371.4, 499.1, 626.1, 746.7 | 104.6 | 39.1 | 1 | 3 | 231.5 | 276 |
+| sf | -0.3, 27.9, 129.9, 248.2, 341.3, 403.9, 535.9, 746.7 | 62.5 | 83.8 | 1 | 3 | 220.2 | 318 |
+| fs | -0.2, 40.5, 152.1, 265.3, 370.1, 511.1, 656.7, 772.3 | 104.8 | 54.4 | 1 | 3 | 224.9 | 302 |
+
+Code 0 still fails at every corner, within 0.31 mV of zero and 39 to 98 ps ahead of the onset. The least step is 62.5 mV at sf, 17.5 mV above the row's limit. Code 1 now gives 24 to 41 mV, which beats the four offsets of seed 1 at every corner, so the search settles on code 1 and picks code 3 everywhere. The split at code 3 is 248 to 283 mV, about what code 4 gave before. The sae_delay bench keeps sae_monotonic met (below, Run times).
 
 ## Timed model and trim search
 
@@ -48,7 +96,24 @@ The model bench at the five corners (runs sheet-model-C, `signoff sim signoff/sr
 
 Code 0 fails at every corner and code 1, with 8 to 11 mV of split, fails against the part's offsets at every corner, so the search settles on code 2 and picks code 4 everywhere. That is also the fixed code the macro ran at before the model existed. The least step at ss fell from 51.4 to 47.8 mV with the new sequence, because the least is now taken over two columns.
 
-The model's access row (model_access) compares the model with the far word's reads at the chosen code in the same trim_read run, so it checks that the model's equations reproduce the transistors' timing. The macro command adds the project row model_access_macro against the worst read of the whole macro run at the chosen code.
+The model's access row (model_access) takes its figure from the macro command: the model's access at the chosen code against the worst read of the whole macro run at that code (macro.access_error_pct), at every corner, and at ss, 125 C in the project row model_access_macro_ss_hot. The model bench still prints the model against the far word's reads of the trim_read run its terms come from, as terms_error_pct. That figure agrees by construction (0.01 to 0.26 % in the table above), so it only checks that the terms add up, and no row holds it.
+
+### Idle energy and deselected power
+
+The model's idle energy used to come from the CE-low cycle after the last read of trim_read, whose precharge restores that read's bitlines and data lines. It read 1.21 pJ at tt, 64 % of a read, although a deselected macro with its clock running does no such restore. trim_read now ends with two CE-low cycles, and the model takes its idle energy from the second, a CE-low cycle after a CE-low cycle. The restore stays with the read, because the reads of trim_read run back to back and each read cycle's precharge restores the read before it. The leakage term is read in the same cycle, 0.5 to 1.5 ns before its end.
+
+The power bench adds the same two CE-low cycles after its four measured operations and prints the second one's energy and power. Run a-power-tt (`signoff sim signoff/sram32x4.toml power --corner tt -j 1`, 2026-12-25, 62 CPU-seconds) on the final netlists at code 4, schematic periphery and extracted array:
+
+| Cycle | Power at 100 MHz (uW) | Energy (pJ) |
+|---|---|---|
+| Read 1 | 192.0 | 1.920 |
+| Read 0 | 180.9 | 1.809 |
+| Write 1 | 163.4 | 1.634 |
+| Write 0 | 142.3 | 1.423 |
+| Average of the four (power row) | 169.7 | 1.697 |
+| Deselected, a CE-low cycle after a CE-low cycle | 31.7 | 0.317 |
+
+The model's idle energy at tt is now 0.319 pJ with 0.131 uA of leakage (run model-params), which agrees with the bench's deselected cycle, against 1.21 pJ and 0.249 uA before. The model's power at the chosen code, which averages the same four operations, is 156.1 uW at tt against 158.0 uW before.
 
 ### Production trim sweep
 
@@ -61,6 +126,22 @@ The trim search goes through the kit's stock OpenROAD flow with both Liberty cor
 ### Planted sae_delay fault on the model
 
 With every unit's switch on VSS past its starving device, the first error-free code moves from 2 to 3 and the guard split falls from 192.6 to 111.3 mV at tt, from 171.3 to 103.8 mV at ss and from 190.3 to 101.9 mV at ff (runs fault-model-C on a copy with the patch). trim_read's least step falls to 12.7, 14.6 and 6.1 mV, so trim_step_split catches the fault at every one of those corners, but the guard split stays above 90 mV. The shrunk unit is still 30 to 55 ps at these corners, and two of them sit on the steep part of the discharge, so the guard split the model adds does not fall as far as finding G4 expected. The design is not weakened and the limit is not eased, so the second fault entry stays in and is listed in signoff/pending as a miss.
+
+The patch was taken again against the re-centred unit and checked at ss on a copy of the final tree (run fault-sae-ss, `signoff sim signoff/sram32x4.toml model --corner ss -j 1` with the patch applied, 2026-12-25, 311 CPU-seconds). trim_read's least step falls from 69.7 to 15.5 mV, so trim_step_split still catches it. The first error-free code moves from 1 to 3 and the guard split falls from 227.2 to 101.3 mV, still above 90 mV, so the model entry stays a miss.
+
+### Planted START fault
+
+The second circuit fault takes START from EVAL, after its hold delay, instead of from the early clock NAND, which is how the first circuit made it. START stays qualified by the latched CE and read, so a write never fires SAE. The patch (tests/faults/start_from_eval.patch) changes the clock input of the START NAND to EVAL, and its entry expects first_code to fail. It was checked on a copy of the final tree with the patch applied, by `signoff sim signoff/sram32x4.toml model --corner C -j 1` at the five corners (runs fault-start-C, 2026-12-25).
+
+| Corner | CLK to START, clean and with the fault (ns) | Split at code 0 (mV) | Errors at code 0 | First error-free code | first_code row | trim_code0_split row | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.134, 0.390 | 314.8 | 0 | 0 | fails | fails | 276 |
+| ss | 0.194, 0.596 | 266.5 | 0 | 0 | fails | fails | 285 |
+| ff | 0.101, 0.297 | 322.3 | 0 | 0 | fails | fails | 343 |
+| sf | 0.155, 0.472 | 240.8 | 0 | 0 | fails | fails | 338 |
+| fs | 0.169, 0.499 | 297.1 | 0 | 0 | fails | fails | 299 |
+
+SAE comes 196 to 402 ps later, code 0 reads right with 241 to 322 mV of split, and the search's first error-free code becomes 0 at every corner, so the row catches the fault everywhere with no listed miss. The guard split stays at 182 to 300 mV, so guard_split alone would not have seen it. The entry reruns the model bench at five corners, about 26 CPU-minutes.
 
 ## Macro runs on the extracted array
 
@@ -423,3 +504,17 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Symptom: with the merge pull-ups also behind the unit header (first version of standby attempt 3), code 0 fired SAE 40 ps later at ss, a lead of 74.5 ps (run sb-a3-trim_read-ss on a copy).
 - Cause: the code-0 path runs through a merge pull-up.
 - Fix: the merges were put back on VDD, which gave 371.9 ps at code 0 against 371.8 on a chain-only deck.
+
+### Least step fell with a longer unit
+
+- Symptom: narrowing the seven starving devices from 0.7 to 0.6 um lengthened the unit at ss, yet trim_read's least step at ss fell from 51.6 to 49.1 mV (runs a-j3-model-ss and try-w0.6-model-ss). At 0.5 um the least step at sf was 68.1 mV with the old junction areas on the starving devices and 62.5 mV once they were typed for 0.5 um (runs try-w0.5-model-sf and a-model-sf).
+- Cause: at ss and sf the split on the data lines grows slowly between about 300 and 400 mV and fast again above it (ss at 0.7 um: 271, 332, 384 and then 565 mV at codes 4 to 7). The least step is whichever step falls inside that stretch, so it moves with the alignment of the codes as much as with the unit. The stretch is most likely where the column mux's PMOS has lost its drive and its NMOS has not yet turned on, but this was not isolated.
+- Fix: 0.5 um (69.9 mV at ss), whose neighbours of 0.55 and 0.45 um gave 65.4 and 67.3 mV, so a small shift of the stretch either way still leaves more than 54 mV. The trial copies kept the junction areas of 0.7 um. On the final netlists the least step over the five corners is 62.5 mV at sf.
+- Run: model bench at ss on copies of the tree, runs try-w0.6, try-w0.55, try-w0.5 and try-w0.45, 2026-12-25.
+
+### Partition test lost the data-line wire
+
+- Symptom: after the wires moved to the top level, tests/test_partition.py failed with "Cdl0_near not found in cells/column_mux.sp".
+- Cause: the partition script adds the data line's wire capacitance to the bitline's load and read it from the column mux.
+- Fix: the script reads the four capacitors of the data-line wire from cells/sram32x4.sp.
+- Run: pytest, 2026-12-25.
