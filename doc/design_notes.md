@@ -25,7 +25,7 @@ Every probed net keeps its name at the receiving end: LE and EVAL at the decoder
 
 Once a column leaf is drawn, its extraction also carries the part of a line that runs inside it, so until the whole macro is extracted flat, the top level counts that part twice. The double count is small beside the loads (about 1.4 fF a bit tile on SAE, LE and WEN).
 
-The moved wires left the split rate higher and the code-0 lead a little shorter. On trim_read, the least step at ss rose from 47.8 mV (sheet-model-ss) to 51.6 mV (a-j3-model-ss), most likely because the data line lost 1.7 fF. The code-0 lead at ff fell from 46.3 ps (sheet-model-ff) to 39.5 ps (a-j3-model-ff), because the SAE line now carries 12.0 fF against 5.1 fF. Those runs are `signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/a-j3-model-C` on 2026-12-25, before the unit was re-centred.
+The moved wires left the split rate higher and the code-0 lead a little shorter. On trim_read, the least step at ss rose from 47.8 mV (sheet-model-ss) to 51.6 mV (a-j3-model-ss), most likely because the data line lost 1.7 fF. The code-0 lead at ff fell from 46.3 ps (sheet-model-ff) to 39.5 ps (a-j3-model-ff), most likely because the SAE line now carries 12.0 fF against 5.1 fF. Those runs are `signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/a-j3-model-C` on 2026-12-25, before the unit was re-centred.
 
 ## Trim window
 
@@ -41,7 +41,7 @@ The trim window was moved so that code 0 fails at every corner (finding F1 of th
 
 Code 0 fires SAE before the split begins at every corner, 46 to 105 ps ahead of its onset, and its split stays under 0.4 mV. On the array without wire loads the lead was 29 to 68 ps (trim-trim_read runs), so the extracted bitlines and wordline moved the onset later by about 20 to 35 ps. Every step above code 0 adds at least 51 mV, and the least sits at ss and sf. The errors at code 0 are the four bits whose data matches the sign of the residual split, which is the same for both words.
 
-At tt the split first passes three sigma of the SA offset at tt (3 x 7.11 = 21.3 mV) at code 2 (84.0 mV), so the macro, power, retention and standby benches ran at code 4 until the model's search could pick a code for each corner. The macro now runs at the code the search picks, which is 4 at every corner (below), and the power, retention and standby decks keep code 4. On the schematic array without wire loads the same rule gave code 3 (trim-trim_read-tt), which is why the first runs of the macro at code 3 were stopped and made again at code 4.
+At tt the split first passes three sigma of the SA offset at tt (3 x 7.11 = 21.3 mV) at code 2 (84.0 mV), so the macro, power, retention and standby benches ran at code 4 until the model's search could pick a code for each corner. The macro now runs at the code the search picks, which was 4 at every corner (below) and is 3 at every corner since the unit was re-centred (Unit re-centred for the drawn periphery), and the power, retention and standby decks keep code 4. On the schematic array without wire loads the same rule gave code 3 (trim-trim_read-tt), which is why the first runs of the macro at code 3 were stopped and made again at code 4.
 
 The planted fault (each unit's switch on VSS past its starving device) gave a least step of 14.7 mV at ss on the extracted array (copy of the project with the patch, run fault-ss), so trim_step_split fails there.
 
@@ -169,6 +169,17 @@ The CI run of commit 8dd879a made the same six runs with the final deck (from ze
 | sf | 0 | 1.459 | 246.3 | 1.86 | 0.383 | 0.566 | 0.835 | 0.940 | 1.459 | 84,437 | 1053 |
 | fs | 0 | 1.468 | 260.5 | 1.72 | 0.399 | 0.574 | 0.831 | 0.945 | 1.468 | 73,957 | 956 |
 
+### Macro at ss on the moved wires
+
+The macro command at ss on the final netlists (`signoff sim signoff/sram32x4.toml macro --corner ss -j 1 --out build/runs/a-macro-ss`, 2026-12-25) ran the search, which chose code 3 at both temperatures, and then the macro deck at that code. Every row of the run was met.
+
+| Run | Errors | access_ns | split_mv | Model access (ns) | access_error_pct | wl_overlap_pct | EVAL | wordline | SAE | sense | Q | Macro deck CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C | 0 | 1.803 | 252.6 | 1.791 | 0.66 | 1.52 | 0.469 | 0.684 | 1.008 | 1.141 | 1.803 | 1007 |
+| ss, 125 C | 0 | 1.800 | 229.8 | 1.771 | 1.64 | 1.72 | 0.484 | 0.702 | 0.994 | 1.147 | 1.800 | 821 |
+
+Against the CI run of commit 36f74b5 at code 4, the access fell from 1.846 to 1.803 ns at -40 C and from 1.848 to 1.800 ns at 125 C. EVAL and the wordline come 6 and 8 ps earlier on the lighter EVAL wire (0.475 and 0.692 ns in that run), and SAE 34 ps earlier at code 3 with the longer unit than at code 4 with the old one. The whole command took 2,389 CPU-seconds for both temperatures.
+
 ### Where the access goes at ss
 
 The slowest read of the ss run at 125 C (run x-macro-ss, ss_temp_125, the same as in the CI run) took 1.848 ns from CLK falling to Q at 90 %, against the access goal of 1.5 ns. It splits as follows.
@@ -255,6 +266,29 @@ The CI run of commit 36f74b5 on 2026-12-25 (`.ci/run` on a fresh clone with shar
 | standby | 1 (ff) | 27 (ngspice analysis) | |
 
 The longest run, the macro command at ss, took 24.9 minutes, under the 30 minutes a run. The whole of CI is over its budget of 220 CPU-minutes by about 17 minutes. The six macro commands take about 140 of the 237 CPU-minutes, and the two entries of the sae_delay fault rerun the model bench at five corners each, about 47 more. The retention runs fell from 1,180 to about 270 s each with the 5 ns largest step. What was tried on the macro deck is in the table below (Solver options for the CPU budget). The next step is the macro deck itself, because a macro command at 0.2 ns or 0.5 ns still costs 17 to 19 CPU-minutes under load.
+
+### Runs of the wire move and the re-centred unit
+
+Each run below is `signoff sim CONFIG BENCH --corner C -j 1 --out build/runs/NAME` on 2026-12-25, one ngspice thread each, at most three at a time while other work shared the machine. The CPU is that of the signoff process and its children, and the runs marked wall had no CPU count, so their wall time is given. The rows each run judges were all met, except where a planted fault was meant to fail them.
+
+| Runs | Tree | Figures | CPU a run (s) |
+|---|---|---|---|
+| a-j3-model-tt, -ss, -ff | wires moved, unit at 0.7 um | table in Unit re-centred | 265, 273, 260 (wall) |
+| a-j3-sae_delay-tt, a-j3-decoder-tt, a-j3-sense-tt | same | sae_monotonic, decoder rows | 84, 78, 18 (wall) |
+| try-w0.6, -w0.55, -w0.5, -w0.45 model at ss; try-w0.5, -w0.55 model at sf | copies with the unit's width changed | table in Unit re-centred | 280, 276, 282, 245; 246, 250 |
+| model-params (tt), a-model-ss, -ff, -sf, -fs | final | table in Unit re-centred | 281, 285, 276, 318, 302 |
+| fault-start-tt, -ss, -ff, -sf, -fs | final with the START fault | Planted START fault | 276, 285, 343, 338, 299 |
+| fault-sae-ss | final with the unit fault | trim_step_split 15.5 mV, guard_split 101.3 mV | 310 |
+| a-macro-ss | final | Macro at ss on the moved wires | 2389 for both temperatures |
+| a-power-tt, a-standby-ff | final | 169.7 uW, 31.7 uW deselected; 4.45 uA | 62, 32 |
+| a-sae_delay-tt, -ss, -ff, -sf, -fs | final | sae_monotonic met, least step 70.6, 119.9, 51.4, 99.0, 88.6 ps | 90, 96, 79, 82, 77 |
+| a-decoder-tt, -ss, -ff, -sf, -fs | final | decoder_rows 0, latch_gap least 0.111 ns at ff | 69, 72, 72, 76, 74 |
+| a-sense-ss, -fs | final | loser peak 68 and 290 mV | 21, 23 |
+| a-production-sf | final | production rows at sf, 125 C: code 3, 0 errors, 198.6 mV | 419 |
+| a-retention-ff | final | retention_ff: 0 errors | 254 |
+| a-array_read-ss (signoff/sram_array.toml) | final | array_split 91.1 ps | 17 |
+
+The START fault's entry adds about 26 CPU-minutes to CI, and trim_read grows from 20 to 21 cycles with its second CE-low cycle at the end. The macro command at ss, the longest run, took 1,007 and 821 s in its two macro decks against 1,064 to 1,179 s in the CI run of commit 36f74b5.
 
 ### Earlier runs
 
