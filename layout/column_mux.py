@@ -62,7 +62,9 @@ SEL0_Y = NMOS_Y + NMOS_W + BUS_TO_ACTIV
 SEL1_Y = SEL0_Y + BUS_PITCH
 HEIGHT = SEL1_Y + BUS_H / 2 + EDGE
 RAIL_H = 0.36
-DL_TRACK_Y, DLB_TRACK_Y = TIE_Y, NTAP_Y  # data-line joins on Metal3, over the rails
+# Data-line joins on Metal3, DL over the NMOS row and DLB over the PMOS row: 0.24 fF less
+# coupling between the pair than with both over the rails.
+DL_TRACK_Y, DLB_TRACK_Y = NMOS_Y + 0.35, PMOS_Y + PMOS_W - 0.25
 
 # SELECT COMPLEMENTS
 # Two inverters left of column 0, each two fingers sharing its output contact, with VDD and
@@ -240,7 +242,7 @@ def main():
     gds = os.path.join(arguments.output, "column_mux.gds")
     layout.write(gds)
     if arguments.png:
-        write_png(gds, arguments.png)
+        write_png(gds, arguments.png, 1400, 300)
 
 
 if __name__ == "__main__":

@@ -163,7 +163,7 @@ def main():
     gds = os.path.join(arguments.output, "precharge.gds")
     layout.write(gds)
     if arguments.png:
-        write_png(gds, arguments.png)
+        write_png(gds, arguments.png, 1400, 200)
 
 
 if __name__ == "__main__":

@@ -338,7 +338,7 @@ def main():
     gds = os.path.join(arguments.output, "write_driver.gds")
     layout.write(gds)
     if arguments.png:
-        write_png(gds, arguments.png)
+        write_png(gds, arguments.png, 480, 640)
 
 
 if __name__ == "__main__":
