@@ -1,5 +1,7 @@
 Column mux: select change, then the read split passed to each bit's data lines
 
+.csparam supply = {vdd}
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -68,7 +70,7 @@ Rwordline wl_source wl 200
 
 .control
 tran 2p 3.5n
-let half = vdd / 2
+let half = supply / 2
 let split0 = v(blb0) - v(bl0)
 let split1 = v(bl2) - v(blb2)
 let split2 = v(blb4) - v(bl4)

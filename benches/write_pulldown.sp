@@ -1,5 +1,7 @@
 Write driver: a 1 and then a 0 latched and driven onto the selected bitline pair
 
+.csparam supply = {vdd}
+
 * SUPPLY
 Vsupply vdd 0 {vdd}
 
@@ -33,8 +35,8 @@ Rwen wen_source wen 200
 
 .control
 tran 2p 7.5n
-let half = vdd / 2
-let low = vdd / 10
+let half = supply / 2
+let low = supply / 10
 meas tran wen_one when v(wen) = half rise=1
 meas tran wen_zero when v(wen) = half rise=2
 meas tran blb_low when v(blb) = low fall=1
@@ -44,7 +46,7 @@ meas tran blb_held min v(blb) from=5.4n to=6.5n
 let one_ns = (blb_low - wen_one) * 1e9
 let zero_ns = (bl_low - wen_zero) * 1e9
 let pulldown_ns = max(one_ns, zero_ns)
-let held_pct = min(bl_held, blb_held) / vdd * 100
+let held_pct = min(bl_held, blb_held) / supply * 100
 echo "one_ns = $&one_ns"
 echo "zero_ns = $&zero_ns"
 echo "pulldown_ns = $&pulldown_ns"
