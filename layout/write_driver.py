@@ -97,7 +97,7 @@ class Tile(Drawing):
         self.box(ACTIV, x0 - HALF_PAD, y0, x1 + HALF_PAD, y1)
 
     def contacts(self, x, y0, y1, via=None):
-        """A column of contacts up a diffusion from y0 to y1 under Metal1, from y_low to y_high."""
+        """A column of contacts up a diffusion from y0 to y1 under Metal1, with a Via1 at y = via if given."""
         pitch = CONTACT + CONTACT_SPACE
         count = max(1, int((y1 - y0 - 2 * ACTIV_OVER_CONTACT + CONTACT_SPACE) // pitch))
         first = (y0 + y1) / 2 - (count - 1) * pitch / 2
