@@ -1,10 +1,10 @@
 .subckt column_mux BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 SEL0 SEL1 DL0 DL1 DL2 DL3 DLB0 DLB1 DLB2 DLB3 VDD VSS
 
 * SELECT COMPLEMENTS
-Xpsel0 sel0b SEL0 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives eight 1u PMOS gates
-Xnsel0 sel0b SEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half the PMOS, balanced edges
-Xpsel1 sel1b SEL1 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives eight 1u PMOS gates
-Xnsel1 sel1b SEL1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ half the PMOS, balanced edges
+Xpsel0 sel0b SEL0 VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.53p ad=0.38p ps=4.06u pd=2.76u  $ two fingers; long, because it switches only while CLK is high and leaks in standby
+Xnsel0 sel0b SEL0 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.275p ps=2.9u pd=2.1u  $ two fingers, half the PMOS
+Xpsel1 sel1b SEL1 VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.53p ad=0.38p ps=4.06u pd=2.76u  $ two fingers; long, because it switches only while CLK is high and leaks in standby
+Xnsel1 sel1b SEL1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.35p ad=0.275p ps=2.9u pd=2.1u  $ two fingers, half the PMOS
 
 * BIT 0
 Xnbl0 BL0 SEL0 DL0 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ write path, pulls the bitline to 0 V
