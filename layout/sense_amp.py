@@ -19,6 +19,8 @@ DL_X = 1.79
 DLB_X = WIDTH - DL_X
 SAE_X = 0.72  # under the D wire of the level above, which only SAE and VDD may sit beneath
 VDD_X = 0.31
+SAOB_X = 3.22  # the output latch's input columns
+SAO_X = WIDTH - SAOB_X
 
 # KIT RULES USED
 PAD = 0.31  # Metal1 or Metal2 landing for a contact and a via above it (V1.c1, M1.d)
@@ -303,12 +305,14 @@ class SenseAmp:
                   BUFFER_N + 0.25 + CONTACT / 2 + 0.05)
         self.both(METAL1, source_x - STRIP / 2, VDD_LOW[0], source_x + STRIP / 2, p_top)
         self.both(METAL1, source_x - STRIP / 2, n_low, source_x + STRIP / 2, VSS_RAIL[1])
-        for x in (drain_x, mirror(drain_x)):
+        # outputs step over to the output latch's input columns along the bottom edge
+        for x, exit_x, name in ((drain_x, SAOB_X, "SAOB"), (mirror(drain_x), SAO_X, "SAO")):
             self.draw.via(VIA1, x, BUFFER_P + 0.5)
             self.box(METAL1, x - 0.105, BUFFER_P + 0.5 - 0.145, x + 0.105, BUFFER_P + 0.5 + 0.145)
-            self.box(METAL2, x - WIRE / 2, 0, x + WIRE / 2, BUFFER_P + 0.5 + 0.145)
-        self.draw.label(METAL2, "SAOB", drain_x, 0.2, (drain_x - WIRE / 2, 0, drain_x + WIRE / 2, 0.4))
-        self.draw.label(METAL2, "SAO", mirror(drain_x), 0.2, (mirror(drain_x) - WIRE / 2, 0, mirror(drain_x) + WIRE / 2, 0.4))
+            self.box(METAL2, x - WIRE / 2, 0.05, x + WIRE / 2, BUFFER_P + 0.5 + 0.145)
+            self.box(METAL2, min(x, exit_x) - WIRE / 2, 0.05, max(x, exit_x) + WIRE / 2, 0.25)
+            self.box(METAL2, exit_x - WIRE / 2, 0, exit_x + WIRE / 2, 0.25)
+            self.draw.label(METAL2, name, exit_x, 0.125, (exit_x - WIRE / 2, 0, exit_x + WIRE / 2, 0.25))
 
         self.both(PSD, drain_x - 0.15 - IMPLANT_ENCLOSURE, BUFFER_P - GATE_IMPLANT_ENCLOSURE,
                   source_x + 0.15 + IMPLANT_ENCLOSURE, BUFFER_P + 1.0 + GATE_IMPLANT_ENCLOSURE)
