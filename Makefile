@@ -4,7 +4,7 @@ GENERATED := cells/sram_array.sp cells/row_decoder.sp benches/macro_stimulus.inc
 	benches/power_stimulus.inc benches/standby_stimulus.inc benches/trim_read_stimulus.inc benches/checkerboard_ic.inc \
 	benches/array_checkerboard_ic.inc
 
-.PHONY: all setup netlists gds kit-lvs array_lvs array_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params plots spread production
+.PHONY: all setup netlists gds kit-lvs array_lvs array_png sense_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params plots spread production
 
 all: netlists
 
@@ -19,7 +19,7 @@ netlists:
 
 # LAYOUT
 # One klayout.db script a drawn leaf, layout/LEAF.py, writing build/gds/LEAF.gds.
-DRAWN := sram_array
+DRAWN := sram_array sense_amp output_buffer
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
 
 gds:
@@ -48,6 +48,9 @@ array_lvs: kit-lvs-sram_array
 
 array_png: gds
 	$(PYTHON) layout/sram_array.py --png doc/array_layout.png
+
+sense_png: gds
+	$(PYTHON) layout/sense_amp.py --png doc/sense_amp_quad.png
 
 # The committed netlists must be what the scripts type out now.
 check-generated: netlists

@@ -54,8 +54,8 @@ STACK_OUTER_GATE = STACK_LEFT - 0.14 - CONTACT / 2  # Cnt.e
 
 # CROSSING BARS (Metal3), each joining a net's two sides
 SAO_N_BAR = 8.30
-SAOB_N_BAR = 8.71
-HOLD_BAR = 9.12
+SAOB_N_BAR = 9.12
+HOLD_BAR = 8.71
 HOLDB_BAR = 9.53
 
 # ROW B COLUMNS, left half; the right half is its mirror image

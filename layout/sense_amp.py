@@ -4,8 +4,7 @@ import os
 
 import klayout.db as db
 
-from drawing import (ACTIV, CONT, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing,
-                     write_png)
+from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing, grid)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -397,6 +396,21 @@ class SenseAmp:
             self.draw.contact(start + index * 0.68, y)
 
 
+def write_quad_png(gds, png):
+    """A picture of the two cross-quads and the node wires between them."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, False)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                                       "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    box = db.DBox(QUAD_LEFT - 0.4, N_GATES_LOW - 0.5, QUAD_RIGHT + 0.4, P_GATES_HIGH + 0.5)
+    view.zoom_box(box)
+    view.save_image(png, 700, int(700 * box.height() / box.width()))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw one bit of the sense amplifier.")
     parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
@@ -417,7 +431,7 @@ def main():
     layout.write(gds)
 
     if arguments.png:
-        write_png(gds, arguments.png)
+        write_quad_png(gds, arguments.png)
 
 
 if __name__ == "__main__":

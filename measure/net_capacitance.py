@@ -98,7 +98,8 @@ def pair_figures(totals, first, second):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sum the capacitance on net pairs of an extracted subcircuit.")
     parser.add_argument("cell", help="subcircuit name")
-    parser.add_argument("pairs", nargs="+", metavar="NET:NET", help="nets that must carry equal capacitance")
+    parser.add_argument("pairs", nargs="+", metavar="[CELL:]NET:NET",
+                        help="nets that must carry equal capacitance; a pair of another cell is named after it")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="extracted netlist (default: $SIGNOFF_NETLIST)")
     arguments = parser.parse_args(argv)
@@ -106,13 +107,18 @@ def main(argv=None):
         print("error: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 2
     try:
-        totals = net_capacitance(arguments.netlist, arguments.cell)
+        totals = {}
         figures = {}
         for pair in arguments.pairs:
-            nets = pair.split(":")
-            if len(nets) != 2 or not all(nets):
-                raise NetlistError(f"a pair is two nets joined by a colon, not {pair!r}")
-            figures.update(pair_figures(totals, *nets))
+            parts = pair.split(":")
+            if len(parts) not in (2, 3) or not all(parts):
+                raise NetlistError(f"a pair is two nets joined by a colon, after an optional cell, not {pair!r}")
+            cell = parts[0] if len(parts) == 3 else arguments.cell
+            if cell not in totals:
+                totals[cell] = net_capacitance(arguments.netlist, cell)
+            prefix = "" if cell == arguments.cell else f"{cell.lower()}_"
+            for name, figure in pair_figures(totals[cell], *parts[-2:]).items():
+                figures[prefix + name] = figure
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
