@@ -48,12 +48,17 @@ QUAD_RIGHT = WIDTH - QUAD_LEFT
 DUMMY_BLOCK = (AXIS - 3 * PITCH - CONTACT / 2 - 0.05, LEFT_SOURCE + CONTACT / 2)
 
 # NODE WIRES (Metal2)
-# Each node owns one wire over its outer-row drains and one beside the axis that takes its gates;
-# the two Metal3 bars that join each node's halves are the only parts without a mirror image.
-NODE_OUTER = LEFT_DRAIN
-NODE_INNER = AXIS + 0.27
-NODEB_OUTER = RIGHT_DRAIN
-NODEB_INNER = AXIS - 0.27
+# Each node owns one wire outside the quads that takes its outer-row drains and one near the
+# axis that takes its gates; the two Metal3 bars that join each node's halves are the only parts
+# without a mirror image. The wires are spread across the bit, because wiring between node and
+# nodeb raised the offset that the output latch's state gives at ss.
+NODE_OUTER = 2.00
+NODE_INNER = AXIS + 0.47
+NODEB_OUTER = WIDTH - NODE_OUTER
+NODEB_INNER = AXIS - 0.47
+DRAIN_STEP = LEFT_DRAIN - 0.25  # outer-row drain via, clear of nodeb's inner wire
+ISOLATION_DRAIN = 2.30
+ISOLATION_STEP = 11.45
 
 # ROWS, bottom edge of each active area
 BUFFER_P = 1.05  # output inverter PMOS, 1 um
@@ -172,7 +177,7 @@ class SenseAmp:
             x0 = left_gates[0] - edge
             x1 = left_gates[1] + edge
             if extend_in:
-                x1 = NODEB_INNER + pad
+                x1 = max(x1, NODEB_INNER + pad)
             if extend_out:
                 x0 = LEFT_SOURCE - pad
             self.both(GATPOLY, x0, y - pad, x1, y + pad)
@@ -200,11 +205,12 @@ class SenseAmp:
         self.box(METAL1, DUMMY_BLOCK[0], TAIL_LOW[0], mirror(DUMMY_BLOCK[0]), TAIL_LOW[1])
 
         # DRAINS
-        # outer rows: straight up to the node wires
-        self.via1(NODE_OUTER, p1)
-        self.via1(NODEB_OUTER, p1)
-        self.via1(NODE_OUTER, n2)
-        self.via1(NODEB_OUTER, n2)
+        # outer rows: a step out to the node wires
+        for y in (p1, n2):
+            self.both(METAL1, DRAIN_STEP - PAD / 2, y - PAD / 2, LEFT_DRAIN + CONTACT / 2 + 0.05, y + PAD / 2)
+            self.via1(DRAIN_STEP, y)
+            self.via1(mirror(DRAIN_STEP), y)
+            self.both(METAL2, NODE_OUTER - WIRE / 2, y - WIRE / 2, DRAIN_STEP + VIA / 2 + 0.05, y + WIRE / 2)
         # inner rows: one Metal1 strip a side from the PMOS drain down to the NMOS drain
         self.strip(LEFT_DRAIN, n1 - CONTACT / 2 - 0.05, p2 + CONTACT / 2 + 0.05)
         self.strip(RIGHT_DRAIN, n1 - CONTACT / 2 - 0.05, p2 + CONTACT / 2 + 0.05)
@@ -216,8 +222,8 @@ class SenseAmp:
         # shared gates: node on the left, nodeb on the right, each reached by a Metal2 step
         self.via1(LEFT_SOURCE, SHARED_GATES)
         self.via1(RIGHT_SOURCE, SHARED_GATES)
-        self.box(METAL2, LEFT_SOURCE - PAD / 2, SHARED_GATES - WIRE / 2, NODE_OUTER, SHARED_GATES + WIRE / 2)
-        self.box(METAL2, NODEB_OUTER, SHARED_GATES - WIRE / 2, RIGHT_SOURCE + PAD / 2, SHARED_GATES + WIRE / 2)
+        self.both(METAL2, NODE_OUTER - WIRE / 2, SHARED_GATES - WIRE / 2, LEFT_SOURCE + VIA / 2 + 0.05,
+                  SHARED_GATES + WIRE / 2)
 
         # outer-row gates, reached by the inner node wires
         self.via1(NODEB_INNER, N_GATES_LOW)
@@ -232,8 +238,14 @@ class SenseAmp:
     # NODE WIRES
     def draw_node_wires(self):
         iso_y = ISOLATION + 0.5
-        self.box(METAL2, NODE_OUTER - WIRE / 2, BUFFER_GATE_Y - PAD / 2, NODE_OUTER + WIRE / 2, iso_y + PAD / 2)
-        self.box(METAL2, NODEB_OUTER - WIRE / 2, BUFFER_GATE_Y - PAD / 2, NODEB_OUTER + WIRE / 2, iso_y + PAD / 2)
+        step = BUFFER_GATE_Y + 0.80
+        self.both(METAL2, NODE_OUTER - WIRE / 2, step - WIRE / 2, NODE_OUTER + WIRE / 2, ISOLATION_STEP + WIRE / 2)
+        self.both(METAL2, NODE_OUTER - WIRE / 2, ISOLATION_STEP - WIRE / 2, ISOLATION_DRAIN + WIRE / 2,
+                  ISOLATION_STEP + WIRE / 2)
+        self.both(METAL2, ISOLATION_DRAIN - WIRE / 2, ISOLATION_STEP - WIRE / 2, ISOLATION_DRAIN + WIRE / 2,
+                  iso_y + 0.145)
+        self.both(METAL2, NODE_OUTER - WIRE / 2, step - WIRE / 2, LEFT_DRAIN + WIRE / 2, step + WIRE / 2)
+        self.both(METAL2, LEFT_DRAIN - WIRE / 2, BUFFER_GATE_Y - PAD / 2, LEFT_DRAIN + WIRE / 2, step + WIRE / 2)
         self.box(METAL2, NODEB_INNER - WIRE / 2, N_GATES_LOW - PAD / 2, NODEB_INNER + WIRE / 2, P_GATES_HIGH + PAD / 2)
         self.box(METAL2, NODE_INNER - WIRE / 2, N_GATES_LOW - PAD / 2, NODE_INNER + WIRE / 2, P_GATES_HIGH + PAD / 2)
 
@@ -291,11 +303,10 @@ class SenseAmp:
             for x in (drain_x, source_x, mirror(drain_x), mirror(source_x)):
                 self.contacts(x, low, high)
         self.both(GATPOLY, gate_x - length / 2, BUFFER_P - ENDCAP, gate_x + length / 2, BUFFER_N + 0.5 + ENDCAP)
-        self.both(GATPOLY, gate_x - length / 2, BUFFER_GATE_Y - pad, NODE_OUTER + pad, BUFFER_GATE_Y + pad)
-        self.poly_contact(NODE_OUTER, BUFFER_GATE_Y)
-        self.poly_contact(NODEB_OUTER, BUFFER_GATE_Y)
-        self.via1(NODE_OUTER, BUFFER_GATE_Y)
-        self.via1(NODEB_OUTER, BUFFER_GATE_Y)
+        self.both(GATPOLY, gate_x - length / 2, BUFFER_GATE_Y - pad, LEFT_DRAIN + pad, BUFFER_GATE_Y + pad)
+        for x in (LEFT_DRAIN, RIGHT_DRAIN):
+            self.poly_contact(x, BUFFER_GATE_Y)
+            self.via1(x, BUFFER_GATE_Y)
 
         # drains to the outputs, sources to the rails
         p_top = BUFFER_P + 1.0 - 0.16 + CONTACT / 2 + 0.05
@@ -337,11 +348,12 @@ class SenseAmp:
             self.poly_contact(x, SAE_POLY)
             self.via1(x, SAE_POLY)
 
-        # drains across to the outer node wires, sources up to the data lines
-        self.box(METAL1, drain_x - STRIP / 2, centre - PAD / 2, NODE_OUTER + PAD / 2, centre + PAD / 2)
-        self.box(METAL1, NODEB_OUTER - PAD / 2, centre - PAD / 2, mirror(drain_x) + STRIP / 2, centre + PAD / 2)
-        self.via1(NODE_OUTER, centre)
-        self.via1(NODEB_OUTER, centre)
+        # drains up to the node wires, sources up to the data lines
+        if abs(drain_x - ISOLATION_DRAIN) > 1e-6:
+            raise ValueError(f"isolation drain at {drain_x:.3f}, node wire step at {ISOLATION_DRAIN:.3f}")
+        for x in (drain_x, mirror(drain_x)):
+            self.draw.via(VIA1, x, centre)
+            self.box(METAL1, x - 0.105, centre - 0.145, x + 0.105, centre + 0.145)
         for x, name in ((DL_X, "DL"), (DLB_X, "DLB")):
             self.via1(x, centre)
             self.box(METAL2, x - WIRE / 2, centre - 0.145, x + WIRE / 2, HEIGHT)
