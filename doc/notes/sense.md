@@ -62,11 +62,104 @@ Q held through every write and idle cycle at every corner (q_hold_ok = 1).
 
 The sense bench times the control outputs as sources (EVAL 0.25 ns after CLK falls, the wordline 0.2 ns later, SAE 0.1 ns after the wordline) at every corner, so its write time counts only the sense path's own delays beyond the typical control timing. The write is measured from CLK falling to the stand-in cell's node crossing VDD/2. The bitcell there is a stand-in of our own (access 0.3u, pull-down 0.6u, pull-up 0.15u, all L = 0.13u) at the far end of a 16-row bitline with 15 unselected access devices.
 
+## Drawn sense amplifier and output latch
+
+Both blocks are drawn one bit wide (7.58 um) by klayout.db scripts, `layout/sense_amp.py` and `layout/output_buffer.py` (`make gds`), and the column periphery steps each four times unmirrored. DL and DLB enter the sense amplifier's top edge at bit-local x 1.79 and 5.79. SAO and SAOB leave its bottom edge at 4.36 and 3.22, where the output latch takes them at its top edge, and Q leaves the latch's bottom edge at 1.12. SAE, VDD and VSS run the full width of both blocks. Metal4 and above are left free. Under the D wire of the level above (x < 1 um) the sense amplifier has only SAE, VDD and ties, and the output latch has its buffer, Q's inverter and the stub that takes sao_n to the left stack.
+
+| Block | Width (um) | Height (um) | Area, signoff LVS (um2) | Devices drawn |
+|---|---|---|---|---|
+| sense_amp | 7.58 | 13.25 | 100.44 | 32, of which 8 are dummies |
+| output_buffer | 7.58 | 11.10 | 84.14 | 29 |
+
+Four bits of both take 738 um2, against the 850 um2 that the plan gives the whole column periphery.
+
+### Sense amplifier
+
+- Each cross-coupled pair is a two-row cross-quad: four fingers a device (NMOS 0.6u, PMOS 0.3u, both L = 0.3u), two in each row about a drain of their own, with shared sources and a dummy finger at each row end. The PMOS quad sits above the NMOS quad, and the inner two rows share their gate fingers across the well edge, so each side of the axis is an inverter there.
+- The dummies have gate, source and drain on the row's source net (tail or VDD). The four NMOS dummies are also in the schematic, because the kit's LVS deck keeps a device whose body is on another net; netgen drops them, and both decks drop the PMOS dummies.
+- Each node has one Metal2 wire outside the quads (node at x 2.00, nodeb at 5.58) that takes its outer-row drains, the isolation device and the output inverter, and one near the axis (node at 4.26, nodeb at 3.32) that takes its outer-row gates and inner-row drains. Two Metal3 bars over the middle VDD rail join each node's halves, node's 0.41 um above nodeb's. They are the only part of the block without a mirror image.
+- The tail (two 1u fingers) is centred under the quads, with its gate contact on the axis under the SAE rail. The isolation devices sit above the PMOS quad, right under DL and DLB, and the output inverters below the tail.
+- SAE and VDD each rise at both edges, so neither node sits nearer one of them.
+
+### Output latch
+
+The two 1.8u three-device stacks are drawn at the top with horizontal gates: EN across both, SAOB and SAO contacted on the inner side, the inverted outputs on the outer side. The row below holds the SA output inverters, the hold latch, the buffer and the dummy inverter, each in mirror image about the axis. The crossings of sao_n and saob_n, and of hold and holdb, are Metal3 bars at four heights over the stacks. Q's inverter, EN's inverter and the NAND share the next row, and the SAE delay chain sits in the bottom row.
+
+### Checks
+
+All figures below come from the extracted layouts on 2026-12-25 unless marked schematic.
+
+| Check | Command | sense_amp | output_buffer |
+|---|---|---|---|
+| Kit DRC deck, LVS by netgen, all rows | `signoff run signoff/LEAF.toml` | SIGNOFF PASS, 67 CPU-s, 25 s | SIGNOFF PASS, 19 CPU-s, 11 s |
+| Kit KLayout LVS deck | `make kit-lvs-LEAF` | PASS, 4.6 CPU-s | PASS, 4.7 CPU-s |
+| LU.b and wide-metal spacing | `make rules` | 4.26 um to a tie, pass | 2.06 um to a tie, pass |
+| Planted fault, one quad finger gated by nodeb | `signoff run signoff/sense_amp.toml` | caught by LVS | |
+
+Extracted wiring capacitance (`signoff extract signoff/sense_amp.toml sense_amp output_buffer`, the balance bench of the sense amplifier's configuration):
+
+| Nets | First (fF) | Second (fF) | Difference (fF) |
+|---|---|---|---|
+| node, nodeb | 5.7590 | 5.7435 | 0.0155 |
+| SAO, SAOB in sense_amp | 0.5747 | 0.5747 | 0.0000 |
+| SAO, SAOB in output_buffer | 1.3846 | 1.3827 | 0.0019 |
+
+The wiring between node and nodeb is 2.06 fF of each node's total.
+
+### Offset
+
+The systematic offset is the offset of the extracted amplifier with no mismatch draw, loaded by the extracted output latch (`benches/offset_states.sp`, run by `signoff run signoff/sense_amp.toml`). The bench bisects two copies at once, one with the latch holding 0 and one holding 1, because the offset moves with the latch's state.
+
+| Corner | Latch at 0 (mV) | Latch at 1 (mV) | Schematic, latch at 0 and 1 (mV) |
+|---|---|---|---|
+| tt | -0.171 | -0.317 | |
+| ss | -0.854 | +0.708 | -0.317, +0.317 |
+| ff | -0.171 | -0.464 | |
+
+The schematic figures at ss are from run sa-offset-sch-ss and a copy of its deck with the latch preset to 1. The mean of the two states, -0.07 mV at ss, is what the layout's own asymmetry gives. The rest follows the latch's state, and at ss it uses most of the 1 mV budget.
+
+The sa_offset row on the extracted amplifier (`signoff sim signoff/sram32x4.toml offset --corner C --samples 50 -j 1`, runs sa-offset50-final-C):
+
+| Corner | Sigma (mV) | Mean (mV) | Range (mV) | Schematic sigma (mV) |
+|---|---|---|---|---|
+| tt | 5.94 | -0.39 | -17.3 to 11.9 | 7.11 |
+| ss | 5.53 | -0.95 | -17.8 to 10.2 | 6.32 |
+
+Both meet the specification's 15 mV. The extracted netlist has every finger as its own instance with its own mismatch draw, where the schematic has one device a side. We did not separate how much of the lower sigma comes from that and how much from the spread of 50 samples. The other three corners were not run.
+
+### Sense path and latch delay
+
+One bit of read and write on the sense bench with both blocks extracted (`signoff sim signoff/sram32x4.toml sense --corner C -j 1`, runs sa-sense-C, 23 CPU-s each), beside the schematic figures of the table above:
+
+| Corner | SA resolve (ps) | SAE to Q (ps) | Loser peak (mV) | Loser's stack while open (mV) | Split at SAE (mV) | Q held |
+|---|---|---|---|---|---|---|
+| tt | 188 (155) | 501 (422) | 107 (126) | 97 (53) | 150 (151) | yes |
+| fs | 346 (305) | 648 (542) | 322 (320) | 315 (212) | 110 (110) | yes |
+
+The drawn sense amplifier resolves 33 to 41 ps later, and the latch opens at the same delay after SAE, so the loser's stack gate stands higher while the latch is open: 315 mV at fs. Q held through every write and idle cycle and read right at both corners.
+
+The output latch alone (`benches/output_latch.sp`, SAE at VDD/2 to Q at 90 % or 10 %, SA outputs lifting 0.15 ns after SAE through 2 kohm, the kit inverter and 10 fF on Q):
+
+| Corner | Extracted (ps) | Schematic (ps) |
+|---|---|---|
+| tt | 528 | 451 |
+| ss | 832 | 703 |
+| ff | 406 | |
+
+The extracted latch is 17 to 18 % slower, because the 0.6u hold PMOS charges 4.1 fF of wiring on hold. The row holds it to 1.0 ns, which keeps the access at ss near 2 ns.
+
+### Probes of the extracted blocks
+
+The extracted netlists keep the schematic's net names, so every probe of the two blocks still names a net: hold and holdb (the start state in the macro harness, the sense, offset and sae_delay benches), en, sao_n and saob_n (sense bench), and SAO, SAOB at the top level. The latch bench's Q at 0.9 ns (0 V, from the preset) and the two latch states of the offset bench show that the presets reach the extracted latch; the macro harness names the same nets one level down (xmem.xout0.hold), which no macro run has checked yet.
+
 ## Open points
 
 - The step from code 0 to code 1 is the longest of the chain, because the code-0 tap is wider. It lands on the split's onset, so it is not counted as a unit step.
 - The sense bench still times SAE from a fixed source 0.1 ns after the wordline, so its split at SAE is not the macro's. The macro bench prints SAE to Q inside the macro.
 - The first 50-sample offset runs at tt and sf used signoff's default of several cores; the runs in the table after that used one.
+- The drawn amplifier leaves the losing output's stack gate at 315 mV at fs while the output latch is open. A longer enable delay in the latch would restore the margin, at the cost of SAE to Q.
+- The offset that follows the output latch's state is ±0.78 mV at ss. We think it comes from the middle nodes of the latch's stacks, which the last read leaves at different levels, so SAO and SAOB see different loads; that was not tested, and a fix would change the latch's schematic.
+- The extracted output latch adds about 80 ps at tt and 130 ps at ss to SAE to Q. The macro bench has not been run on the drawn blocks yet.
 
 ## Design failures
 
@@ -79,3 +172,12 @@ The sense bench times the control outputs as sources (EVAL 0.25 ns after CLK fal
 | SA resolve could not be read, the losing output rose to 0.17 V | Both latch nodes fall together when the tail fires, so both output inverters lift before the split | Resolve counted to the later of the winner at 90% and the loser back under 10% | sense, tt, 2026-12-25 |
 | Q took 560 ps after SAE | Four delay inverters at L = 0.26u and 0.3u hold PMOS made the latch open late and rise slowly | Delay inverters at L = 0.13u and hold PMOS at 0.6u; 405 ps, measured with SAE also moved earlier (split 151 mV instead of 656 mV) | sense, tt, 2026-12-25 |
 | Transmission-gate bypasses in place of the NAND multiplexers gave a step of -15 ps and a base of 410 ps | A bypass gate loads its driver with everything downstream, so each segment's delay depends on the others' codes | Not adopted | scratch deck at tt outside signoff, 2026-12-25 |
+| SAE coupled 0.28 fF to node and 0.15 fF to nodeb in the first extraction | The SAE riser ran up one edge of the sense amplifier and the VDD riser up the other, and the extraction couples over that distance | SAE and VDD risers at both edges; 0.288 and 0.294 fF then | signoff extract signoff/sense_amp.toml, 2026-12-25 |
+| Systematic offset -1.39 mV at ss with the latch holding 0 and +1.29 mV holding 1, under 0.4 mV at tt and ff | The offset follows the latch's state (±0.32 mV on the schematic at ss), and 4.3 fF of wiring between node and nodeb raised that: with only that capacitor removed from the extracted netlist the offset was -0.42 mV | Node wires spread across the bit, node to nodeb 2.06 fF; -0.85 and +0.71 mV at ss | sa-offset-v1-ss, sa-v4-ss and copies of their decks with the latch preset to 1, 2026-12-25 |
+| A second pair of crossing bars in the well gap, meant to give both nodes' bars the same mean height, took the offset at ss to -2.17 mV | node gained 0.04 fF over nodeb, and its coupling to SAE grew | Not kept; one pair over the middle VDD rail | sa-offset-2pair-ss, 2026-12-25 |
+| The balance row failed with "the command never read $SIGNOFF_HEADER" | A command that simulates nothing prints the same at every corner | no_corners on the balance bench | signoff run signoff/sense_amp.toml, 2026-12-25 |
+| Kit LVS deck: netlists do not match on sense_amp | It keeps the NMOS dummies (gate, source and drain on tail, body on VSS) that netgen drops | The four dummies in the schematic | make kit-lvs-sense_amp, 2026-12-25 |
+| pSD.i and pSD.j on the first drawing of both blocks | pSD 0.18 um past the PMOS gate ends, which need 0.30 um, and a tie's pSD 0.27 um from an NMOS gate | pSD 0.30 um past every PMOS gate end; the VSS tie row moved up | signoff run --only drc,lvs, 2026-12-25 |
+| Gat.d on the 0.15 um devices of the output latch | Their contact pads came 0.04 um from the gate | Contact columns 0.285 um from those gates | signoff run --only drc,lvs, 2026-12-25 |
+| Act.b between two islands of the latch's inverter row | A width test of 0.30 < 2 x 0.15 came out true in floating point and gave a 0.3 um device the narrow spacing | The test compares with 0.25 | signoff run --only drc,lvs, 2026-12-25 |
+| Extracted output latch 17 % slower than its schematic (528 against 451 ps at tt) | 4.1 and 3.5 fF of wiring on hold and holdb, and 1.5 fF between them | hold and holdb bars moved apart, 851 to 832 ps at ss; the rest stays open | ob-latch-C, ob-latch-sch-C, ob-latch2-C, 2026-12-25 |
