@@ -4,7 +4,7 @@ import os
 
 import klayout.db as db
 
-from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing, grid)
+from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -16,13 +16,13 @@ HEIGHT = 13.25
 AXIS = WIDTH / 2
 DL_X = 1.79
 DLB_X = WIDTH - DL_X
-SAE_X = 0.72  # under the D wire of the level above, which only SAE and VDD may sit beneath
+SAE_X = 0.72  # SAE and VDD rise under the D wire of the level above
 VDD_X = 0.31
 SAOB_X = 3.22  # the output latch's input columns
 SAO_X = WIDTH - SAOB_X
 
 # KIT RULES USED
-PAD = 0.31  # Metal1 or Metal2 landing for a contact and a via above it (V1.c1, M1.d)
+PAD = 0.31  # Metal1 landing for a contact and a via above it (V1.c1, M1.d)
 STRIP = 0.16  # Metal1 over a column of contacts (M1.a)
 WIRE = 0.20  # Metal2 and Metal3 (M2.a)
 ENDCAP = 0.18  # Gat.c
@@ -112,9 +112,8 @@ class SenseAmp:
             y = y0 + (y1 - y0) * index / (count - 1) if count > 1 else (y0 + y1) / 2
             self.draw.contact(x, y)
 
-    def landing(self, x, y, layers=(METAL1,)):
-        for layer in layers:
-            self.draw.square(layer, x, y, PAD)
+    def landing(self, x, y):
+        self.draw.square(METAL1, x, y, PAD)
 
     def via1(self, x, y):
         """Via1 on a Metal1 landing; the Metal2 above is the wire that reaches it."""
