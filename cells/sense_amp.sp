@@ -11,11 +11,6 @@ Xplatch node nodeb VDD VDD sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.0
 Xplatchb nodeb node VDD VDD sg13_lv_pmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ restores the high side, offset second order
 Xntail tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ fires the latch on SAE
 
-* QUAD END DUMMIES
-Xndummy1 tail tail tail VSS sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ row-end dummy of the NMOS quad, shorted to tail as drawn; the kit's LVS deck keeps it
-Xndummy2 tail tail tail VSS sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ row-end dummy of the NMOS quad, shorted to tail as drawn; the kit's LVS deck keeps it
-Xndummy3 tail tail tail VSS sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ row-end dummy of the NMOS quad, shorted to tail as drawn; the kit's LVS deck keeps it
-Xndummy4 tail tail tail VSS sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ row-end dummy of the NMOS quad, shorted to tail as drawn; the kit's LVS deck keeps it
 
 * OUTPUT INVERTERS
 Xpout SAO nodeb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives the output latch set stack

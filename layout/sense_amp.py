@@ -33,8 +33,9 @@ IMPLANT_ENCLOSURE = 0.18  # pSD.c
 GATE_IMPLANT_ENCLOSURE = 0.30  # pSD.i
 
 # CROSS-QUADS
-# Contact columns at AXIS + k PITCH, k = -3 to 3: dummy end, source, drain A, shared source,
-# drain B, source, dummy end. The gates lie between them; the outermost two are dummies.
+# Contact columns at AXIS + k PITCH, k = -2 to 2: source, drain A, shared source, drain B,
+# source, with the gates between them. A dummy poly finger stands beside each row end, off the
+# diffusion, so the extracted netlist carries no dummy devices to simulate.
 LATCH_L = 0.30
 PITCH = LATCH_L + CONTACT + 2 * CONTACT_TO_GATE
 NMOS_FINGER = 0.60  # 2.4 um in four fingers
@@ -43,9 +44,10 @@ LEFT_DRAIN = AXIS - PITCH
 RIGHT_DRAIN = AXIS + PITCH
 LEFT_SOURCE = AXIS - 2 * PITCH
 RIGHT_SOURCE = AXIS + 2 * PITCH
-QUAD_LEFT = AXIS - 3 * PITCH - CONTACT / 2 - ACTIVE_ENCLOSURE
+QUAD_LEFT = LEFT_SOURCE - CONTACT / 2 - ACTIVE_ENCLOSURE
 QUAD_RIGHT = WIDTH - QUAD_LEFT
-DUMMY_BLOCK = (AXIS - 3 * PITCH - CONTACT / 2 - 0.05, LEFT_SOURCE + CONTACT / 2)
+DUMMY_X = QUAD_LEFT - 0.07 - LATCH_L / 2  # Gat.d
+DUMMY_BLOCK = (DUMMY_X - CONTACT / 2 - 0.05, LEFT_SOURCE + CONTACT / 2)
 
 # NODE WIRES (Metal2)
 # Each node owns one wire outside the quads that takes its outer-row drains and one near the
@@ -59,6 +61,8 @@ NODEB_INNER = AXIS - 0.47
 DRAIN_STEP = LEFT_DRAIN - 0.25  # outer-row drain via, clear of nodeb's inner wire
 ISOLATION_DRAIN = 2.30
 ISOLATION_STEP = 11.45
+BAR_OFFSET = 0.30  # the two crossing bars lie this far above and below the middle VDD rail's centre
+BAR_TRIM = 0.09  # nodeb's bar runs on past its via, which centres the offset of the two latch states at ss
 
 # ROWS, bottom edge of each active area
 BUFFER_P = 1.05  # output inverter PMOS, 1 um
@@ -139,7 +143,7 @@ class SenseAmp:
         top = bottom + finger
         centre = bottom + finger / 2
         self.box(ACTIV, QUAD_LEFT, bottom, QUAD_RIGHT, top)
-        for k in range(-3, 4):
+        for k in range(-2, 3):
             self.draw.contact(AXIS + k * PITCH, centre)
         return centre
 
@@ -150,7 +154,7 @@ class SenseAmp:
     def draw_quads(self):
         left_gates = (AXIS - 1.5 * PITCH, AXIS - 0.5 * PITCH)
         right_gates = (AXIS + 0.5 * PITCH, AXIS + 1.5 * PITCH)
-        dummies = (AXIS - 2.5 * PITCH, AXIS + 2.5 * PITCH)
+        dummies = (DUMMY_X, mirror(DUMMY_X))
 
         # ACTIVE ROWS
         n2 = self.quad_row(N_ROW2, NMOS_FINGER)
@@ -195,7 +199,7 @@ class SenseAmp:
             self.draw.contact(x, p_gap)
 
         # SOURCES
-        # Dummy ends, dummy gates and the outer sources sit under one Metal1 block a side.
+        # The dummy and the outer source column sit under one Metal1 block a side.
         self.both(METAL1, DUMMY_BLOCK[0], TAIL_LOW[0], DUMMY_BLOCK[1], n1 + CONTACT / 2 + 0.05)
         self.both(METAL1, DUMMY_BLOCK[0], p2 - CONTACT / 2 - 0.05, DUMMY_BLOCK[1], p1 + CONTACT / 2 + 0.05)
         self.strip(AXIS, n2 - CONTACT / 2 - 0.05, n1 + CONTACT / 2 + 0.05)
@@ -231,8 +235,8 @@ class SenseAmp:
         self.via1(NODE_INNER, P_GATES_HIGH)
 
         # WELL AND IMPLANT
-        self.box(PSD, QUAD_LEFT - IMPLANT_ENCLOSURE, P_ROW2 - GATE_IMPLANT_ENCLOSURE, QUAD_RIGHT + IMPLANT_ENCLOSURE,
-                 ISOLATION + 1.0 + GATE_IMPLANT_ENCLOSURE)
+        left = min(QUAD_LEFT, DL_X - CONTACT / 2 - ACTIVE_ENCLOSURE) - IMPLANT_ENCLOSURE
+        self.box(PSD, left, P_ROW2 - GATE_IMPLANT_ENCLOSURE, mirror(left), ISOLATION + 1.0 + GATE_IMPLANT_ENCLOSURE)
 
     # NODE WIRES
     def draw_node_wires(self):
@@ -250,8 +254,9 @@ class SenseAmp:
 
         # crossing bars over the middle VDD rail, node above and nodeb below
         centre = (VDD_MIDDLE[0] + VDD_MIDDLE[1]) / 2
-        for y, x0, x1 in ((centre + 0.205, NODE_OUTER, NODE_INNER), (centre - 0.205, NODEB_INNER, NODEB_OUTER)):
-            self.box(METAL3, x0 - VIA / 2 - 0.05, y - WIRE / 2, x1 + VIA / 2 + 0.05, y + WIRE / 2)
+        for y, x0, x1, trim in ((centre + BAR_OFFSET, NODE_OUTER, NODE_INNER, 0),
+                                (centre - BAR_OFFSET, NODEB_INNER, NODEB_OUTER, BAR_TRIM)):
+            self.box(METAL3, x0 - VIA / 2 - 0.05, y - WIRE / 2, x1 + VIA / 2 + 0.05 + trim, y + WIRE / 2)
             self.via2(x0, y)
             self.via2(x1, y)
 
