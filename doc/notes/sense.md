@@ -68,16 +68,16 @@ Both blocks are drawn one bit wide (7.58 um) by klayout.db scripts, `layout/sens
 
 | Block | Width (um) | Height (um) | Area, signoff LVS (um2) | Devices drawn |
 |---|---|---|---|---|
-| sense_amp | 7.58 | 13.25 | 100.44 | 32, of which 8 are dummies |
+| sense_amp | 7.58 | 13.25 | 100.44 | 24 |
 | output_buffer | 7.58 | 11.10 | 84.14 | 29 |
 
 Four bits of both take 738 um2, against the 850 um2 that the plan gives the whole column periphery.
 
 ### Sense amplifier
 
-- Each cross-coupled pair is a two-row cross-quad: four fingers a device (NMOS 0.6u, PMOS 0.3u, both L = 0.3u), two in each row about a drain of their own, with shared sources and a dummy finger at each row end. The PMOS quad sits above the NMOS quad, and the inner two rows share their gate fingers across the well edge, so each side of the axis is an inverter there.
-- The dummies have gate, source and drain on the row's source net (tail or VDD). The four NMOS dummies are also in the schematic, because the kit's LVS deck keeps a device whose body is on another net; netgen drops them, and both decks drop the PMOS dummies.
-- Each node has one Metal2 wire outside the quads (node at x 2.00, nodeb at 5.58) that takes its outer-row drains, the isolation device and the output inverter, and one near the axis (node at 4.26, nodeb at 3.32) that takes its outer-row gates and inner-row drains. Two Metal3 bars over the middle VDD rail join each node's halves, node's 0.41 um above nodeb's. They are the only part of the block without a mirror image.
+- Each cross-coupled pair is a two-row cross-quad: four fingers a device (NMOS 0.6u, PMOS 0.3u, both L = 0.3u), two in each row about a drain of their own, with shared sources. The PMOS quad sits above the NMOS quad, and the inner two rows share their gate fingers across the well edge, so each side of the axis is an inverter there.
+- A dummy poly finger (L = 0.3u) stands 0.07 um beside each row end, off the diffusion, and is tied to the row's source net (tail or VDD) in the gap between the rows. Being off the diffusion, the dummies are no devices, so neither the schematic nor the extracted netlist carries them.
+- Each node has one Metal2 wire outside the quads (node at x 2.00, nodeb at 5.58) that takes its outer-row drains, the isolation device and the output inverter, and one near the axis (node at 4.26, nodeb at 3.32) that takes its outer-row gates and inner-row drains. Two Metal3 bars over the middle VDD rail join each node's halves, node's 0.6 um above nodeb's, and nodeb's runs 0.09 um past its via (see Offset). They are the only part of the block without a mirror image.
 - The tail (two 1u fingers) is centred under the quads, with its gate contact on the axis under the SAE rail. The isolation devices sit above the PMOS quad, right under DL and DLB, and the output inverters below the tail.
 - SAE and VDD each rise at both edges, so neither node sits nearer one of them.
 
@@ -91,8 +91,8 @@ All figures below come from the extracted layouts on 2026-12-25 unless marked sc
 
 | Check | Command | sense_amp | output_buffer |
 |---|---|---|---|
-| Kit DRC deck, LVS by netgen, all rows | `signoff run signoff/LEAF.toml` | SIGNOFF PASS, 67 CPU-s, 25 s | SIGNOFF PASS, 19 CPU-s, 11 s |
-| Kit KLayout LVS deck | `make kit-lvs-LEAF` | PASS, 4.6 CPU-s | PASS, 4.7 CPU-s |
+| Kit DRC deck, LVS by netgen, all rows | `signoff run signoff/LEAF.toml -j 1` | SIGNOFF PASS, 66 CPU-s, 64 s | SIGNOFF PASS, 19 CPU-s, 18 s |
+| Kit KLayout LVS deck | `make kit-lvs-LEAF` | PASS, 4.3 CPU-s | PASS, 4.4 CPU-s |
 | LU.b and wide-metal spacing | `make rules` | 4.26 um to a tie, pass | 2.06 um to a tie, pass |
 | Planted fault, one quad finger gated by nodeb | `signoff run signoff/sense_amp.toml` | caught by LVS | |
 
@@ -100,11 +100,11 @@ Extracted wiring capacitance (`signoff extract signoff/sense_amp.toml sense_amp 
 
 | Nets | First (fF) | Second (fF) | Difference (fF) |
 |---|---|---|---|
-| node, nodeb | 5.7590 | 5.7435 | 0.0155 |
+| node, nodeb | 5.5836 | 5.5743 | 0.0094 |
 | SAO, SAOB in sense_amp | 0.5747 | 0.5747 | 0.0000 |
 | SAO, SAOB in output_buffer | 1.3846 | 1.3827 | 0.0019 |
 
-The wiring between node and nodeb is 2.06 fF of each node's total.
+The wiring between node and nodeb is 1.92 fF of each node's total.
 
 ### Offset
 
@@ -112,31 +112,31 @@ The systematic offset is the offset of the extracted amplifier with no mismatch 
 
 | Corner | Latch at 0 (mV) | Latch at 1 (mV) | Schematic, latch at 0 and 1 (mV) |
 |---|---|---|---|
-| tt | -0.171 | -0.317 | |
-| ss | -0.854 | +0.708 | -0.317, +0.317 |
-| ff | -0.171 | -0.464 | |
+| tt | -0.024 | -0.171 | |
+| ss | -0.757 | +0.757 | -0.317, +0.317 |
+| ff | -0.024 | -0.269 | |
 
-The schematic figures at ss are from run sa-offset-sch-ss and a copy of its deck with the latch preset to 1. The mean of the two states, -0.07 mV at ss, is what the layout's own asymmetry gives. The rest follows the latch's state, and at ss it uses most of the 1 mV budget.
+The schematic figures at ss are from run sa-offset-sch-ss and a copy of its deck with the latch preset to 1. At ss the offset follows the latch's state by ±0.76 mV, which uses most of the 1 mV budget. The layout's own asymmetry moves the mean of the two states, about 24 mV for each fF that node carries over nodeb at ss, so nodeb's crossing bar runs 0.09 um past its via and the mean at ss is zero (runs sa-trim0.0-ss, sa-trim0.15-ss and sa-trim-C). That leaves node 0.0094 fF over nodeb, inside the 0.05 fF of the balance row.
 
-The sa_offset row on the extracted amplifier (`signoff sim signoff/sram32x4.toml offset --corner C --samples 50 -j 1`, runs sa-offset50-final-C):
+The sa_offset row on the extracted amplifier (`signoff sim signoff/sram32x4.toml offset --corner C --samples 50 -j 1`, runs sa-offset50-last-C):
 
-| Corner | Sigma (mV) | Mean (mV) | Range (mV) | Schematic sigma (mV) |
-|---|---|---|---|---|
-| tt | 5.94 | -0.39 | -17.3 to 11.9 | 7.11 |
-| ss | 5.53 | -0.95 | -17.8 to 10.2 | 6.32 |
+| Corner | Sigma (mV) | Mean (mV) | Range (mV) | CPU (s) | Schematic sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 7.56 | -1.74 | -21.0 to 11.9 | 724 | 7.11 |
+| ss | 7.22 | -2.43 | -19.7 to 10.3 | 735 | 6.32 |
 
-Both meet the specification's 15 mV. The extracted netlist has every finger as its own instance with its own mismatch draw, where the schematic has one device a side. We did not separate how much of the lower sigma comes from that and how much from the spread of 50 samples. The other three corners were not run.
+Both meet the specification's 15 mV. The extracted netlist has every finger as its own instance with its own mismatch draw, where the schematic has one device a side. An earlier drawing with dummy devices gave 5.94 and 5.53 mV on the same seeds (runs sa-offset50-final-C); the draws fall on other instances there, and 50 samples give a sigma only to about 10 %, so we read nothing into the difference. The other three corners were not run.
 
 ### Sense path and latch delay
 
-One bit of read and write on the sense bench with both blocks extracted (`signoff sim signoff/sram32x4.toml sense --corner C -j 1`, runs sa-sense-C, 23 CPU-s each), beside the schematic figures of the table above:
+One bit of read and write on the sense bench with both blocks extracted (`signoff sim signoff/sram32x4.toml sense --corner C -j 1`, runs sa-sense-last-C, about 23 CPU-s each), with the schematic figures of the table above in brackets:
 
 | Corner | SA resolve (ps) | SAE to Q (ps) | Loser peak (mV) | Loser's stack while open (mV) | Split at SAE (mV) | Q held |
 |---|---|---|---|---|---|---|
-| tt | 188 (155) | 501 (422) | 107 (126) | 97 (53) | 150 (151) | yes |
-| fs | 346 (305) | 648 (542) | 322 (320) | 315 (212) | 110 (110) | yes |
+| tt | 180 (155) | 499 (422) | 112 (126) | 78 (53) | 150 (151) | yes |
+| fs | 336 (305) | 645 (542) | 316 (320) | 304 (212) | 110 (110) | yes |
 
-The drawn sense amplifier resolves 33 to 41 ps later, and the latch opens at the same delay after SAE, so the loser's stack gate stands higher while the latch is open: 315 mV at fs. Q held through every write and idle cycle and read right at both corners.
+The drawn sense amplifier resolves 25 to 31 ps later, and the latch opens at the same delay after SAE, so the loser's stack gate stands higher while the latch is open: 304 mV at fs. Q held through every write and idle cycle and read right at both corners.
 
 The output latch alone (`benches/output_latch.sp`, SAE at VDD/2 to Q at 90 % or 10 %, SA outputs lifting 0.15 ns after SAE through 2 kohm, the kit inverter and 10 fF on Q):
 
@@ -150,16 +150,16 @@ The extracted latch is 17 to 18 % slower, because the 0.6u hold PMOS charges 4.1
 
 ### Probes of the extracted blocks
 
-The extracted netlists keep the schematic's net names, so every probe of the two blocks still names a net: hold and holdb (the start state in the macro harness, the sense, offset and sae_delay benches), en, sao_n and saob_n (sense bench), and SAO, SAOB at the top level. The latch bench's Q at 0.9 ns (0 V, from the preset) and the two latch states of the offset bench show that the presets reach the extracted latch; the macro harness names the same nets one level down (xmem.xout0.hold), which no macro run has checked yet.
+The extracted netlists keep the schematic's net names, so every probe of the two blocks still names a net: hold and holdb (the start state in the macro harness, the sense, offset and sae_delay benches), en, sao_n and saob_n (sense bench), and SAO, SAOB at the top level. The latch bench's Q at 0.9 ns (0 V, from the preset) and the two latch states of the offset bench show that the presets reach the extracted latch. The macro harness presets xmem.xout0.hold to xmem.xout3.holdb, which the extracted latches keep; the macro run at tt read with 0 errors from that start.
 
 ## Open points
 
 - The step from code 0 to code 1 is the longest of the chain, because the code-0 tap is wider. It lands on the split's onset, so it is not counted as a unit step.
 - The sense bench still times SAE from a fixed source 0.1 ns after the wordline, so its split at SAE is not the macro's. The macro bench prints SAE to Q inside the macro.
 - The first 50-sample offset runs at tt and sf used signoff's default of several cores; the runs in the table after that used one.
-- The drawn amplifier leaves the losing output's stack gate at 315 mV at fs while the output latch is open. A longer enable delay in the latch would restore the margin, at the cost of SAE to Q.
-- The offset that follows the output latch's state is ±0.78 mV at ss. We think it comes from the middle nodes of the latch's stacks, which the last read leaves at different levels, so SAO and SAOB see different loads; that was not tested, and a fix would change the latch's schematic.
-- The extracted output latch adds about 80 ps at tt and 130 ps at ss to SAE to Q. The macro bench has not been run on the drawn blocks yet.
+- The drawn amplifier leaves the losing output's stack gate at 304 mV at fs while the output latch is open. A longer enable delay in the latch would restore the margin, at the cost of SAE to Q.
+- The offset that follows the output latch's state is ±0.76 mV at ss. We think it comes from the middle nodes of the latch's stacks, which the last read leaves at different levels, so SAO and SAOB see different loads; that was not tested, and a fix would change the latch's schematic.
+- The extracted output latch adds about 80 ps at tt and 130 ps at ss to SAE to Q on the latch bench. One macro run at tt on the drawn blocks (`signoff sim signoff/sram32x4.toml macro --corner tt -j 1`, run sa-macro-tt, on the drawing before the dummy poly and the bar trim) read with 0 errors at 25 and 125 C, access 1.175 and 1.217 ns, chosen code 3 (first error-free code 1), and the model within 0.57 % of the macro. The other corners of the macro were not run.
 
 ## Design failures
 
@@ -176,7 +176,9 @@ The extracted netlists keep the schematic's net names, so every probe of the two
 | Systematic offset -1.39 mV at ss with the latch holding 0 and +1.29 mV holding 1, under 0.4 mV at tt and ff | The offset follows the latch's state (±0.32 mV on the schematic at ss), and 4.3 fF of wiring between node and nodeb raised that: with only that capacitor removed from the extracted netlist the offset was -0.42 mV | Node wires spread across the bit, node to nodeb 2.06 fF; -0.85 and +0.71 mV at ss | sa-offset-v1-ss, sa-v4-ss and copies of their decks with the latch preset to 1, 2026-12-25 |
 | A second pair of crossing bars in the well gap, meant to give both nodes' bars the same mean height, took the offset at ss to -2.17 mV | node gained 0.04 fF over nodeb, and its coupling to SAE grew | Not kept; one pair over the middle VDD rail | sa-offset-2pair-ss, 2026-12-25 |
 | The balance row failed with "the command never read $SIGNOFF_HEADER" | A command that simulates nothing prints the same at every corner | no_corners on the balance bench | signoff run signoff/sense_amp.toml, 2026-12-25 |
-| Kit LVS deck: netlists do not match on sense_amp | It keeps the NMOS dummies (gate, source and drain on tail, body on VSS) that netgen drops | The four dummies in the schematic | make kit-lvs-sense_amp, 2026-12-25 |
+| Kit LVS deck: netlists do not match on sense_amp | It keeps the NMOS dummy devices (gate, source and drain on tail, body on VSS) that netgen drops | First the four dummies in the schematic, then dummy poly off the diffusion (next row) | make kit-lvs-sense_amp, 2026-12-25 |
+| 50 offset samples at tt took 813 CPU-s on the extracted amplifier against 567 s on the schematic, which over the five corners of sa_offset would add about 20 CPU-minutes to CI | The eight dummy devices at the row ends were 8 of the 61 devices of each offset run | Dummy poly beside the row ends, off the diffusion; 724 s (the runs shared the machine, so the seconds compare only roughly) | cpu-offset-ext, cpu-offset-sch, sa-offset50-last-tt, 2026-12-25 |
+| With the dummies off the diffusion the offset at ss was -0.95 mV holding 0 and +0.66 mV holding 1 | node carried 0.016 fF more than nodeb, which moved the mean by -0.15 mV | Bars 0.6 um apart and nodeb's bar 0.09 um longer; ±0.76 mV | signoff run signoff/sense_amp.toml, sa-trim-ss, 2026-12-26 |
 | pSD.i and pSD.j on the first drawing of both blocks | pSD 0.18 um past the PMOS gate ends, which need 0.30 um, and a tie's pSD 0.27 um from an NMOS gate | pSD 0.30 um past every PMOS gate end; the VSS tie row moved up | signoff run --only drc,lvs, 2026-12-25 |
 | Gat.d on the 0.15 um devices of the output latch | Their contact pads came 0.04 um from the gate | Contact columns 0.285 um from those gates | signoff run --only drc,lvs, 2026-12-25 |
 | Act.b between two islands of the latch's inverter row | A width test of 0.30 < 2 x 0.15 came out true in floating point and gave a 0.3 um device the narrow spacing | The test compares with 0.25 | signoff run --only drc,lvs, 2026-12-25 |
