@@ -31,13 +31,13 @@ Xcontrol CLK CE WE A0 le_drive pchb_drive eval_drive sel0_drive sel1_drive wen_d
 Xdecoder A4 A3 A2 A1 LE EVAL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 
 * WIRES TO THE OTHER BLOCKS
-* As in the macro, every probed net is the receiving end; WEN is read at the bit 3 write driver.
-Xle_wire le_drive LE le_write0 le_write1 le_write2 le_write3 VSS wire_le
-Xwen_wire wen_drive wen_write0 wen_write1 wen_write2 WEN VSS wire_wen
+* As in the macro, every probed net is the receiving end; WEN is read at the write driver row.
+Xle_wire le_drive LE le_write VSS wire_le
+Xwen_wire wen_drive WEN VSS wire_into_column
 Xeval_wire eval_drive EVAL VSS wire_eval
-Xpchb_wire pchb_drive PCHB VSS wire_across
-Xsel0_wire sel0_drive SEL0 VSS wire_across
-Xsel1_wire sel1_drive SEL1 VSS wire_across
+Xpchb_wire pchb_drive PCHB VSS wire_into_column
+Xsel0_wire sel0_drive SEL0 VSS wire_into_mux
+Xsel1_wire sel1_drive SEL1 VSS wire_into_mux
 Xstart_wire start_drive START VSS wire_start
 
 * WORDLINE LOADS
@@ -67,29 +67,26 @@ Xload13 WL13 VSS wordline_load
 Xload14 WL14 VSS wordline_load
 Xload15 WL15 VSS wordline_load
 
-* PRECHARGE LOAD, 24 gates of 1u
-Xprecharge_load VDD PCHB VDD VDD sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u  $ 24 precharge gates of 1u
+* COLUMN LOADS
+* The drawn precharge, column mux and write drivers load PCHB, the selects, LE and WEN with
+* their own gates and wires. Their bitlines and data lines sit at VDD, the data lines through
+* a resistor so a write's pull-down has something to pull against.
+Xprecharge VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD PCHB VDD precharge
+Xmux VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD SEL0 SEL1 dl0 dl1 dl2 dl3 dlb0 dlb1 dlb2 dlb3 VDD VSS column_mux
+Xwrite0 VSS le_write WEN dl0 dlb0 VDD VSS write_driver
+Xwrite1 VSS le_write WEN dl1 dlb1 VDD VSS write_driver
+Xwrite2 VSS le_write WEN dl2 dlb2 VDD VSS write_driver
+Xwrite3 VSS le_write WEN dl3 dlb3 VDD VSS write_driver
+Rdl0 dl0 VDD 2k
+Rdl1 dl1 VDD 2k
+Rdl2 dl2 VDD 2k
+Rdl3 dl3 VDD 2k
+Rdlb0 dlb0 VDD 2k
+Rdlb1 dlb1 VDD 2k
+Rdlb2 dlb2 VDD 2k
+Rdlb3 dlb3 VDD 2k
 
-* COLUMN MUX LOADS, 4 pass gates of 1u and their local inverters each
-Xsel0_pass VSS SEL0 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 pass NMOS of 1u
-Xsel0_inv_p sel0_complement SEL0 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 local inverters, P 1u each
-Xsel0_inv_n sel0_complement SEL0 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 local inverters, N 0.5u each
-Csel0_complement sel0_complement VSS 10f
-Xsel1_pass VSS SEL1 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 pass NMOS of 1u
-Xsel1_inv_p sel1_complement SEL1 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 local inverters, P 1u each
-Xsel1_inv_n sel1_complement SEL1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 local inverters, N 0.5u each
-Csel1_complement sel1_complement VSS 10f
-
-* WRITE DRIVER, SENSE START AND LATCH LOADS
-.subckt write_driver_load LE WEN VDD VSS
-Xwen VSS WEN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ two 1u pull-down gates
-Xle_p le_complement LE VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ data latch, pass gate and LE inverter
-Xle_n le_complement LE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ data latch, pass gate and LE inverter
-.ends write_driver_load
-Xwrite_load0 le_write0 wen_write0 VDD VSS write_driver_load
-Xwrite_load1 le_write1 wen_write1 VDD VSS write_driver_load
-Xwrite_load2 le_write2 wen_write2 VDD VSS write_driver_load
-Xwrite_load3 le_write3 WEN VDD VSS write_driver_load
+* SENSE START LOAD
 Xstart_load_p start_replica START VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ replica wordline driver, P as in the decoder
 Xstart_load_n start_replica START VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ replica wordline driver, N as in the decoder
 Cstart_replica start_replica VSS 15f

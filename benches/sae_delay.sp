@@ -20,18 +20,18 @@ Rtrim2 trim2_src trim2 200
 Xdelay start trim2 trim1 trim0 sae_drive vdd 0 sae_delay
 
 * SAE LOAD, FOUR BITS
-* SAE is read at the bit 3 sense amplifier, the far tap, as in the macro.
-Xsae_wire sae_drive sae0 sae1 sae2 sae out0 out1 out2 out3 0 wire_sae
+* SAE is read at the sense amplifier row, as in the macro.
+Xsae_wire sae_drive sae out 0 wire_sae
 Vdata dl 0 {vdd-0.05}
 Vdatab dlb 0 {vdd-0.1}
-Xsa0 dl dlb sae0 sao0 saob0 vdd 0 sense_amp
-Xsa1 dl dlb sae1 sao1 saob1 vdd 0 sense_amp
-Xsa2 dl dlb sae2 sao2 saob2 vdd 0 sense_amp
+Xsa0 dl dlb sae sao0 saob0 vdd 0 sense_amp
+Xsa1 dl dlb sae sao1 saob1 vdd 0 sense_amp
+Xsa2 dl dlb sae sao2 saob2 vdd 0 sense_amp
 Xsa3 dl dlb sae sao3 saob3 vdd 0 sense_amp
-Xout0 sao0 saob0 out0 q0 vdd 0 output_buffer
-Xout1 sao1 saob1 out1 q1 vdd 0 output_buffer
-Xout2 sao2 saob2 out2 q2 vdd 0 output_buffer
-Xout3 sao3 saob3 out3 q3 vdd 0 output_buffer
+Xout0 sao0 saob0 out q0 vdd 0 output_buffer
+Xout1 sao1 saob1 out q1 vdd 0 output_buffer
+Xout2 sao2 saob2 out q2 vdd 0 output_buffer
+Xout3 sao3 saob3 out q3 vdd 0 output_buffer
 Cq0 q0 0 12f
 Cq1 q1 0 12f
 Cq2 q2 0 12f

@@ -98,12 +98,9 @@ Xcell_upb cqb cq vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 .ic v(cq)=0 v(cqb)={vdd} v(xout.hold)={vdd} v(xout.holdb)=0
 
 * SENSE PATH
-* The data lines are the macro's own wires, from its top level, read at the sense amplifier.
-.include $ROOT/cells/sram32x4.sp
-Xmux bl_top vdd vdd vdd vdd vdd vdd vdd blb_top vdd vdd vdd vdd vdd vdd vdd sel0 sel1 dl_mux dl1 dl2 dl3 dlb_mux dlb1 dlb2 dlb3 vdd 0 column_mux
-Xdata dl_mux dl_write dl 0 wire_data
-Xdata_bar dlb_mux dlb_write dlb 0 wire_data
-Xwrite d le wen dl_write dlb_write vdd 0 write_driver
+* The mux, write driver and sense amplifier abut, so the data lines are wholly theirs.
+Xmux bl_top vdd vdd vdd vdd vdd vdd vdd blb_top vdd vdd vdd vdd vdd vdd vdd sel0 sel1 dl dl1 dl2 dl3 dlb dlb1 dlb2 dlb3 vdd 0 column_mux
+Xwrite d le wen dl dlb vdd 0 write_driver
 Xsa dl dlb sae sao saob vdd 0 sense_amp
 Xout sao saob sae q vdd 0 output_buffer
 Xnext q_next q vdd 0 sg13g2_inv_1

@@ -164,8 +164,10 @@ PERIPHERY = [
     ("cells/sense_amp.sp", "Xpoutb", "gate"),
     ("cells/sense_amp.sp", "Xnoutb", "gate"),
 ]
-# The data line's wire lives in the top level, mux to write driver to sense amplifier
-DATA_LINE_WIRE = [("cells/sram32x4.sp", name) for name in ("Cwrite_near", "Cwrite_far", "Csense_near", "Csense_far")]
+# The data line runs wholly inside the abutted mux, write driver and sense amplifier. Its wiring
+# is typed from their extractions (DL0 in `python3 -m measure.net_capacitance` on the netlists of
+# `signoff extract`), every capacitor on the net counted.
+DATA_LINE_WIRE = [("column_mux", 3.356e-15), ("write_driver", 1.595e-15), ("sense_amp", 0.351e-15)]
 MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
 
 
@@ -201,8 +203,8 @@ def periphery_capacitance(root):
             value = (model_parameter(mos, model, "cjorbot") * area + model_parameter(mos, model, "cjorsti") * perimeter
                      + oxide * model_parameter(mos, model, "lov") * sizes["w"])
         terms.append((f"{name} {terminal}", value))
-    for path, name in DATA_LINE_WIRE:
-        terms.append((f"{name} wire", spice_number(instance_line(root, path, name)[3])))
+    for leaf, value in DATA_LINE_WIRE:
+        terms.append((f"{leaf} data-line wire", value))
     return sum(value for _, value in terms), terms
 
 
