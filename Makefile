@@ -4,7 +4,7 @@ GENERATED := cells/sram_array.sp cells/row_decoder.sp benches/macro_stimulus.inc
 	benches/power_stimulus.inc benches/standby_stimulus.inc benches/trim_read_stimulus.inc benches/checkerboard_ic.inc \
 	benches/array_checkerboard_ic.inc
 
-.PHONY: all setup netlists gds kit-lvs array_lvs array_png sense_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params plots spread production
+.PHONY: all setup netlists gds kit-lvs array_lvs layout_png check-generated pytest rules signoff test macro partition crossings clean logic flow model-params plots spread production
 
 all: netlists
 
@@ -46,10 +46,10 @@ kit-lvs:
 
 array_lvs: kit-lvs-sram_array
 
-array_png: gds
+# Layout pictures: the array, the column periphery placed under it, and the sense amplifier's quads
+layout_png: gds
 	$(PYTHON) layout/sram_array.py --png doc/array_layout.png
-
-sense_png: gds
+	$(PYTHON) layout/column_periphery.py --png doc/column_periphery.png
 	$(PYTHON) layout/sense_amp.py --png doc/sense_amp_quad.png
 
 # The committed netlists must be what the scripts type out now.

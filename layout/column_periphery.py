@@ -10,14 +10,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BIT_PITCH = 7.58
 BITS = 4
 
-# STACK, FROM THE ARRAY DOWN
+# STACK UNDER THE ARRAY
 # Leaves drawn once for the whole width, then leaves drawn for one bit and stepped four times.
-STACK = [("sram_array", 1), ("precharge", 1), ("column_mux", 1), ("write_driver", BITS), ("sense_amp", BITS),
-         ("output_buffer", BITS)]
+# They are placed edge to edge for the picture and the area; joining them is the assembly's job.
+STACK = [("precharge", 1), ("column_mux", 1), ("write_driver", BITS), ("sense_amp", BITS), ("output_buffer", BITS)]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Place the array and the drawn column leaves for a picture.")
+    parser = argparse.ArgumentParser(description="Place the array and the drawn column leaves under it.")
     parser.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"), help="folder of the leaves' GDS")
     parser.add_argument("--png", help="write a picture of the column periphery here")
     arguments = parser.parse_args()
@@ -25,29 +25,32 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("column_periphery")
-    y_top = 0.0
-    periphery_top = None
+    layout.read(os.path.join(arguments.gds, "sram_array.gds"))
+    top.insert(db.CellInstArray(layout.cell("sram_array").cell_index(), db.Trans()))
+
+    # LEAVES, TOP DOWN
+    edge = 0.0
+    total = 0.0
+    outline = db.DBox()
     for name, copies in STACK:
         layout.read(os.path.join(arguments.gds, f"{name}.gds"))
         leaf = layout.cell(name)
         box = leaf.dbbox()
-        y = y_top - box.top if name != "sram_array" else -box.bottom
+        y = edge - box.top
         for bit in range(copies):
-            x = bit * BIT_PITCH if copies > 1 else 0.0
-            top.insert(db.CellInstArray(leaf.cell_index(), db.Trans(grid(x), grid(y))))
-        y_top = y + box.bottom if name != "sram_array" else 0.0
-        if name != "sram_array":
-            height = box.height()
-            width = box.width() if copies == 1 else BITS * BIT_PITCH
-            print(f"{name}: {box.width():.2f} um by {height:.2f} um, {copies} placed, {copies * box.width() * height:.1f} um2")
-            periphery_top = 0.0 if periphery_top is None else periphery_top
-    bottom = y_top
-    print(f"column periphery: {-bottom:.2f} um high under the array")
+            top.insert(db.CellInstArray(leaf.cell_index(), db.Trans(grid(bit * BIT_PITCH), grid(y))))
+            outline += box.moved(bit * BIT_PITCH, y)
+        edge = y + box.bottom
+        area = copies * box.width() * box.height()
+        total += area
+        print(f"{name}: {box.width():.2f} by {box.height():.2f} um, {copies} placed, {area:.1f} um2")
+    print(f"column periphery: {outline.width():.2f} by {outline.height():.2f} um, {outline.area():.1f} um2 outline, "
+          f"{total:.1f} um2 of leaves")
 
     output = os.path.join(arguments.gds, "column_periphery.gds")
     layout.write(output)
     if arguments.png:
-        write_png(output, arguments.png, 700, 900)
+        write_png(output, arguments.png, 600, 800)
 
 
 if __name__ == "__main__":

@@ -218,4 +218,4 @@ First error-free and chosen code of 1,000 model parts at each corner, written by
 
 ![Array layout](array_layout.png)
 
-The drawn 16 by 8 bitcell array, written by `make array_png` (layout/sram_array.py).
+The drawn 16 by 8 bitcell array, written by `make layout_png` (layout/sram_array.py).

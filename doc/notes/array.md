@@ -10,7 +10,7 @@ The bitcell is a 6T cell on sg13_lv devices, all at L = 0.13 um.
 | Pull-down (2) | 0.6 | twice the access width, for read stability |
 | Pull-up (2) | 0.15 | minimum, weaker than the access device, for writes |
 
-The array is drawn by `layout/sram_array.py` with klayout.db under the kit's ordinary logic rules. The bitcell is one cell, point-symmetric about its centre, and is stepped 16 by 8 with rows mirrored about their shared edges and columns about theirs, so every contact on a cell edge and every well is shared with the neighbour. The drawing writes `build/gds/sram_array.gds` (`make gds`), and `doc/array_layout.png` is made by the same script (`make array_png`).
+The array is drawn by `layout/sram_array.py` with klayout.db under the kit's ordinary logic rules. The bitcell is one cell, point-symmetric about its centre, and is stepped 16 by 8 with rows mirrored about their shared edges and columns about theirs, so every contact on a cell edge and every well is shared with the neighbour. The drawing writes `build/gds/sram_array.gds` (`make gds`), and `doc/array_layout.png` is made by the same script (`make layout_png`).
 
 | Item | Drawn |
 |---|---|

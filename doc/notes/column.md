@@ -12,7 +12,7 @@ The three leaves sit under the array in this order and keep its column pitch (3.
 
 ## Drawn layout
 
-Each leaf is one klayout.db script under layout/, run by `make gds`, which writes build/gds/LEAF.gds. The pictures (doc/precharge_layout.png, doc/column_mux_layout.png, doc/write_driver_layout.png) are made by the same scripts with `--png`.
+Each leaf is one klayout.db script under layout/, run by `make gds`, which writes build/gds/LEAF.gds. Each script also draws a picture of its leaf with `--png`, and `make layout_png` draws the column periphery under the array (doc/column_periphery.png, layout/column_periphery.py).
 
 | Leaf | Drawn | Width x height (um) | signoff area (um2) |
 |---|---|---|---|
@@ -74,7 +74,7 @@ The restore bench writes DL0 to ground through a 3u NMOS, which takes BL0 down t
 
 ### Data-line capacitance
 
-Extracted wiring capacitance of the mux's data lines (`signoff extract signoff/column_mux.toml column_mux`, then `python3 -m measure.data_lines`), counting every capacitor on the net, to ground and to other nets:
+Extracted wiring capacitance of the mux's data lines (`signoff extract signoff/column_mux.toml column_mux`, then `python3 -m measure.net_capacitance column_mux DL0:DLB0 DL1:DLB1 DL2:DLB2 DL3:DLB3 --netlist build/extracted/column_mux.spice`), counting every capacitor on the net, to ground and to other nets:
 
 | Bit | DL (fF) | DLB (fF) | DLB - DL (fF) |
 |---|---|---|---|
