@@ -9,9 +9,6 @@ sram32x4 macro bench: checkerboard, inverse and hold cases at 100 MHz
 * on every node lets the solver through; this bench measures no supply current.
 .option rshunt=1e12
 
-* KLU stopped this deck at sf, -40 C within its first nanosecond of the start from zero, where
-* Sparse 1.3 runs through, so the deck takes Sparse over the configuration's KLU.
-.option sparse
 
 .save v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmem.SAE) v(xmem.DL0) v(xmem.DL1) v(xmem.DL2) v(xmem.DL3) v(xmem.DLB0) v(xmem.DLB1) v(xmem.DLB2) v(xmem.DLB3) v(xmem.WL0) v(xmem.WL1) v(xmem.WL2) v(xmem.WL3) v(xmem.WL4) v(xmem.WL5) v(xmem.WL6) v(xmem.WL7) v(xmem.WL8) v(xmem.WL9) v(xmem.WL10) v(xmem.WL11) v(xmem.WL12) v(xmem.WL13) v(xmem.WL14) v(xmem.WL15) v(xmem.EVAL) v(xmem.SAO0) v(xmem.SAO1) v(xmem.SAO2) v(xmem.SAO3) v(xmem.SAOB0) v(xmem.SAOB1) v(xmem.SAOB2) v(xmem.SAOB3)
 * The largest internal step is raised to 0.5 ns, so the quiet half of each cycle is not

@@ -8,22 +8,23 @@ The wires that join one block to another live in the top level (cells/sram32x4.s
 
 Resistance is the kit's typical sheet resistance of Metal2 and Metal3 (88 mohm/sq) at the minimum width of 0.20 um, 0.44 ohm a um. Capacitance is the OpenROAD platform's layer figure for the kit, 0.169 fF a um on Metal2 and 0.183 fF on Metal3, which is correlated on routed designs and so holds the coupling to neighbours. The tech LEF's plate and fringe terms give about 0.093 fF a um for an isolated line, so the figure taken is the pessimistic one for the split rate. The wires used to carry 2.5 ohm a um, close to the platform's correlated Metal2 figure and about six times the sheet resistance of a 0.20 um line.
 
-The lengths come from the floorplan of the plan (Beyond the specification, Floorplan and budgets). x runs from the array's column 0 edge, the column periphery sits under the array and control sits over sae_delay in the corner to its left. The leaf heights are not drawn yet, so we took precharge 3 um, column mux 6 um, write driver 5 um, sense amplifier 6 um and output buffer 5 um, 25 um in all. Runs across the periphery are Metal3 and runs along it are Metal2. A bit tile is 7.58 um wide and its load is tapped at its middle.
+The lengths come from the floorplan of the plan (Beyond the specification, Floorplan and budgets) and the drawn column leaves. x runs from the array's column 0 edge, the column periphery sits under the array (precharge 3.09 um, column mux 6.60 um, write driver 10.24 um, sense amplifier 13.25 um and output buffer 11.10 um) and control sits over sae_delay in the corner to its left. The column leaves abut, so the data lines run wholly inside the mux, the write driver and the sense amplifier, and LE, WEN and SAE cross each row of bit tiles inside the tiles. Those parts come from the leaves' extractions. The top level keeps only what runs outside a drawn leaf: from a driver in the corner, taken at the corner's middle, 10 um to a leaf's left edge (7 um to the mux's select inverters, which reach 3.43 um left of the array), the SAE riser between the sense amplifier row and the output buffer row, and the D lines up from the bottom edge. Runs across the periphery are Metal3, runs along it Metal2 and the D lines Metal4 (0.166 fF a um).
 
 | Line | Before, inside the leaf | Now, in the top level | Loads |
 |---|---|---|---|
-| LE | control, 50 um of Metal2, 125 ohm, 8.5 fF | 12 um of Metal2 to the decoder's foot and 30.3 um of Metal3 along the write drivers, 7.58 fF, 11.7 ohm to bit 3 | decoder latches; each write driver at its tap |
-| WEN | control, 40 um, 100 ohm, 6.8 fF | 30.3 um of Metal3, 5.55 fF, 11.7 ohm to bit 3 | each write driver at its tap |
-| PCHB | control, 25 um, 62.5 ohm, 4.25 fF | 30.3 um of Metal3 across the precharge, 5.55 fF | the 24 gates at the middle, 6.7 ohm |
-| SEL0, SEL1 | control, 20 um each, 50 ohm, 3.4 fF | 30.3 um of Metal3 across the mux each, 5.55 fF | the mux at the middle, 6.7 ohm |
+| LE | control, 50 um of Metal2, 125 ohm, 8.5 fF | 12 um of Metal2 to the decoder's foot, 10 um of Metal3 to the write driver row, 3.86 fF | decoder latches; the write driver row, whose own LE line joins the four tiles |
+| WEN | control, 40 um, 100 ohm, 6.8 fF | 10 um of Metal3 to the write driver row, 4.4 ohm, 1.83 fF | the write driver row |
+| PCHB | control, 25 um, 62.5 ohm, 4.25 fF | 10 um of Metal3 to the precharge's left edge, 1.83 fF | the precharge, whose own bus crosses the eight columns |
+| SEL0, SEL1 | control, 20 um each, 50 ohm, 3.4 fF | 7 um of Metal3 each to the mux's select inverters, 1.28 fF | the mux, whose own buses cross the four bits |
 | EVAL | control, 50 um, 125 ohm, 8.5 fF | 22 um of Metal2 up the decoder, 3.72 fF | the 32 decoder gates at the middle, 4.8 ohm |
 | START | control, 20 um, 50 ohm, 3.4 fF | 5 um of Metal2, 2.2 ohm, 0.85 fF | the replica driver |
-| SAE | sae_delay, 30 um, 75 ohm, 5.1 fF | 30.3 um of Metal3 along the sense amplifiers, 5.5 um of Metal2 down the corner's edge and 30.3 um of Metal3 along the output buffers, 12.0 fF, 11.7 ohm to bit 3 | each sense amplifier and output buffer at its tap |
-| DL, DLB | column_mux, 15 um, 37.5 ohm, 2.55 fF | 5 um of Metal2 from the mux's bottom edge through the write driver into the sense amplifier, 2.2 ohm, 0.85 fF | write driver at 2.5 um, sense amplifier at the end |
+| SAE | sae_delay, 30 um, 75 ohm, 5.1 fF | 10 um of Metal3 to the sense amplifier row and 11.05 um of Metal2 down to the output buffer row, 3.70 fF | the two rows of bit tiles |
+| DL, DLB | column_mux, 15 um, 37.5 ohm, 2.55 fF | none; the abutted mux, write driver and sense amplifier carry it (extracted 5.30 fF on DL0 with its coupling) | |
+| D | none | 31 um of Metal4 over the output buffer and sense amplifier to the write driver's D, 13.6 ohm, 5.15 fF | the write driver's input |
 
-Every probed net keeps its name at the receiving end: LE and EVAL at the decoder, START at sae_delay, SAE at the sense amplifier of bit 3, PCHB, SEL0 and SEL1 at their block, DL and DLB at the sense amplifier. The benches that run a block without the top level (decoder, sae_delay and sense) instantiate the same wire subcircuits from cells/sram32x4.sp, and array_read takes the new 0.85 fF in its data-line load.
+Every probed net keeps its name at the receiving end: LE and EVAL at the decoder, START at sae_delay, SAE at the sense amplifier row, PCHB, SEL0 and SEL1 at their block, DL and DLB at the leaves they join. The benches that run a block without the top level use the same wire subcircuits from cells/sram32x4.sp (decoder, sae_delay), the decoder bench loads its lines with the drawn precharge, mux and write drivers, and the sense bench joins the mux, write driver and sense amplifier directly, as the macro does.
 
-Once a column leaf is drawn, its extraction also carries the part of a line that runs inside it, so until the whole macro is extracted flat, the top level counts that part twice. The double count is small beside the loads (about 1.4 fF a bit tile on SAE, LE and WEN).
+The first cut of the top-level wires was typed before the leaves were drawn, with guessed leaf heights and the whole run across the bit tiles and the data lines in the top level. Once the leaves were drawn their extractions carried those parts too, so the wires were retyped as above. The runs below marked "on the moved wires" used that first cut.
 
 The moved wires left the split rate higher and the code-0 lead a little shorter. On trim_read, the least step at ss rose from 47.8 mV (sheet-model-ss) to 51.6 mV (a-j3-model-ss), most likely because the data line lost 1.7 fF. The code-0 lead at ff fell from 46.3 ps (sheet-model-ff) to 39.5 ps (a-j3-model-ff), most likely because the SAE line now carries 12.0 fF against 5.1 fF. Those runs are `signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/a-j3-model-C` on 2026-12-25, before the unit was re-centred.
 
@@ -497,7 +498,13 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 
 - Symptom: with KLU in the configuration's options, the macro deck at sf, -40 C stopped at 0.33 ns with "Timestep too small, trouble with node clk" (run m-macro-sf). The same deck with Sparse 1.3 ran through, with both 0.5 and 0.2 ns as its largest step, and KLU stopped at the same time with either step. An initial condition on CLK did not help (30 ns copies of that deck, /tmp runs a to f).
 - Cause: the start from zero at -40 C. The two solvers pivot differently, and the first large step from the all-zero state fails under KLU. trim_read starts from zero too, and ran through under KLU at all five corners (runs sheet-model-C).
-- Fix: the macro deck sets `.option sparse` after the configuration's options. The other decks keep KLU.
+- Fix: the macro deck sets `.option sparse` after the configuration's options. The other decks keep KLU. This was undone when the column leaves were drawn (Macro deck stopped at ss under Sparse).
+
+### Macro deck stopped at ss under Sparse
+
+- Symptom: with the five column leaves extracted, the macro deck at ss, -40 C stopped at 1.09 ns with "Timestep too small, trouble with node clk", before any input moved (run close-macro-ss, 2026-12-26). ss at 125 C and the other four corners ran through.
+- Cause: the start from zero at -40 C again (Macro deck stopped at sf under KLU), now under Sparse 1.3 on the larger netlist. Cut to 12 ns, the deck stopped the same way with a 0.2 ns largest step, and ran through under KLU and under Sparse with reltol = 1e-4 (/tmp runs a to e, copies of that run's deck).
+- Fix: the macro deck takes the configuration's KLU again. On the whole deck KLU ran through at all six points with the same iterations and the same figures as Sparse at the five that Sparse finished, in about 30 % less CPU (for example 720 against 1068 s at tt, copies of the close-macro-C decks in /tmp). Sparse with reltol = 1e-4 had not finished ss after 20 minutes and was stopped.
 
 ### Power grid rings did not fit the trim search block
 
