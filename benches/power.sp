@@ -2,7 +2,7 @@ sram32x4 power bench: read 1, read 0, write 1 and write 0 at 100 MHz
 .include $ROOT/cells/sram32x4.sp
 .include $ROOT/benches/power_stimulus.inc
 .include $ROOT/benches/checkerboard_ic.inc
-.param trim_code=4  $ first code past three sigma of SA offset at tt (2), plus two guard codes
+.param trim_code=3  $ the code the search picks at every corner: first error-free code 1 and two guard codes
 .include $ROOT/benches/trim_pins.inc
 .include $ROOT/benches/macro_harness.inc
 

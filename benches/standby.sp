@@ -3,7 +3,7 @@ sram32x4 standby bench: clock stopped high, CE low, array and periphery apart
 .include $ROOT/benches/standby_stimulus.inc
 .include $ROOT/benches/checkerboard_ic.inc
 .include $ROOT/benches/array_checkerboard_ic.inc
-.param trim_code=4  $ first code past three sigma of SA offset at tt (2), plus two guard codes
+.param trim_code=3  $ the code the search picks at every corner: first error-free code 1 and two guard codes
 .include $ROOT/benches/trim_pins.inc
 .include $ROOT/benches/macro_harness.inc
 

@@ -254,6 +254,16 @@ with those layouts. No limit was eased for any of them.
        stays short.
      - Model bench runs of 276 to 318 CPU-seconds a corner, and the START fault's entry about 26
        CPU-minutes (design notes).
+   * - J2
+     - serious
+     - A one-row ABBA layout of the sense amplifier's cross-coupled pairs gives one latch node
+       two drain diffusions and the other one, 2 to 9 mV of systematic offset against a 1 mV
+       budget, and no mirror-image routing.
+     - Each pair drawn as a two-row cross-quad, each device's fingers about a drain of their own
+       in each row, dummy poly at the row ends, node and nodeb in mirror image but for their two
+       crossing bars, the tail under the centre.
+     - Rows ``node_balance`` (0.0094 fF) and ``systematic_offset`` (-0.76 mV at ss, worse latch
+       state) in signoff/sense_amp.toml, and sa_offset on the extracted amplifier.
    * - J3
      - serious
      - The wire loads between blocks lived inside the leaves, so a drawn leaf would drop them to
@@ -262,12 +272,34 @@ with those layouts. No limit was eased for any of them.
        cells/sram32x4.sp at 0.44 ohm/um and 0.169 or 0.183 fF/um, tapped where the floorplan puts
        each load. The block benches use the same wires.
      - trim_read at every corner (runs a-model-C) and the macro at ss (run a-macro-ss) on the
-       moved wires. Wire table in the design notes (Wires between blocks).
+       moved wires. Once the column leaves were drawn, the data lines and the runs across the bit
+       tiles came from their extractions and the top level kept the runs from the corner (design
+       notes, Wires between blocks); macro at five corners on that (runs close-macro-C).
    * - J4
      - serious
      - trim_step_split had 2.8 mV of margin at ss, and the drawn periphery adds capacitance to the
        read path.
      - Starving devices narrowed from 0.7 to 0.5 um while sae_delay is a schematic. Code 0 still
        leads the split's onset.
-     - Row ``trim_step_split`` at every corner: 62.5 mV at sf and 69.7 mV at ss (runs a-model-C).
-       Row ``trim_code0_split`` within 0.31 mV, code-0 lead 39 to 98 ps.
+     - Row ``trim_step_split`` at every corner: 62.5 mV at sf and 69.7 mV at ss before the leaves
+       (runs a-model-C), 57.4 mV at ss with all five column leaves extracted, after each leaf in
+       turn (runs leafN-model-ss, design notes, trim_read at ss after each leaf). Row
+       ``trim_code0_split`` within 0.6 mV. The mux's DL and DLB joins are drawn equal, 0.010 to
+       0.019 fF apart extracted.
+   * - J5
+     - serious
+     - The planted circuit faults patch only cells/*.sp, so once their block is drawn and
+       extracted a patch either moves nothing or breaks the extraction's match.
+     - Each circuit fault whose block is drawn changes the layout script too, with build =
+       "make gds", as the bitcell fault does.
+     - Comes with the drawing of sae_delay and control, which the two sae_delay fault entries
+       and the START fault patch; no planted circuit fault lies in a column leaf.
+
+The moderate points of the same reading were taken as follows. SAO and SAOB are drawn in mirror
+image in the output buffer, 1.3846 and 1.3827 fF of wiring (balance bench of
+signoff/sense_amp.toml). The START fault keeps START qualified by the latched read, and its entry
+costs about 26 CPU-minutes (runs fault-start-C). The whole macro's budget of 3,500 um2, the
+replica wordline drawn as a dummy row of cells and the decoder's spacer tile beside the array's
+tie row come with the drawing of the row side and the assembled macro; the column periphery as
+drawn takes 1,496 um2 in outline against the 850 um2 it was given (design notes, Column periphery
+drawn).

@@ -2,6 +2,66 @@
 
 These notes hold the macro-level runs and every design failure met while bringing the macro up. The block notes (Bitcell, array and precharge; Row decoder and control; Sense path and SAE delay) hold each block's own sizing runs and failures.
 
+## Column periphery drawn
+
+The five column leaves are drawn under the array at its column pitch, each by one klayout.db script under layout/, and every macro bench now simulates their extraction beside the array's. Only the row decoder, control and sae_delay are still schematics. The block notes (Column periphery: precharge, column mux and write driver; Sense path and SAE delay) hold each leaf's drawing, checks, rows and failures. Each leaf has its own configuration of kind analog, and each ended SIGNOFF PASS in `signoff run signoff/LEAF.toml -j 1` on commit ed6a511 (2026-12-26).
+
+| Leaf | Drawn (um) | Area, signoff LVS (um2) | Placed | Row on the leaf alone | tt / ss / ff |
+|---|---|---|---|---|---|
+| precharge | 30.40 by 3.09 | 93.94 | once | restore of a written bitline and data line (ns) | 0.529 / 0.727 / 0.402 |
+| column_mux | 33.79 by 6.60 | 223.01 | once | least data-line split 0.3 ns after the wordline (mV) | 427.6 / 233.1 / 663.8 |
+| write_driver | 7.58 by 10.24 | 77.62 | four times | WEN to the written bitline at 10 % of VDD (ns) | 0.148 / 0.223 / 0.116 |
+| sense_amp | 7.58 by 13.25 | 100.44 | four times | systematic offset, worse latch state (mV) | -0.171 / -0.757 / -0.269 |
+| output_buffer | 7.58 by 11.10 | 84.14 | four times | SAE to Q into the kit inverter (ps) | 528 / 832 / 406 |
+
+The sense amplifier's configuration also holds the node balance row: node carries 5.584 fF of extracted wiring and nodeb 5.574 fF, 0.0094 fF apart against the 0.05 fF allowed. Placed edge to edge under the array (`make layout_png`, layout/column_periphery.py), the column periphery is 33.79 um wide and 44.28 um high, 1,496 um2 in outline and 1,366 um2 of leaves, against the plan's 850 um2 and about 25 um. The sense amplifier and output buffer take 738 um2 of it, the write drivers 311 um2. The whole macro's budget of 3,500 um2 now leaves about 1,190 um2 for the row decoder, control, sae_delay, rails and pins, against the 1,800 um2 the plan gave them, so the row side must be drawn denser than the plan assumed or the budget will be missed.
+
+### Extracted against estimated capacitance
+
+| Net | Estimate on the schematic | Extracted |
+|---|---|---|
+| Data line, wiring | 2.55 fF in the mux (15 um of Metal2), then 0.85 fF in the top level (5 um) | 5.30 fF on DL0: 3.36 in the mux (0.70 of it to DLB, 0.78 to each of the bit's two bitlines), 1.60 in the write driver and 0.35 in the sense amplifier |
+| DL against DLB in the mux | equal by construction | 0.010 to 0.019 fF apart over the four bits |
+| Bitline, beyond the array | device junctions only | 0.9 fF of wiring in the precharge and 1.6 fF in the mux |
+| Sense amplifier nodes | gate and junction terms only | 5.58 fF of wiring each, 1.92 fF of it between node and nodeb |
+| SA outputs | none | 0.57 fF each in the sense amplifier and 1.38 fF each in the output buffer |
+
+The data line gained about 4.5 fF and each bitline about 2.5 fF beside some 34 fF on the read path, more than the 2 to 3 fF the plan allowed for the whole periphery. The partition script, with the extracted data-line wiring in its periphery term, gives 58.4 ps from the wordline at half VDD to 100 mV at the sense amplifier, 112.7 ps with the wordline's rise, against 107.3 ps simulated in the typical closing run (close-macro-tt, below).
+
+### trim_read at ss after each leaf
+
+The model bench at ss (`signoff sim signoff/sram32x4.toml model --corner ss`, runs leafN-model-ss on 2026-12-26) was run on five copies of commit ed6a511, which carries the retyped wires, with the layout keys of the leaves added one at a time in drawing order. The first row is the re-centred unit on the first cut of the top-level wires, before any column leaf was drawn.
+
+| Extracted, beside the array | Split at code 0 to 7 (mV) | Least step (mV) | Code-0 lead (ps) |
+|---|---|---|---|
+| none (a-model-ss) | -0.3, 29.4, 148.7, 256.5, 331.5, 421.6, 667.7, 856.2 | 69.7 | 98.3 |
+| precharge (leaf1) | -0.29, 27.2, 150.7, 261.9, 332.9, 435.5, 705.1, 873.0 | 71.0 | 102.5 |
+| and column_mux (leaf2) | -0.32, 21.3, 126.1, 224.1, 291.2, 363.9, 582.5, 780.4 | 67.1 | 107.3 |
+| and write_driver (leaf3) | -0.57, 19.5, 115.7, 211.7, 280.7, 345.7, 525.5, 745.9 | 65.0 | 107.1 |
+| and sense_amp (leaf4) | -0.46, 25.3, 124.1, 215.3, 273.6, 338.6, 516.5, 729.5 | 58.3 | 98.6 |
+| and output_buffer (leaf5) | -0.46, 27.6, 127.1, 218.6, 275.9, 342.5, 522.8, 733.0 | 57.4 | 96.5 |
+
+The mux and the write driver cost the most split, through the data line's extra wiring, and the sense amplifier's nodes cost the most step. With all five leaves the least step at ss is 57.4 mV, 7.4 mV above the 50 mV the unit was re-centred for, and code 0 still fires 96 ps ahead of the split's onset. The model bench with all five leaves at sf and tt (runs all-model-sf and all-model-tt) gave least steps of 58.6 and 86.6 mV, code-0 splits of -0.45 and -0.47 mV, first error-free code 1 and guard splits of 180.0 and 206.6 mV. Before the re-centre, the first three leaves alone took the least step at ss to 40.8 mV (block notes, Column periphery, run b-model-ss-after).
+
+### Macro at the five corners
+
+The closing runs of the macro command on commit ed6a511 with every column leaf extracted (`signoff sim signoff/sram32x4.toml macro --corner C`, runs close-macro-C on 2026-12-26, eight runs sharing the cores). The ss run at -40 C stopped at its start under Sparse (design failure Macro deck stopped at ss under Sparse), so its row is from the same deck under KLU, which is now the macro deck's solver. KLU gave the same figures as Sparse at the other five points.
+
+| Corner | Errors | access_ns | split_mv | wl_overlap_pct | Chosen code | Model access (ns) | Model error |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.214 | 230.0 | 1.75 | 3 | 1.208 | 0.43 % |
+| ss, -40 C | 0 | 1.970 | 213.6 | 1.57 | 3 | 1.941 | 1.46 % |
+| ss, 125 C | 0 | 1.943 | 197.1 | 1.72 | 3 | 1.913 | 1.52 % |
+| ff | 0 | 0.876 | 211.4 | 2.31 | 3 | 0.878 | 0.21 % |
+| sf | 0 | 1.543 | 200.3 | 1.93 | 3 | 1.534 | 0.61 % |
+| fs | 0 | 1.553 | 212.2 | 1.76 | 3 | 1.543 | 0.58 % |
+
+The slowest read at ss, -40 C now goes 0.468 ns to EVAL, 0.685 ns to the wordline, 1.021 ns to SAE, 1.195 ns to the first SA output and 1.970 ns to Q. Against the CI run of commit 36f74b5 (1.846 ns), the trim window is 21 ps shorter at code 3 than it was at code 4, and SAE to Q is 0.95 ns against 0.80 ns, because the drawn sense amplifier resolves later and the extracted output latch carries about 4 fF of wiring on its hold nodes (block notes, Sense path and SAE delay).
+
+### Standby with the long PMOS in two leaves
+
+Attempt 1 of the standby stretch (below) is taken into the two leaves drawn here: the mux's select complements and the write driver's data latch have their PMOS at L = 0.3 um. The standby bench at ff with every column leaf extracted gave 4.376 uA, of which the array draws 1.164 uA (run close-standby-ff, 2026-12-26), against 4.451 uA in the CI run of commit 36f74b5. The rest of attempt 1 (control's latches and select drivers, the predecode and the TRIM decode) waits until those blocks are drawn.
+
 ## Wires between blocks
 
 The wires that join one block to another live in the top level (cells/sram32x4.sp), so a leaf that gets drawn holds no R or C of its own and its LVS sees no ideal element. Each line is a chain of pi sections with its loads tapped where the floorplan places them. The predecode lines stay inside row_decoder until it is drawn, and the replica wordline stays inside sae_delay, of which it is a part.
