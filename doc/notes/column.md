@@ -101,7 +101,7 @@ Each pair of runs is `signoff sim signoff/sram32x4.toml BENCH --corner C -j 1` o
 
 The power rises by 11.0 uW at tt. With only one leaf extracted at a time and the new schematics elsewhere (runs b-power-only-precharge, b-power-only-mux, b-power-only-wd, against 173.55 uW for the new schematics alone in b-power-new-schematics), the mux takes 6.4 uW of it, mostly the 12 fF of wiring on each of its four select buses, which switch whenever A0 does. These runs had the mux's data-line joins still over its rails. The precharge adds none and the write driver 2.4 uW.
 
-The least step split at ss falls by 7.0 mV and misses trim_step_split. Each bitline gains 0.9 fF in the precharge and 1.6 fF in the mux, each data line 3.4 fF in the mux and 1.6 fF in the write driver, and the pair couples by 0.7 fF. With the sense bench at tt, the mux alone extracted costs 21 mV of split and the write driver alone 10 mV (runs b-sense-only_column_mux and b-sense-only_write_driver, against b-sense-none, with the joins over the rails). Moving the joins over the rows gave back 2.1 mV (run b-sense-apart). That is more than the 2 to 3 fF that the plan allowed for the whole column periphery, so the unit must be re-centred with these figures, and the data-line wire that the level above carries must leave out the Metal2 that the write driver already draws.
+The least step split at ss falls by 7.0 mV and misses trim_step_split. Each bitline gains 0.9 fF in the precharge and 1.6 fF in the mux, each data line 3.4 fF in the mux and 1.6 fF in the write driver, and the pair couples by 0.7 fF. With the sense bench at tt, the mux alone extracted costs 21 mV of split and the write driver alone 10 mV (runs b-sense-only_column_mux and b-sense-only_write_driver, against b-sense-none, with the joins over the rails). Moving the joins over the rows gave back 2.1 mV (run b-sense-apart). That is more than the 2 to 3 fF that the plan allowed for the whole column periphery. These runs were made on the unit before its re-centre; with the re-centred unit and all five column leaves extracted the least step at ss is 57.4 mV (design notes, trim_read at ss after each leaf), and the top level no longer types any of the data line.
 
 ### Standby
 
@@ -121,7 +121,7 @@ Most of the write driver's current is the off 3u pull-downs on the precharged da
 
 - Symptom: `python3 -m model.partition` stopped with "Cdl0_near not found in cells/column_mux.sp", and tests/test_partition.py::test_periphery_gate_term_is_the_whole_gate failed.
 - Cause: the script reads the data-line wire's capacitors by name from the mux, and they left the mux.
-- Fix: none in these leaves. The script must name the wire at the level above once it is typed there.
+- Fix: the script's periphery term now takes the data line's wiring from the extractions of the mux, write driver and sense amplifier (3.36, 1.60 and 0.35 fF), because the abutted leaves carry the whole line and the top level types none of it.
 
 ### Transmission-gate latch would not route
 
@@ -161,6 +161,6 @@ Most of the write driver's current is the off 3u pull-downs on the precharged da
 
 ## Open points
 
-- trim_step_split misses at ss on the extracted leaves (40.79 mV against 45), before the data-line wire returns at the level above. The unit must be re-centred for these figures.
-- The write driver is 10.24 um high. With the precharge and the mux the three leaves take 19.93 um of the about 25 um the plan gives the column periphery, and 627 of its 850 um2, before the sense amplifier and output buffer.
+- The write driver is 10.24 um high. The column periphery as drawn takes 1,496 um2 in outline against the plan's 850 um2 (design notes, Column periphery drawn).
 - The mux's select buses cost about 6 uW at tt. Narrower buses or a select bus on Metal3 over the rows would cut that.
+- The set-reset data latch leaks about 7 nA a bit more than attempt 1's transmission-gate latch would have.
