@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-import argparse
-import os
 
 import klayout.db as db
 
-from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing,
-                     write_png)
+from drawing import (ACTIV, COLUMN_PITCH, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1,
+                     VIA2, column_x, draw_leaf)
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BITS = 4
 
 # DEVICES, as cells/column_mux.sp
@@ -21,7 +18,6 @@ SELECT_PMOS_L = 0.3
 # KIT RULES USED
 ACTIV_OVER_CONTACT = 0.07  # Cnt.c
 CONTACT_TO_GATE = 0.11  # Cnt.f
-CONTACT_SPACE = 0.18  # Cnt.b
 GATE_ENDCAP = 0.18  # Gat.c
 POLY_CONTACT_TO_ACTIV = 0.14  # Cnt.e
 PSD_OVER_GATE = 0.30  # pSD.i, and pSD.j from an NMOS gate
@@ -36,7 +32,7 @@ EDGE = 0.31  # every well half its space (NW.b) inside the top and bottom edges
 # COLUMN FRAME
 # Positions in an unmirrored column, as the precharge: each line has its device beside it,
 # with the output contact toward the column's middle.
-CELL_W = 3.79
+CELL_W = COLUMN_PITCH
 BIT_W = 2 * CELL_W
 LINE_X = 0.42
 GATE_STEP = CONTACT / 2 + CONTACT_TO_GATE + GATE_L / 2
@@ -77,18 +73,9 @@ RIGHT = BITS * BIT_W - LINE_X + CONTACT / 2 + ACTIV_OVER_CONTACT + WELL_OVER_PMO
 TIE_INSET = 0.2  # well ties end inside the bits, clear of the select fingers (NW.e at the right end)
 
 
-def column_x(column, x):
-    return (column + 1) * CELL_W - x if column % 2 else column * CELL_W + x
-
-
 def contacts(draw, x, bottom, width):
     """A column of contacts up a diffusion of this width, under Metal1; returns their centres."""
-    count = int((width - 2 * ACTIV_OVER_CONTACT + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
-    pitch = CONTACT + CONTACT_SPACE
-    first = bottom + width / 2 - (count - 1) * pitch / 2
-    centres = [first + k * pitch for k in range(count)]
-    for y in centres:
-        draw.contact(x, y)
+    centres = draw.contact_column(x, bottom, width)
     draw.box(METAL1, x - VIA / 2 - 0.01, centres[0] - CONTACT / 2 - 0.05, x + VIA / 2 + 0.01,
              centres[-1] + CONTACT / 2 + 0.05)
     return centres
@@ -229,21 +216,5 @@ def draw_column_mux(layout):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the 2:1 column mux of the four bits.")
-    parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
-    parser.add_argument("--png", help="also write a picture of the leaf here")
-    arguments = parser.parse_args()
-    os.makedirs(arguments.output, exist_ok=True)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_column_mux(layout)
-    gds = os.path.join(arguments.output, "column_mux.gds")
-    layout.write(gds)
-    if arguments.png:
-        write_png(gds, arguments.png, 1400, 300)
-
-
 if __name__ == "__main__":
-    main()
+    draw_leaf("column_mux", "Draw the 2:1 column mux of the four bits.", draw_column_mux, (1400, 300))

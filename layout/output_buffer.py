@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-import argparse
-import os
 
 import klayout.db as db
 
-from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Drawing, write_png)
+from drawing import ACTIV, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, draw_leaf
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # BIT FRAME
 # SAO and SAOB come down from the sense amplifier at its own x positions, and everything they
@@ -355,7 +352,7 @@ class OutputBuffer:
         self.box(PSD, 0, ROW_B["p"][0] - 0.30, WIDTH, ROW_B["p"][0] + 0.60 + 0.30)
         for rail, substrate in ((VDD_LOW, False), (VSS_LOW, True), (VDD_MIDDLE, False), (VSS_HIGH, True)):
             self.box(METAL1, 0, rail[0], WIDTH, rail[1])
-            self.tie_row(0.40, WIDTH - 0.40, (rail[0] + rail[1]) / 2, substrate)
+            self.draw.tie_row(0.40, WIDTH - 0.40, (rail[0] + rail[1]) / 2, substrate)
 
         # rails joined across the rows at the two edges
         for x, low, high in ((0.20, VDD_LOW, VDD_MIDDLE), (mirror(0.31), VSS_LOW, VSS_HIGH)):
@@ -365,39 +362,16 @@ class OutputBuffer:
         for rail, name in ((VDD_LOW, "VDD"), (VDD_MIDDLE, "VDD"), (VSS_LOW, "VSS"), (VSS_HIGH, "VSS")):
             self.draw.label(METAL1, name, WIDTH / 2, (rail[0] + rail[1]) / 2, (0, rail[0], WIDTH, rail[1]))
 
-    def tie_row(self, x0, x1, y, substrate):
-        half = SIDE
-        self.box(ACTIV, x0, y - half, x1, y + half)
-        if substrate:
-            self.box(PSD, x0 - 0.03, y - half - 0.03, x1 + 0.03, y + half + 0.03)
-        count = int((x1 - x0 - 2 * half) / 0.68) + 1
-        span = (count - 1) * 0.68
-        start = (x0 + x1) / 2 - span / 2
-        for index in range(count):
-            self.draw.contact(start + index * 0.68, y)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw one bit of the output latch and buffer.")
-    parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
-    parser.add_argument("--png", help="also write a picture of the block here")
-    arguments = parser.parse_args()
-    os.makedirs(arguments.output, exist_ok=True)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
+def draw_output_buffer(layout):
     buffer = OutputBuffer(layout)
     buffer.draw_rails()
     buffer.draw_stacks()
     qb_x = buffer.draw_row_b()
     nand_right = buffer.draw_row_c(qb_x)
     buffer.draw_row_d(nand_right)
-    gds = os.path.join(arguments.output, "output_buffer.gds")
-    layout.write(gds)
-
-    if arguments.png:
-        write_png(gds, arguments.png)
 
 
 if __name__ == "__main__":
-    main()
+    draw_leaf("output_buffer", "Draw one bit of the output latch and buffer.", draw_output_buffer)

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-import argparse
-import os
 
 import klayout.db as db
 
-from drawing import ACTIV, CONT, CONTACT, GATPOLY, METAL1, METAL2, NWELL, PSD, VIA, VIA1, Drawing, write_png
+from drawing import (ACTIV, COLUMN_PITCH, CONTACT, Drawing, GATPOLY, METAL1, METAL2, NWELL, PSD, VIA, VIA1, column_x,
+                     draw_leaf)
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COLUMNS = 8
 
 # DEVICES, as cells/precharge.sp
@@ -18,7 +16,6 @@ GATE_L = 0.13
 ACTIV_OVER_CONTACT = 0.07  # Cnt.c
 CONTACT_TO_GATE = 0.11  # Cnt.f
 GATE_ENDCAP = 0.18  # Gat.c
-CONTACT_SPACE = 0.18  # Cnt.b
 PSD_OVER_GATE = 0.30  # pSD.i
 PSD_TO_NTAP = 0.03  # pSD.d1
 WELL_OVER_PMOS = 0.31  # NW.c
@@ -29,7 +26,7 @@ EDGE = 0.31  # every well half its space (NW.b) inside the top and bottom edges
 # COLUMN FRAME
 # Positions in an unmirrored column; an odd column is the mirror image, which holds the same
 # shapes, because the column is symmetric about its centre.
-CELL_W = 3.79
+CELL_W = COLUMN_PITCH
 LINE_X = 0.42  # BL of an even column, BLB of an odd one, as the array
 GATE_STEP = CONTACT / 2 + CONTACT_TO_GATE + GATE_L / 2
 PULLUP_GATE_X = LINE_X + GATE_STEP
@@ -54,21 +51,6 @@ WELL_LEFT = LINE_X - CONTACT / 2 - ACTIV_OVER_CONTACT - WELL_OVER_PMOS
 WELL_RIGHT = COLUMNS * CELL_W - WELL_LEFT
 
 
-def column_x(column, x):
-    return (column + 1) * CELL_W - x if column % 2 else column * CELL_W + x
-
-
-def contact_column(draw, x, bottom, width):
-    """Contacts up a diffusion of this width; returns their centres."""
-    count = int((width - 2 * ACTIV_OVER_CONTACT + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
-    pitch = CONTACT + CONTACT_SPACE
-    first = bottom + width / 2 - (count - 1) * pitch / 2
-    centres = [first + k * pitch for k in range(count)]
-    for y in centres:
-        draw.contact(x, y)
-    return centres
-
-
 def draw_column(draw, column):
     half = CONTACT / 2
     pad = half + ACTIV_OVER_CONTACT
@@ -80,8 +62,8 @@ def draw_column(draw, column):
         left, right = min(line_x, vdd_x), max(line_x, vdd_x)
         draw.box(ACTIV, left - pad, ROW_Y, right + pad, ROW_Y + PULLUP_W)
         draw.box(GATPOLY, gate_x - GATE_L / 2, BAR_TOP, gate_x + GATE_L / 2, ROW_Y + PULLUP_W + GATE_ENDCAP)
-        centres = contact_column(draw, line_x, ROW_Y, PULLUP_W)
-        contact_column(draw, vdd_x, ROW_Y, PULLUP_W)
+        centres = draw.contact_column(line_x, ROW_Y, PULLUP_W)
+        draw.contact_column(vdd_x, ROW_Y, PULLUP_W)
         draw.box(METAL1, line_x - VIA / 2 - 0.01, centres[0] - half - 0.05, line_x + VIA / 2 + 0.01,
                  centres[-1] + half + 0.05)
         draw.via(VIA1, line_x, centres[len(centres) // 2])
@@ -150,21 +132,5 @@ def draw_precharge(layout):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the precharge row under the array's eight columns.")
-    parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
-    parser.add_argument("--png", help="also write a picture of the leaf here")
-    arguments = parser.parse_args()
-    os.makedirs(arguments.output, exist_ok=True)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_precharge(layout)
-    gds = os.path.join(arguments.output, "precharge.gds")
-    layout.write(gds)
-    if arguments.png:
-        write_png(gds, arguments.png, 1400, 200)
-
-
 if __name__ == "__main__":
-    main()
+    draw_leaf("precharge", "Draw the precharge row under the array's eight columns.", draw_precharge, (1400, 200))

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-import argparse
-import os
 
 import klayout.db as db
 
-from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing)
+from drawing import ACTIV, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, draw_leaf
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # BIT FRAME
 # One bit of the column periphery, stepped four times at 7.58 um. The layout is drawn about
@@ -367,11 +364,11 @@ class SenseAmp:
     def draw_rails(self):
         # VDD low rail with its well ties, under the output inverters
         self.box(NWELL, 0, 0.11, WIDTH, BUFFER_P + 1.0 + WELL_ENCLOSURE)
-        self.tie_row(0.40, WIDTH - 0.40, (VDD_LOW[0] + VDD_LOW[1]) / 2, substrate=False)
+        self.draw.tie_row(0.40, WIDTH - 0.40, (VDD_LOW[0] + VDD_LOW[1]) / 2, substrate=False)
         self.box(METAL1, 0, VDD_LOW[0], WIDTH, VDD_LOW[1])
 
         # VSS rail with its substrate ties, between the output inverters and the tail
-        self.tie_row(0.40, WIDTH - 0.40, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, substrate=True)
+        self.draw.tie_row(0.40, WIDTH - 0.40, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, substrate=True)
         self.box(METAL1, 0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
 
         # SAE rail, and its wire up to the isolation gates
@@ -384,8 +381,8 @@ class SenseAmp:
         # VDD middle rail with well ties at both ends, in the well of the PMOS quad and the isolation
         self.box(NWELL, 0, SHARED_GATES, WIDTH, ISOLATION + 1.0 + WELL_ENCLOSURE + 0.04)
         middle = (VDD_MIDDLE[0] + VDD_MIDDLE[1]) / 2
-        self.tie_row(0.30, 1.30, middle, substrate=False)
-        self.tie_row(WIDTH - 1.30, WIDTH - 0.30, middle, substrate=False)
+        self.draw.tie_row(0.30, 1.30, middle, substrate=False)
+        self.draw.tie_row(WIDTH - 1.30, WIDTH - 0.30, middle, substrate=False)
         self.box(METAL1, 0, VDD_MIDDLE[0], WIDTH, VDD_MIDDLE[1])
 
         # the two VDD rails joined at both edges
@@ -400,42 +397,9 @@ class SenseAmp:
         self.draw.label(METAL1, "VSS", WIDTH / 2, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, (0, VSS_RAIL[0], WIDTH, VSS_RAIL[1]))
         self.draw.label(METAL3, "SAE", WIDTH / 2, sae_y, (0, SAE_RAIL[0], WIDTH, SAE_RAIL[1]))
 
-    def tie_row(self, x0, x1, y, substrate):
-        half = CONTACT / 2 + ACTIVE_ENCLOSURE
-        self.box(ACTIV, x0, y - half, x1, y + half)
-        if substrate:
-            self.box(PSD, x0 - 0.03, y - half - 0.03, x1 + 0.03, y + half + 0.03)
-        count = int((x1 - x0 - 2 * half) / 0.68) + 1
-        span = (count - 1) * 0.68
-        start = (x0 + x1) / 2 - span / 2
-        for index in range(count):
-            self.draw.contact(start + index * 0.68, y)
 
 
-def write_quad_png(gds, png):
-    """A picture of the two cross-quads and the node wires between them."""
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, False)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                                       "sg13g2.lyp"))
-    view.set_config("text-visible", "false")
-    view.max_hier()
-    box = db.DBox(QUAD_LEFT - 0.4, N_GATES_LOW - 0.5, QUAD_RIGHT + 0.4, P_GATES_HIGH + 0.5)
-    view.zoom_box(box)
-    view.save_image(png, 700, int(700 * box.height() / box.width()))
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw one bit of the sense amplifier.")
-    parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
-    parser.add_argument("--png", help="also write a picture of the cross-quads here")
-    arguments = parser.parse_args()
-    os.makedirs(arguments.output, exist_ok=True)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
+def draw_sense_amp(layout):
     amplifier = SenseAmp(layout)
     amplifier.draw_rails()
     amplifier.draw_buffers()
@@ -443,12 +407,9 @@ def main():
     amplifier.draw_quads()
     amplifier.draw_node_wires()
     amplifier.draw_isolation()
-    gds = os.path.join(arguments.output, "sense_amp.gds")
-    layout.write(gds)
-
-    if arguments.png:
-        write_quad_png(gds, arguments.png)
 
 
 if __name__ == "__main__":
-    main()
+    QUADS = db.DBox(QUAD_LEFT - 0.4, N_GATES_LOW - 0.5, QUAD_RIGHT + 0.4, P_GATES_HIGH + 0.5)
+    draw_leaf("sense_amp", "Draw one bit of the sense amplifier; the picture shows its cross-quads.", draw_sense_amp,
+              (700, 0), QUADS)

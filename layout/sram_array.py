@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-import argparse
-import os
-
 import klayout.db as db
 
-from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing, grid,
-                     write_png)
+from drawing import (ACTIV, COLUMN_PITCH, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1,
+                     VIA2, column_x, draw_leaf, grid)
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROWS = 16
 COLUMNS = 8
 TIE_AFTER_ROW = 7
@@ -30,7 +26,7 @@ WELL_TO_DIFFUSION = 0.31  # NW.c, NW.d
 # The cell is point-symmetric about its centre, so only the left half is listed below and
 # its image fills the right half. Rows mirror about their shared edges, and columns about
 # theirs, so every contact on a frame edge is shared with the neighbour.
-CELL_W = 3.79
+CELL_W = COLUMN_PITCH
 CELL_H = 1.31
 NMOS_X = 0.27  # left edge of the access and pull-down diffusion
 BITLINE_X = NMOS_X + ACCESS_W / 2
@@ -161,11 +157,6 @@ def place(top, child, column, y, mirror_y):
     top.insert(db.CellInstArray(child.cell_index(), db.Trans(code, grid(x), grid(y))))
 
 
-def column_x(column, x):
-    """Array x of a point at x in the frame of an unmirrored cell."""
-    return (column + 1) * CELL_W - x if column % 2 else column * CELL_W + x
-
-
 def draw_array(layout, bitcell, tie):
     top = layout.create_cell("sram_array")
     draw = Drawing(layout, top)
@@ -215,23 +206,9 @@ def draw_array(layout, bitcell, tie):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the bitcell and the 16 x 8 array.")
-    parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
-    parser.add_argument("--png", help="also write a picture of the array here")
-    arguments = parser.parse_args()
-    os.makedirs(arguments.output, exist_ok=True)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    bitcell = draw_bitcell(layout)
-    tie = draw_tie(layout)
-    draw_array(layout, bitcell, tie)
-    layout.write(os.path.join(arguments.output, "sram_array.gds"))
-
-    if arguments.png:
-        write_png(os.path.join(arguments.output, "sram_array.gds"), arguments.png)
+def draw_sram_array(layout):
+    draw_array(layout, draw_bitcell(layout), draw_tie(layout))
 
 
 if __name__ == "__main__":
-    main()
+    draw_leaf("sram_array", "Draw the bitcell and the 16 x 8 array.", draw_sram_array)

@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-import argparse
-import os
 
 import klayout.db as db
 
-from drawing import (ACTIV, CONTACT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, Drawing,
-                     write_png)
+from drawing import ACTIV, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1, VIA2, draw_leaf
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # KIT RULES USED
 ACTIV_OVER_CONTACT = 0.07  # Cnt.c
@@ -325,21 +321,5 @@ def draw_write_driver(layout):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw one bit of the write driver.")
-    parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"), help="folder for the GDS")
-    parser.add_argument("--png", help="also write a picture of the leaf here")
-    arguments = parser.parse_args()
-    os.makedirs(arguments.output, exist_ok=True)
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_write_driver(layout)
-    gds = os.path.join(arguments.output, "write_driver.gds")
-    layout.write(gds)
-    if arguments.png:
-        write_png(gds, arguments.png, 480, 640)
-
-
 if __name__ == "__main__":
-    main()
+    draw_leaf("write_driver", "Draw one bit of the write driver.", draw_write_driver, (480, 640))
