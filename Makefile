@@ -60,8 +60,9 @@ check-generated: netlists
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, so one that fails does not hide the verdicts of the rest.
 signoff: netlists gds
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # The kit's latch-up tie distance and wide-metal spacing, measured on every drawn leaf
 rules: gds

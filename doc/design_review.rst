@@ -196,9 +196,10 @@ with those layouts. No limit was eased for any of them.
      - A starving device four times too wide moves the step too little for any row to see.
      - The planted fault wires each unit's switch to VSS past its starving device.
      - Planted fault ``sae_unit_switch_to_vss``, caught by ``trim_step_split``. The second entry,
-       ``sae_unit_switch_to_vss_model``, aims at ``guard_split`` on the model, which stays at 101.9
-       to 111.3 mV with the patch, because the shrunk unit is still 30 to 55 ps. It is listed as a
-       miss (design notes, Planted sae_delay fault on the model).
+       ``sae_unit_switch_to_vss_model``, aims at ``guard_split`` on the model. On the schematic
+       column periphery it stayed at 101.9 to 111.3 mV with the patch and was listed as a miss;
+       with the column leaves drawn and extracted it falls to 86.2 mV at ss and 80.3 mV at sf, so
+       the entry catches the fault (design notes, Planted sae_delay fault on the model).
    * - G5
      - moderate
      - With code 0 at 10 mV, half of all parts pass code 0, and a chain scaled with the cut leaves

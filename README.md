@@ -2,7 +2,7 @@
 
 sram32x4 is a 128-bit SRAM hard macro, 32 words of 4 bits, on IHP SG13G2 sg13_lv devices. It holds the calibration constants of an energy-metering microcontroller and works from -40 to 125 C at 1.08 to 1.32 V with a 100 MHz clock. The sense-enable timing is set by a 3-bit trim code on pins, so a production march test can pick the shortest code that still reads right and add two guard codes.
 
-Every block is a hand-written SPICE subcircuit. The 16 by 8 bitcell array is drawn by a klayout.db script (doc/array_layout.png), checked by the kit's DRC and by LVS, and every macro bench simulates its extracted capacitance. The other blocks are simulated on their schematics. A timed real-number SystemVerilog model of the macro (model/sram32x4.sv) takes its parameters from macro simulations at the same corner, and the trim search (rtl/trim_search.sv) runs on it in Icarus to pick the code that the transistor macro is then run at. The datasheet is doc/datasheet.md.
+Every block is a hand-written SPICE subcircuit. The 16 by 8 bitcell array and the five column leaves under it (precharge, column mux, write driver, sense amplifier and output buffer) are drawn by klayout.db scripts under layout/ (doc/array_layout.png, doc/column_periphery.png, doc/sense_amp_quad.png). Each drawn leaf is checked by the kit's DRC and by LVS in a configuration of its own, with one row on the leaf alone, and every macro bench simulates its extracted capacitance. The row decoder, control and sae_delay are simulated on their schematics, and the wires between blocks are typed in the top level at the kit's per-micron values. A timed real-number SystemVerilog model of the macro (model/sram32x4.sv) takes its parameters from macro simulations at the same corner, and the trim search (rtl/trim_search.sv) runs on it in Icarus to pick the code that the transistor macro is then run at. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -95,7 +95,7 @@ make test     # netlist check, pytest cases, kit rule script, signoff run on eve
 
 Other targets: `make gds` draws every drawn leaf into build/gds, `make kit-lvs` runs the kit's own KLayout LVS deck on each (`make kit-lvs-LEAF` on one), `make layout_png` redraws the layout pictures, `make rules` measures the kit's latch-up and wide-metal rules on every drawn leaf, and `make crossings` runs the short benches at the crossings of the supply, temperature and wire corners. `make logic` runs the trim search's testbench and reset test on the model, `make flow` takes the trim search through the kit's OpenROAD flow, and `make model-params` types out the model's typical parameter file (model/params/tt.params) from a typical model bench run. The crossings, the production trim sweep and the chosen-code spread are never run by CI; their targets are listed in the datasheet.
 
-`make test` runs `signoff run` on signoff/sram32x4.toml and on signoff/sram_array.toml, the array alone. The last line of each is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
+`make test` runs `signoff run` on signoff/sram32x4.toml and on the configuration of each drawn leaf (signoff/sram_array.toml, precharge.toml, column_mux.toml, write_driver.toml, sense_amp.toml and output_buffer.toml). The last line of each is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -106,13 +106,13 @@ Other targets: `make gds` draws every drawn leaf into build/gds, `make kit-lvs` 
 | layout | one klayout.db drawing script a drawn leaf, their shared layer table, and the kit rule script |
 | crossings | the crossings configuration, kept out of signoff so that CI never runs it |
 | benches | ngspice decks, one a bench, and the stimulus files typed out by scripts/gen_stimulus.py |
-| measure | post-processing of the macro, retention, trim_read, decoder and butterfly runs |
+| measure | post-processing of the macro, retention, trim_read, decoder and butterfly runs, and the net capacitance of an extracted netlist |
 | model | the timed SystemVerilog model, its parameter extraction, the command that runs the model and macro benches, and the partition script, which redoes the delay equations of the reference paper for this kit |
 | rtl, tb | the trim search and its testbench and reset test |
 | flow | the trim search's configuration and script for the kit's OpenROAD flow |
 | production | the production trim sweep's configuration, kept out of signoff like the crossings |
-| signoff | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff | the sign-off configuration of the macro, one configuration a drawn leaf, the copy of the locked limits and the pending list |
 | tests | pytest cases, their inputs and the planted faults |
-| doc | design review, design notes, block notes and the array layout plot |
+| doc | design review, design notes, block notes, datasheet and its plots, and the layout pictures |
 
 No block is a feedback amplifier and none is self-biased. The starving devices of the SAE delay take their gates from the rails.

@@ -4,7 +4,7 @@ sram32x4 is a 128-bit SRAM hard macro on IHP SG13G2 sg13_lv devices, organised a
 
 The array holds 16 rows by 8 columns of 6T cells. Bit i of a word sits in columns 2i and 2i+1, A[0] selects one column of the pair through a 2:1 mux, and A[4:1] selects the row through a dynamic NAND decoder. Each bit has a cross-coupled latch sense amplifier and an output latch with a buffer. Sense enable (SAE) is timed by a chain of equal current-starved inverter stages, and the 3-bit code on TRIM switches in 1, 2 and 4 of them, so each code is one equal step later than the code below it. The code is found once per part by a march test at 1.2 V and 25 C and then serves the whole supply and temperature range.
 
-Every figure in this datasheet comes from ngspice on the kit's device models, or from the timed SystemVerilog model of the macro in Icarus where it says so. The array is simulated from the capacitance extracted from its drawn layout, and the other blocks from their schematics. The model takes its parameters from simulations of the macro at the same corner.
+Every figure in this datasheet comes from ngspice on the kit's device models, or from the timed SystemVerilog model of the macro in Icarus where it says so. The array and the five column leaves (precharge, column mux, write driver, sense amplifier and output buffer) are simulated from the capacitance extracted from their drawn layouts, and the row decoder, control and sae_delay from their schematics, with the wires between blocks typed at the kit's per-micron values. The model takes its parameters from simulations of the macro at the same corner.
 
 ## Pins
 
@@ -62,7 +62,7 @@ Each part is trimmed once, at 1.2 V and 25 C, by the trim search logic (rtl/trim
 3. If any bit reads wrong, step TRIM up by one and repeat step 2.
 4. The first code that reads without error is the first error-free code. The chosen code is that code plus two guard codes, and the host holds it on TRIM from then on.
 
-One code of the search takes 130 clock cycles (1.3 us at 100 MHz), so a part whose first error-free code is 2 is trimmed in 391 cycles, about 3.9 us.
+One code of the search takes 130 clock cycles (1.3 us at 100 MHz), so a part whose first error-free code is 1 is trimmed in 261 cycles, about 2.6 us.
 
 | Result | Chosen code | Flag |
 |---|---|---|
@@ -125,72 +125,72 @@ Each row is judged at every corner unless its corner column says otherwise. A ru
 
 ## Read margin
 
-The read margin is the split on the data lines when SAE rises at the chosen code, set against the offset of the sense amplifiers. The split is the least over the four bits of the far word and its pair neighbour, which hold inverse data, on trim_read, the whole macro with the extracted array. The offset is the model's own 10-sample draw at the same corner. The chosen code is the search's result on the model, with the four offsets of seed 1.
+The read margin is the split on the data lines when SAE rises at the chosen code, set against the offset of the sense amplifiers. The split is the least over the four bits of the far word and its pair neighbour, which hold inverse data, on trim_read, the whole macro with the extracted array and column leaves. The offset is the model's own 10-sample draw on the extracted sense amplifier at the same corner. The chosen code is the search's result on the model, with the four offsets of seed 1. The table is from runs sheet-model-C (`signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/sheet-model-C`, 2026-12-26), printed by scripts/plot_trim.py.
 
-| Corner | Chosen code | Split at the code (mV) | Offset sigma of 10 (mV) | 3 sigma (mV) | Worst of the 10 (mV) | Split less 3 sigma (mV) | Run |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 277.5 | 8.26 | 24.8 | 15.9 | 252.8 | sheet-model-tt |
-| ss | 4 | 261.4 | 7.24 | 21.7 | 14.3 | 239.7 | sheet-model-ss |
-| ff | 4 | 265.6 | 9.05 | 27.2 | 17.5 | 238.4 | sheet-model-ff |
-| sf | 4 | 251.9 | 7.72 | 23.2 | 15.2 | 228.7 | sheet-model-sf |
-| fs | 4 | 264.6 | 8.08 | 24.2 | 15.4 | 240.4 | sheet-model-fs |
+| Corner | Chosen code | Split at the code (mV) | Offset sigma of 10 (mV) | 3 sigma (mV) | Worst of the 10 (mV) | Split less 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 3 | 238.2 | 7.11 | 21.3 | 12.4 | 216.9 |
+| ss | 3 | 218.6 | 6.83 | 20.5 | 12.9 | 198.1 |
+| ff | 3 | 219.8 | 6.87 | 20.6 | 11.5 | 199.2 |
+| sf | 3 | 206.8 | 7.00 | 21.0 | 12.8 | 185.8 |
+| fs | 3 | 223.4 | 7.02 | 21.1 | 12.5 | 202.4 |
 
-The split at code 1 is 8.3 to 18.3 mV, one to two sigma of the offset, so parts divide between codes 1 and 2 (see the spread below). At the chosen code the split is at least 228 mV above three sigma at every corner. A part whose first error-free code is 1 is trimmed to code 3, where the split is 166.7 to 188.3 mV.
+Code 0 leads the split's onset by 39 to 96 ps, and its split stays within 0.5 mV of zero. The split at code 1 is 26.5 to 36.2 mV, about four sigma of the offset, so nearly every part reads right there (see the spread below). At the chosen code the split is at least 185 mV above three sigma at every corner.
 
 ## Access, power and standby
 
-Access runs from CLK falling to the last bit of Q at 90 % of its swing into the kit inverter. The model adds CLK to START, START to SAE at the code and SAE to Q, each measured on trim_read at the same corner (runs sheet-model-C), and the trim_read column is the slowest read of trim_read at the chosen code. The access rows of the specification are judged on the whole macro run at the chosen code, the last column (CI 36f74b5). The model is within 2.5 % of it at every corner.
+Access runs from CLK falling to the last bit of Q at 90 % of its swing into the kit inverter. The model adds CLK to START, START to SAE at the code and SAE to Q, each measured on trim_read at the same corner (runs sheet-model-C), and the trim_read column is the slowest read of trim_read at the chosen code, which the model reproduces by construction. The access rows of the specification, and model_access, are judged on the whole macro run at the chosen code, the last column (runs close-macro-C, `signoff sim signoff/sram32x4.toml macro --corner C`, 2026-12-26; the ss run at -40 C is the same deck under KLU, the macro deck's solver since). The model is within 1.6 % of the whole macro at every corner.
 
-| Corner | Chosen code | CLK to START (ns) | CLK to SAE (ns) | Model access (ns) | trim_read access (ns) | Model against trim_read (%) | Macro access (ns) |
+| Corner | Chosen code | CLK to START (ns) | CLK to SAE (ns) | Model access (ns) | trim_read access (ns) | Macro access (ns) | Model against the macro (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 0.138 | 0.648 | 1.145 | 1.142 | 0.26 | 1.151 |
-| ss | 4 | 0.201 | 1.040 | 1.828 | 1.824 | 0.22 | 1.846 |
-| ss, 125 C | 4 | | | 1.803 | | | 1.848 |
-| ff | 4 | 0.103 | 0.475 | 0.836 | 0.836 | 0.011 | 0.840 |
-| sf | 4 | 0.158 | 0.835 | 1.456 | 1.456 | 0.007 | 1.459 |
-| fs | 4 | 0.174 | 0.831 | 1.459 | 1.459 | 0.012 | 1.469 |
+| tt | 3 | 0.134 | 0.640 | 1.208 | 1.207 | 1.214 | 0.43 |
+| ss | 3 | 0.194 | 1.017 | 1.941 | 1.940 | 1.970 | 1.46 |
+| ss, 125 C | 3 | | | 1.913 | | 1.943 | 1.52 |
+| ff | 3 | 0.101 | 0.464 | 0.878 | 0.876 | 0.876 | 0.21 |
+| sf | 3 | 0.156 | 0.815 | 1.534 | 1.531 | 1.543 | 0.61 |
+| fs | 3 | 0.169 | 0.817 | 1.543 | 1.543 | 1.553 | 0.58 |
 
-Average power over read 1, read 0, write 1 and write 0 at 100 MHz is a row at tt only. The model's figure at the chosen code is given at every corner, from the supply energy of each operation on trim_read and the leakage in its last CE-low cycle (runs a-model-C, and model-params at tt, 2026-12-25), and the transistor figure is the power bench at code 4 (run a-power-tt, 2026-12-25). Both are on the extracted array with the periphery as schematic. The model's idle energy is taken from a CE-low cycle after a CE-low cycle, so the restore of a read's lines stays with the read.
+Average power over read 1, read 0, write 1 and write 0 at 100 MHz is a row at tt only. The model's figure at the chosen code is given at every corner, from the supply energy of each operation on trim_read and the leakage in its last CE-low cycle (runs sheet-model-C), and the transistor figure is the power bench at code 3 (run close3-power-tt, `signoff sim signoff/sram32x4.toml power --corner tt`, 2026-12-26). Both are on the extracted array and column leaves. The model's idle energy is taken from a CE-low cycle after a CE-low cycle, so the restore of a read's lines stays with the read.
 
 | Corner | Read (pJ) | Write (pJ) | Idle (pJ) | Leakage term (uA) | Model power (uW) | Transistor power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 1.88 | 1.24 | 0.32 | 0.13 | 156.1 | 169.7 |
-| ss | 1.45 | 0.84 | 0.25 | 0.06 | 114.9 | |
-| ff | 2.54 | 1.73 | 0.43 | 3.70 | 218.4 | |
-| sf | 1.50 | 0.92 | 0.26 | 0.07 | 121.1 | |
-| fs | 1.55 | 1.07 | 0.26 | 0.79 | 131.9 | |
+| tt | 2.09 | 1.36 | 0.30 | 0.14 | 172.9 | 186.3 |
+| ss | 1.64 | 0.93 | 0.23 | 0.06 | 128.8 | |
+| ff | 2.76 | 1.87 | 0.39 | 3.77 | 236.6 | |
+| sf | 1.69 | 1.03 | 0.24 | 0.07 | 136.1 | |
+| fs | 1.71 | 1.17 | 0.24 | 0.81 | 145.2 | |
 
-A deselected macro with the clock running, CE low after a CE-low cycle, draws 31.7 uW at tt (0.317 pJ a cycle) on the power bench (run a-power-tt, `signoff sim signoff/sram32x4.toml power --corner tt`, 2026-12-25). Its four operations there are read 1 192.0 uW, read 0 180.9 uW, write 1 163.4 uW and write 0 142.3 uW.
+A deselected macro with the clock running, CE low after a CE-low cycle, draws 29.4 uW at tt (0.294 pJ a cycle) on the power bench (run close3-power-tt). Its four operations there are read 1 212.8 uW, read 0 203.9 uW, write 1 171.5 uW and write 0 156.9 uW. The drawn column leaves added about 16 uW to the average, most of it the wiring of the mux's four select buses, which switch with A0 (block notes, Column periphery).
 
-Standby current with the clock stopped high and CE low, at ff, 1.32 V and 125 C, is a stretch row of 0.5 uA. It reads 4.45 uA, of which 1.16 uA flows in the array and 3.29 uA in the periphery (CI 36f74b5, and the same to 0.01 uA in run a-standby-ff on the wires between blocks as they now stand), so the stretch goal is missed by the array alone. Three attempts on the periphery brought it to 3.24 uA at best on copies of the design, and none is taken into it (design notes, Standby stretch).
+Standby current with the clock stopped high and CE low, at ff, 1.32 V and 125 C, is a stretch row of 0.5 uA. It reads 4.38 uA, of which 1.16 uA flows in the array and 3.22 uA in the periphery (run close3-standby-ff, 2026-12-26), so the stretch goal is missed by the array alone. Three attempts on the periphery brought it to 3.24 uA at best on copies of the design. The long PMOS of the first attempt are now in the mux's select complements and the write driver's data latch, and the rest waits for the row side to be drawn (design notes, Standby stretch).
 
 ## Production trim sweep
 
-Each process corner was trimmed at 1.2 V and 25 C and then read at the code found there at both supply ends and both temperature ends. The search at the trim point runs on the model made from trim_read and the 10-sample offset draw at 1.2 V and 25 C, and each end is a trim_read run of the whole macro with the extracted array. The table gives the errors and the least split at the chosen code at each end. It comes from the runs production-C, `signoff sim production/production.toml sweep --corner C -j 1 --out build/runs/production-C`, and the notes Production trim sweep, written by `make production` (scripts/production_sweep.py), hold them point by point with the split at every code.
+Each process corner was trimmed at 1.2 V and 25 C and then read at the code found there at both supply ends and both temperature ends. The search at the trim point runs on the model made from trim_read and the 10-sample offset draw at 1.2 V and 25 C, and each end is a trim_read run of the whole macro with the extracted array and column leaves. The table gives the errors and the least split at the chosen code at each end. It comes from the runs production-C, `signoff sim production/production.toml sweep --corner C -j 1 --out build/runs/production-C` on 2026-12-26, and the notes Production trim sweep, written by `make production` (scripts/production_sweep.py), hold them point by point with the split at every code.
 
 | Corner | First error-free code | Chosen code | 1.08 V, -40 C | 1.08 V, 125 C | 1.32 V, -40 C | 1.32 V, 125 C |
 |---|---|---|---|---|---|---|
-| tt | 2 | 4 | 0 errors, 279.7 mV | 0 errors, 242.2 mV | 0 errors, 310.3 mV | 0 errors, 271.7 mV |
-| ss | 2 | 4 | 0 errors, 261.4 mV | 0 errors, 242.5 mV | 0 errors, 302.0 mV | 0 errors, 252.2 mV |
-| ff | 2 | 4 | 0 errors, 296.4 mV | 0 errors, 238.7 mV | 0 errors, 327.3 mV | 0 errors, 265.6 mV |
-| sf | 2 | 4 | 0 errors, 251.9 mV | 0 errors, 211.3 mV | 0 errors, 280.7 mV | 0 errors, 231.8 mV |
-| fs | 2 | 4 | 0 errors, 299.8 mV | 0 errors, 264.6 mV | 0 errors, 339.1 mV | 0 errors, 299.6 mV |
+| tt | 1 | 3 | 0 errors, 227.2 mV | 0 errors, 189.8 mV | 0 errors, 261.0 mV | 0 errors, 216.9 mV |
+| ss | 1 | 3 | 0 errors, 218.6 mV | 0 errors, 198.0 mV | 0 errors, 246.0 mV | 0 errors, 221.0 mV |
+| ff | 1 | 3 | 0 errors, 241.8 mV | 0 errors, 196.7 mV | 0 errors, 271.8 mV | 0 errors, 219.8 mV |
+| sf | 1 | 3 | 0 errors, 206.8 mV | 0 errors, 169.5 mV | 0 errors, 229.8 mV | 0 errors, 192.4 mV |
+| fs | 1 | 3 | 0 errors, 242.4 mV | 0 errors, 223.4 mV | 0 errors, 284.9 mV | 0 errors, 240.6 mV |
 
-Every one of the 20 points reads with zero errors. The least split is 211.3 mV, at sf, 1.08 V and 125 C. A part whose first error-free code is 1 is trimmed to code 3, and the least split at code 3 over the same points is 136.9 mV, also at sf, 1.08 V and 125 C. The five runs took 4,642 CPU-seconds.
+Every one of the 20 points reads with zero errors. The least split is 169.5 mV, at sf, 1.08 V and 125 C, which is the point CI holds as the production rows. The five runs took 4,677 CPU-seconds.
 
 ## Chosen code over many parts
 
-The chosen code of a part depends on the offsets of its own four sense amplifiers. The trim search was run on 1,000 model parts at each corner, seeds 1 to 1000, each with its own four offsets drawn from the corner's 10-sample sigma and mean, and with the corner's split and timing from the model run named in the table. The table and doc/code_spread.png are written by `make spread` (`python3 scripts/spread.py -j 3 build/runs/sheet-model-{tt,ss,ff,sf,fs}`), which took 58 CPU-seconds for the 5,000 parts.
+The chosen code of a part depends on the offsets of its own four sense amplifiers. The trim search was run on 1,000 model parts at each corner, seeds 1 to 1000, each with its own four offsets drawn from the corner's 10-sample sigma and mean, and with the corner's split and timing from the model run named in the table. The table and doc/code_spread.png are written by `make spread` (`python3 scripts/spread.py -j 1 build/runs/sheet-model-{tt,ss,ff,sf,fs}`), which took 53 CPU-seconds for the 5,000 parts.
 
 | Corner | Run | First error-free code (code: parts) | Chosen code (code: parts) | Guard-short | Failure | Least guard split (mV) |
 |---|---|---|---|---|---|---|
-| tt | sheet-model-tt | 1: 439, 2: 561 | 3: 439, 4: 561 | 0 | 0 | 172.9 |
-| ss | sheet-model-ss | 1: 297, 2: 703 | 3: 297, 4: 703 | 0 | 0 | 171.3 |
-| ff | sheet-model-ff | 1: 297, 2: 703 | 3: 297, 4: 703 | 0 | 0 | 160.3 |
-| sf | sheet-model-sf | 1: 276, 2: 724 | 3: 276, 4: 724 | 0 | 0 | 158.2 |
-| fs | sheet-model-fs | 1: 911, 2: 89 | 3: 911, 4: 89 | 0 | 0 | 163.9 |
+| tt | sheet-model-tt | 1: 1000 | 3: 1000 | 0 | 0 | 206.6 |
+| ss | sheet-model-ss | 1: 999, 2: 1 | 3: 999, 4: 1 | 0 | 0 | 148.9 |
+| ff | sheet-model-ff | 1: 999, 2: 1 | 3: 999, 4: 1 | 0 | 0 | 193.3 |
+| sf | sheet-model-sf | 1: 999, 2: 1 | 3: 999, 4: 1 | 0 | 0 | 161.3 |
+| fs | sheet-model-fs | 1: 1000 | 3: 1000 | 0 | 0 | 187.2 |
 
-No part passes code 0 and none needs a code above 2, so every part gets both guard codes and no part raises a flag. The least split the two guard codes add is 158.2 mV, at sf. The fs corner has the largest split at code 1 (18.3 mV), so most of its parts pass there.
+No part passes code 0 and none needs a code above 2, so every part gets both guard codes and no part raises a flag. Since the unit was lengthened for the drawn periphery, code 1 gives 26 to 36 mV, and all but three of the 5,000 parts read right there. The search therefore brackets each part's read limit between codes 0 and 1, one unit wide, and the least split the two guard codes add is 148.9 mV, at ss.
 
 ## Plots
 
@@ -198,7 +198,7 @@ Each plot is a PNG under doc/, written by a committed script from the runs named
 
 ![SAE delay against trim code](sae_delay.png)
 
-CLK falling to SAE rising at every code and corner, from trim_read on the macro with the extracted array. A star marks the chosen code and a cross a code that read wrong. Written by `python3 scripts/plot_trim.py build/runs/sheet-model-{tt,ss,ff,sf,fs}` from those five model runs.
+CLK falling to SAE rising at every code and corner, from trim_read on the macro with the extracted array and column leaves. A star marks the chosen code and a cross a code that read wrong. Written by `python3 scripts/plot_trim.py build/runs/sheet-model-{tt,ss,ff,sf,fs}` from those five model runs.
 
 ![Split against trim code](split.png)
 
@@ -210,7 +210,7 @@ Read butterfly of the bitcell at fs for the worst of 50 mismatch samples (sample
 
 ![SA offset histogram at tt](offset.png)
 
-SA input offset over 50 mismatch samples at tt: sigma 7.03 mV, mean -1.14 mV, worst -15.9 mV. Run sheet-offset-tt is `signoff sim signoff/sram32x4.toml offset --corner tt --samples 50 -j 2 --out build/runs/sheet-offset-tt`, and the plot is written by `python3 scripts/plot_offset.py build/runs/sheet-offset-tt`.
+SA input offset of the extracted sense amplifier over 50 mismatch samples at tt: sigma 7.56 mV, mean -1.74 mV, worst -21.0 mV. Run sheet-offset-tt (2026-12-26) is `signoff sim signoff/sram32x4.toml offset --corner tt --samples 50 -j 2 --out build/runs/sheet-offset-tt`, and the plot is written by `python3 scripts/plot_offset.py build/runs/sheet-offset-tt`.
 
 ![Chosen-code spread](code_spread.png)
 
@@ -219,3 +219,24 @@ First error-free and chosen code of 1,000 model parts at each corner, written by
 ![Array layout](array_layout.png)
 
 The drawn 16 by 8 bitcell array, written by `make layout_png` (layout/sram_array.py).
+
+![Column periphery](column_periphery.png)
+
+The five column leaves placed edge to edge under the array: the precharge, the column mux with its select inverters left of column 0, and four bits each of write driver, sense amplifier and output buffer. Written by `make layout_png` (layout/column_periphery.py), which places the leaves for the picture and the area only and joins nothing.
+
+![Sense amplifier cross-quads](sense_amp_quad.png)
+
+The sense amplifier's cross-coupled PMOS pair (top) and NMOS pair (bottom), each a two-row cross-quad with dummy poly at the row ends, written by `make layout_png` (layout/sense_amp.py).
+
+## Layout
+
+| Block | Drawn (um) | Area, signoff LVS (um2) | Placed |
+|---|---|---|---|
+| sram_array | 30.3 by 22.0 with its buses | 815.18 | once |
+| precharge | 30.40 by 3.09 | 93.94 | once |
+| column_mux | 33.79 by 6.60 | 223.01 | once |
+| write_driver | 7.58 by 10.24 | 77.62 | four times |
+| sense_amp | 7.58 by 13.25 | 100.44 | four times |
+| output_buffer | 7.58 by 11.10 | 84.14 | four times |
+
+The column periphery is 33.79 um wide and 44.28 um high in outline, 1,496 um2, against 850 um2 in the floorplan budget of the plan. With the array, the drawn blocks take 2,181 um2 of leaves, against 1,665 um2 for the same two parts of the budget and 3,500 um2 for the whole macro. The row decoder, control and sae_delay are not drawn yet.

@@ -188,7 +188,9 @@ The trim search goes through the kit's stock OpenROAD flow with both Liberty cor
 
 With every unit's switch on VSS past its starving device, the first error-free code moves from 2 to 3 and the guard split falls from 192.6 to 111.3 mV at tt, from 171.3 to 103.8 mV at ss and from 190.3 to 101.9 mV at ff (runs fault-model-C on a copy with the patch). trim_read's least step falls to 12.7, 14.6 and 6.1 mV, so trim_step_split catches the fault at every one of those corners, but the guard split stays above 90 mV. The shrunk unit is still 30 to 55 ps at these corners, and two of them sit on the steep part of the discharge, so the guard split the model adds does not fall as far as finding G4 expected. The design is not weakened and the limit is not eased, so the second fault entry stays in and is listed in signoff/pending as a miss.
 
-The patch was taken again against the re-centred unit and checked at ss on a copy of the final tree (run fault-sae-ss, `signoff sim signoff/sram32x4.toml model --corner ss -j 1` with the patch applied, 2026-12-25, 311 CPU-seconds). trim_read's least step falls from 69.7 to 15.5 mV, so trim_step_split still catches it. The first error-free code moves from 1 to 3 and the guard split falls from 227.2 to 101.3 mV, still above 90 mV, so the model entry stays a miss.
+The patch was taken again against the re-centred unit and checked at ss on a copy of the final tree (run fault-sae-ss, `signoff sim signoff/sram32x4.toml model --corner ss -j 1` with the patch applied, 2026-12-25, 311 CPU-seconds). trim_read's least step falls from 69.7 to 15.5 mV, so trim_step_split still catches it. The first error-free code moves from 1 to 3 and the guard split falls from 227.2 to 101.3 mV, still above 90 mV, so the model entry stayed a miss.
+
+With the five column leaves drawn and extracted, the entry catches the fault. In the CI run of commit 360a3a4 (2026-12-26) the patched copy's first error-free code is 3 and its chosen code 5 at tt, ss, ff and sf, and the guard split falls to 99.4 mV at tt, 86.2 mV at ss, 95.3 mV at ff and 80.3 mV at sf, below 90 mV at ss and sf; trim_read's least step falls to 16.0, 15.3, 10.1 and 9.4 mV. signoff stopped the entry before the fs run finished, once the row had failed. The drawn leaves load the data lines and the sense amplifier's nodes (Column periphery drawn), so the split rises more slowly and the shrunk unit's 30 to 55 ps add less of it than on the schematic periphery. The pending row of the miss is removed, and the CI run failed on it because signoff fails a pending row under which nothing fails.
 
 ### Planted START fault
 
@@ -619,3 +621,10 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Cause: the partition script adds the data line's wire capacitance to the bitline's load and read it from the column mux.
 - Fix: the script reads the four capacitors of the data-line wire from cells/sram32x4.sp.
 - Run: pytest, 2026-12-25.
+
+### Pending row of a fault that is now caught
+
+- Symptom: the CI run of commit 360a3a4 ended SIGNOFF FAIL on sram32x4 with "nothing fails under the pending row sram32x4:faults:sae_unit_switch_to_vss_model: remove the row", after 3551 s, and the sram_array and write_driver configurations were never run.
+- Cause: the drawn column leaves lowered the guard split of the patched copy below 90 mV at ss and sf (Planted sae_delay fault on the model), so the entry listed as a miss was caught; the model runs at ss, sf and tt before that commit were made without the patch. The Makefile's signoff loop stopped at the first configuration that failed.
+- Fix: the row is removed from signoff/pending, and the signoff target runs every configuration and fails at the end if any failed.
+- Run: CI run of commit 360a3a4, 2026-12-26.
