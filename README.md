@@ -2,7 +2,7 @@
 
 sram32x4 is a 128-bit SRAM hard macro, 32 words of 4 bits, on IHP SG13G2 sg13_lv devices. It holds the calibration constants of an energy-metering microcontroller and works from -40 to 125 C at 1.08 to 1.32 V with a 100 MHz clock. The sense-enable timing is set by a 3-bit trim code on pins, so a production march test can pick the shortest code that still reads right and add two guard codes.
 
-Every block is a hand-written SPICE subcircuit. The 16 by 8 bitcell array and the five column leaves under it (precharge, column mux, write driver, sense amplifier and output buffer) are drawn by klayout.db scripts under layout/ (doc/array_layout.png, doc/column_periphery.png, doc/sense_amp_quad.png). Each drawn leaf is checked by the kit's DRC and by LVS in a configuration of its own, with one row on the leaf alone, and every macro bench simulates its extracted capacitance. The row decoder, control and sae_delay are simulated on their schematics, and the wires between blocks are typed in the top level at the kit's per-micron values. A timed real-number SystemVerilog model of the macro (model/sram32x4.sv) takes its parameters from macro simulations at the same corner, and the trim search (rtl/trim_search.sv) runs on it in Icarus to pick the code that the transistor macro is then run at. The datasheet is doc/datasheet.md.
+Every block is a hand-written SPICE subcircuit. The 16 by 8 bitcell array and the five column leaves under it (precharge, column mux, write driver, sense amplifier and output buffer) are drawn by klayout.db scripts under layout/ (doc/array_layout.png, doc/column_periphery.png, doc/sense_amp_quad.png). Each drawn leaf is checked by the kit's DRC and by LVS in a configuration of its own, with rows on the leaf alone, and every macro bench simulates its extracted capacitance. The row decoder, control and sae_delay are simulated on their schematics, and the wires between blocks are typed in the top level at the kit's per-micron values. A timed real-number SystemVerilog model of the macro (model/sram32x4.sv) takes its parameters from macro simulations at the same corner, and the trim search (rtl/trim_search.sv) runs on it in Icarus to pick the code that the transistor macro is then run at. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -48,41 +48,52 @@ The host drives inputs on the rising edge of CLK and samples Q on the next risin
 
 ## Results
 
-The macro runs at the code the trim search picks on the model at each corner, which is code 4 at every corner (code 2 is the first that reads without error, and two guard codes are added). The power, retention and standby decks hold code 4. Every macro-level bench simulates the capacitance extracted from the drawn array and every other block its schematic, so a figure marked extracted below is from the macro with the extracted array, and a figure marked model is from the SystemVerilog model with parameters from trim_read at the same corner. Figures are from the CI run of commit 36f74b5 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, 2026-12-25) unless another run is named. Sampled rows use 50 mismatch samples with fixed seeds. The datasheet (doc/datasheet.md) holds the same table with the read margin, the production trim sweep and the chosen-code spread over 1,000 model parts a corner.
+The macro runs at the code the trim search picks on the model at each corner, which is code 3 at every corner (code 1 is the first that reads without error, and two guard codes are added). The power, retention and standby decks hold code 3. Every macro-level bench simulates the capacitance extracted from the drawn array and the five drawn column leaves, with the row decoder, control and sae_delay on their schematics, so a figure marked extracted below is from the macro with those six leaves extracted, and a figure marked model is from the SystemVerilog model with parameters from trim_read at the same corner. Figures are from the CI run of commit 360a3a4 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, 2026-12-26), whose spec group on signoff/sram32x4.toml ran in full, unless another run is named. Sampled rows use 50 mismatch samples with fixed seeds. The datasheet (doc/datasheet.md) holds the same table with the read margin, the production trim sweep and the chosen-code spread over 1,000 model parts a corner.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | function_tt, function, function_ss_hot: errors | 0 bits | 0 at every corner and at ss, 125 C | all five, ss at 125 C | extracted |
-| access_cold | 4.0 ns (stretch 3.0) | 1.846 ns | ss, -40 C | extracted |
-| access_hot | 4.0 ns (stretch 3.0) | 1.848 ns | ss, 125 C | extracted |
-| bitline_split, least | 90 mV | 244.6 mV at sf (tt 274.5) | all five | extracted |
-| bitline_split_ss_hot | 90 mV | 240.3 mV | ss, 125 C | extracted |
-| sa_offset, sigma of 50 | 15 mV | 7.68 mV at ff, worst of five corners | all five | schematic |
-| read_snm, least of 50 | 100 mV | 151.6 mV at fs, worst of five corners | all five | schematic |
-| power, average | 250 uW | 170.9 uW | tt | extracted |
-| standby_stretch | 0.5 uA (stretch) | 4.45 uA, missed (array 1.16 uA) | ff | extracted |
-| model_access | 10 % | 0.26 % at tt, worst of five corners | all five | model against extracted |
+| access_cold | 4.0 ns (stretch 3.0) | 1.970 ns | ss, -40 C | extracted |
+| access_hot | 4.0 ns (stretch 3.0) | 1.943 ns | ss, 125 C | extracted |
+| bitline_split, least | 90 mV | 200.3 mV at sf (tt 230.0) | all five | extracted |
+| bitline_split_ss_hot | 90 mV | 197.1 mV | ss, 125 C | extracted |
+| sa_offset, sigma of 50 | 15 mV | 7.56 mV at tt, worst of five corners (7.22 to 7.56) | all five | extracted sense amplifier and output latch |
+| read_snm, least of 50 | 100 mV | 151.6 mV at fs, worst of five corners | all five | schematic bitcell |
+| power, average | 250 uW | 186.3 uW | tt | extracted |
+| standby_stretch | 0.5 uA (stretch) | 4.38 uA, missed (array 1.16 uA, run close3-standby-ff) | ff | extracted |
+| model_access | 10 % | 1.46 % at ss, worst of five corners (0.21 to 1.46) | all five | model against extracted |
+| model_access_macro_ss_hot (project) | 10 % | 1.52 % | ss, 125 C | model against extracted |
 | logic_bench, logic_reset | 0 | 0 failed checks, 0 unknown outputs | | logic on the model |
 | flow_violations | 0 | 0 | | flow |
 | setup and hold slack, slow and fast | 0 ns | 1.075 and 0.293 ns slow, 1.038 and 0.124 ns fast | flow's own corners | flow |
-| model_access_macro (project) | 10 % | 0.94 % at ss, 2.44 % at ss, 125 C | all five, ss at 125 C | model against extracted |
-| first_code (project) | 1 to 5 | 2 at every corner | all five | model |
-| guard_split (project) | 90 mV | 169.4 mV at sf (tt 192.6) | all five | model |
-| trim_code0_split (project) | within 5 mV | -0.23 to -0.33 mV | all five | extracted |
-| trim_step_split (project) | 45 mV | 47.8 mV at ss (tt 74.1) | all five | extracted |
-| production_errors, production_split (project) | 0 bits, 90 mV | 0 bits, 211.3 mV | sf, 1.08 V, 125 C | extracted |
-| wordline_overlap (project) | 10 % | 2.22 % at ff | tt, ss, ff | extracted |
+| first_code (project) | 1 to 5 | 1 at every corner | all five | model |
+| guard_split (project) | 90 mV | 180.0 mV at sf (tt 206.6) | all five | model |
+| trim_code0_split (project) | within 5 mV | -0.35 to -0.47 mV | all five | extracted |
+| trim_step_split (project) | 45 mV | 57.4 mV at ss (tt 86.6) | all five | extracted |
+| production_errors, production_split (project) | 0 bits, 90 mV | 0 bits, 169.5 mV | sf, 1.08 V, 125 C | extracted |
+| wordline_overlap (project) | 10 % | 2.31 % at ff | tt, ss, ff | extracted |
 | retention_ff (project) | 0 bits | 0 | ff, fs | extracted |
 | sae_monotonic (project) | 1 | 1 | all five | schematic |
-| precharge_restore (project) | 2.0 ns | 0.212 ns at ss | all five | extracted |
+| precharge_restore (project) | 2.0 ns | 0.213 ns at ss | all five | extracted |
 | decoder_rows (project) | 0 cycles | 0 | all five | schematic |
-| latch_gap (project) | 0.05 ns | 0.102 ns at ff | all five | schematic |
-| offset_repeat (project) | 0.1 mV | 0 in every sample | all five | schematic |
-| array_split (array alone) | 300 ps | 92.0 ps at ss (42.6 to 92.0) | tt, ss, ff | extracted |
+| latch_gap (project) | 0.05 ns | 0.099 ns at ff | all five | schematic |
+| offset_repeat (project) | 0.1 mV | 0 in every sample | all five | extracted sense amplifier |
 
-signoff prints the rows of the macro, model and production commands as met "on the schematic", because it does not look into a command. Those commands simulate the netlist signoff writes for them, whose sram_array is the one extracted from the drawn array, so the table marks them extracted.
+Each drawn leaf also has a configuration of its own with the kit's DRC, LVS and one row on its extraction at tt, ss and ff (block notes, Column periphery and Sense path and SAE delay):
 
-At ss the slowest read goes 0.475 ns to EVAL, 0.692 ns to the wordline, 1.042 ns to SAE, 1.176 ns to the first SA output and 1.846 ns to Q. On the macro, code 0 fires SAE 46 to 99 ps before the data-line split begins, and each code above adds at least 47.8 mV of split. The model's access is within 2.5 % of the whole macro run at every corner. The drawn array passes the kit's DRC and LVS, and the kit's own KLayout LVS deck matches it too (block notes, Bitcell, array and precharge). The kit rule script gives 11.0 um as the largest distance from N+ to a substrate tie (LU.b, 20 um) and 1.055 um as the least space beside a wide Metal3 line (0.24 um), and the array holds no line wide enough for the other wide-metal rules. Of the four planted faults, the sae_delay unit fault is caught by trim_step_split, the array spacing fault by the array's DRC and the one-guard-code fault by logic_bench. The bitcell fault and the sae_delay fault's second entry, aimed at the model's guard split, are not caught, and both are listed in signoff/pending with their figures. Rows and items of the specification that are not met are listed there with their reasons.
+| Leaf | Row | Limit | Worst (tt / ss / ff) | Run |
+|---|---|---|---|---|
+| sram_array | array_split, wordline to a 100 mV split | 300 ps | 92.0 ps at ss (42.6 to 92.0) | CI run of commit 36f74b5 |
+| precharge | restore of a written bitline and data line | 2.0 ns | 0.727 ns at ss (0.529 / 0.727 / 0.402) | CI run of commit 360a3a4 |
+| column_mux | least data-line split 0.3 ns after the wordline | 90 mV | 233.1 mV at ss (427.6 / 233.1 / 663.8) | CI run of commit 360a3a4 |
+| write_driver | WEN to the written bitline at 10 % of VDD | 0.5 ns | 0.223 ns at ss (0.148 / 0.223 / 0.116) | b-signoff-write_driver |
+| sense_amp | node against nodeb, extracted wiring | 0.05 fF | 0.0094 fF | CI run of commit 360a3a4 |
+| sense_amp | systematic offset, worse latch state | 1 mV | -0.757 mV at ss (-0.171 / -0.757 / -0.269) | CI run of commit 360a3a4 |
+| output_buffer | SAE to Q into the kit inverter | 1000 ps | 832 ps at ss (528 / 832 / 406) | CI run of commit 360a3a4 |
+
+signoff prints the rows of the macro, model and production commands as met "on the schematic", because it does not look into a command. Those commands simulate the netlist signoff writes for them, in which the array and the five column leaves are extracted, so the table marks them extracted; the row is kept open in signoff/pending with a reason that starts with "tool:".
+
+At ss, -40 C the slowest read goes 0.468 ns to EVAL, 0.685 ns to the wordline, 1.021 ns to SAE, 1.195 ns to the first SA output and 1.970 ns to Q (run close-macro-ss, design notes, Macro at the five corners). On the macro, code 0 fires SAE about 96 ps before the data-line split begins at ss, and each code above adds at least 57.4 mV of split. The model's access is within 1.6 % of the whole macro run at every corner. Every drawn leaf passes the kit's DRC and LVS, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each. Placed under the array, the column periphery is 33.79 by 44.28 um, 1,496 um2 in outline against the plan's 850 um2 (design notes, Column periphery drawn). Of the six planted faults, the sae_delay unit fault is caught by trim_step_split and, in its second entry, by the model's guard_split, the START fault by first_code, the array spacing fault by the array's DRC, the sense amplifier's quad gate fault by its LVS and the one-guard-code fault by logic_bench. The bitcell fault is not caught and is listed in signoff/pending with its figures. Rows and items of the specification that are not met are listed there with their reasons.
 
 ## Set-up and tests
 

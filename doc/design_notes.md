@@ -178,7 +178,7 @@ The model's idle energy at tt is now 0.319 pJ with 0.131 uA of leakage (run mode
 
 ### Production trim sweep
 
-`make production` (runs production-C, 2026-12-25, 4,642 CPU-seconds) searched each process corner at 1.2 V and 25 C, where it chose code 4 at every corner, and read trim_read at that code at 1.08 and 1.32 V, each at -40 and 125 C. All 20 points read with zero errors. The least split is 211.3 mV, at sf, 1.08 V and 125 C, and a part trimmed to code 3 would keep 136.9 mV there. No point failed. Every point with the split at every code is in the notes Production trim sweep, and the CI rows production_errors and production_split hold the sf point (0 bits and 211.3 mV in the CI run of commit 36f74b5).
+`make production` (runs production-C, 2026-12-26, 4,677 CPU-seconds, on the tree with the five column leaves extracted) searched each process corner at 1.2 V and 25 C, where it chose code 3 at every corner, and read trim_read at that code at 1.08 and 1.32 V, each at -40 and 125 C. All 20 points read with zero errors. The least split is 169.5 mV, at sf, 1.08 V and 125 C, and a part trimmed to code 2 would keep 87.8 mV there. No point failed. Every point with the split at every code is in the notes Production trim sweep, and the CI rows production_errors and production_split hold the sf point (0 bits and 169.5 mV in the CI run of commit 360a3a4). An earlier sweep on the schematic column periphery (2026-12-25, 4,642 CPU-seconds) chose code 4 at every corner and gave 211.3 mV there.
 
 ### Trim search through the flow
 
@@ -259,7 +259,7 @@ The output stage and the EVAL hold delay take 62 % of the time, and the trim win
 
 ## Standby stretch
 
-The standby stretch row (0.5 uA at ff, 1.32 V, 125 C, clock stopped high, CE low) reads 4.45 uA on the committed design. Each block was given its own supply source in a copy of the standby deck, and each device's current was taken from its terminal currents, on the tree of commit a96974f at code 4 with Q, A, D and WE at 0 (about 98 CPU-seconds a run). The block currents add up to the measured 4.451 uA.
+The standby stretch row (0.5 uA at ff, 1.32 V, 125 C, clock stopped high, CE low) read 4.45 uA on the tree of commit a96974f, before the column leaves were drawn, and reads 4.38 uA with them drawn and extracted (Column periphery drawn, Standby with the long PMOS in two leaves). Each block was given its own supply source in a copy of the standby deck, and each device's current was taken from its terminal currents, on the tree of commit a96974f at code 4 with Q, A, D and WE at 0 (about 98 CPU-seconds a run). The block currents add up to the measured 4.451 uA.
 
 | Block | Current (nA) | Largest parts |
 |---|---|---|
