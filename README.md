@@ -91,9 +91,22 @@ Each drawn leaf also has a configuration of its own with the kit's DRC, LVS and 
 | sense_amp | systematic offset, worse latch state | 1 mV | -0.757 mV at ss (-0.171 / -0.757 / -0.269) | CI run of commit 360a3a4 |
 | output_buffer | SAE to Q into the kit inverter | 1000 ps | 832 ps at ss (528 / 832 / 406) | CI run of commit 360a3a4 |
 
+Drawn area, from signoff's LVS area figure of each leaf (datasheet, Layout):
+
+| Block | Drawn (um) | Area (um2) | Placed |
+|---|---|---|---|
+| sram_array | 30.3 by 22.0 with its buses | 815.18 | once |
+| precharge | 30.40 by 3.09 | 93.94 | once |
+| column_mux | 33.79 by 6.60 | 223.01 | once |
+| write_driver | 7.58 by 10.24 | 77.62 | four times |
+| sense_amp | 7.58 by 13.25 | 100.44 | four times |
+| output_buffer | 7.58 by 11.10 | 84.14 | four times |
+
+The column periphery is 1,496 um2 in outline (33.79 by 44.28 um) against 850 um2 in the plan's floorplan budget, and with the array the drawn leaves take 2,181 um2 against 1,665 um2 for the same two parts of the budget and 3,500 um2 for the whole macro. The row decoder, control and sae_delay are not drawn yet.
+
 signoff prints the rows of the macro, model and production commands as met "on the schematic", because it does not look into a command. Those commands simulate the netlist signoff writes for them, in which the array and the five column leaves are extracted, so the table marks them extracted; the row is kept open in signoff/pending with a reason that starts with "tool:".
 
-At ss, -40 C the slowest read goes 0.468 ns to EVAL, 0.685 ns to the wordline, 1.021 ns to SAE, 1.195 ns to the first SA output and 1.970 ns to Q (run close-macro-ss, design notes, Macro at the five corners). On the macro, code 0 fires SAE about 96 ps before the data-line split begins at ss, and each code above adds at least 57.4 mV of split. The model's access is within 1.6 % of the whole macro run at every corner. Every drawn leaf passes the kit's DRC and LVS, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each. Placed under the array, the column periphery is 33.79 by 44.28 um, 1,496 um2 in outline against the plan's 850 um2 (design notes, Column periphery drawn). Of the six planted faults, the sae_delay unit fault is caught by trim_step_split and, in its second entry, by the model's guard_split, the START fault by first_code, the array spacing fault by the array's DRC, the sense amplifier's quad gate fault by its LVS and the one-guard-code fault by logic_bench. The bitcell fault is not caught and is listed in signoff/pending with its figures. Rows and items of the specification that are not met are listed there with their reasons.
+At ss, -40 C the slowest read goes 0.468 ns to EVAL, 0.685 ns to the wordline, 1.021 ns to SAE, 1.195 ns to the first SA output and 1.970 ns to Q (run close-macro-ss, design notes, Macro at the five corners). On the macro, code 0 fires SAE about 96 ps before the data-line split begins at ss, and each code above adds at least 57.4 mV of split. The model's access is within 1.6 % of the whole macro run at every corner. Every drawn leaf passes the kit's DRC and LVS, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each. Of the six planted faults, the sae_delay unit fault is caught by trim_step_split and, in its second entry, by the model's guard_split, the START fault by first_code, the array spacing fault by the array's DRC, the sense amplifier's quad gate fault by its LVS and the one-guard-code fault by logic_bench. The bitcell fault is not caught and is listed in signoff/pending with its figures. Rows and items of the specification that are not met are listed there with their reasons.
 
 ## Set-up and tests
 
