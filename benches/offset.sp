@@ -13,7 +13,9 @@ Cdl dl 0 40f
 Cdlb dlb 0 40f
 
 * SENSE ENABLE
-Vsae sae_src 0 pwl(0 0 1n 0 1.05n {vdd})
+* Nothing moves before SAE rises, since each transient starts from the operating point of the
+* levels under trial, so SAE rises 0.2 ns in and each transient ends 0.55 ns after its edge.
+Vsae sae_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Rsae sae_src sae 200
 
 * DEVICE UNDER TEST
@@ -43,11 +45,11 @@ while side > -2
   let levelb = common - side * bound / 2
   alter vdl dc = $&level
   alter vdlb dc = $&levelb
-  tran 2p 1.6n
+  tran 2p 0.8n
   let sao_v = 0
   let saob_v = 0
-  meas tran sao_v find v(sao) at=1.55n
-  meas tran saob_v find v(saob) at=1.55n
+  meas tran sao_v find v(sao) at=0.75n
+  meas tran saob_v find v(saob) at=0.75n
   if (sao_v - saob_v) * side < 0.5 * supply
     let failed = 1
   end
@@ -67,11 +69,11 @@ while pass < 2
     let levelb = common - trial / 2
     alter vdl dc = $&level
     alter vdlb dc = $&levelb
-    tran 2p 1.6n
+    tran 2p 0.8n
     let sao_v = 0
     let saob_v = 0
-    meas tran sao_v find v(sao) at=1.55n
-    meas tran saob_v find v(saob) at=1.55n
+    meas tran sao_v find v(sao) at=0.75n
+    meas tran saob_v find v(saob) at=0.75n
     if sao_v > saob_v
       let high = trial
     else

@@ -21,7 +21,9 @@ Cdl1 dl1 0 40f
 Cdlb1 dlb1 0 40f
 
 * SENSE ENABLE
-Vsae sae_src 0 pwl(0 0 1n 0 1.05n {vdd})
+* Nothing moves before SAE rises, since each transient starts from the operating point of the
+* levels under trial, so SAE rises 0.2 ns in and each transient ends 0.55 ns after its edge.
+Vsae sae_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Rsae0 sae_src sae0 200
 Rsae1 sae_src sae1 200
 
@@ -53,15 +55,15 @@ while side > -2
   alter vdlb0 dc = $&levelb
   alter vdl1 dc = $&level
   alter vdlb1 dc = $&levelb
-  tran 2p 1.6n
+  tran 2p 0.8n
   let sao0_v = 0
   let saob0_v = 0
   let sao1_v = 0
   let saob1_v = 0
-  meas tran sao0_v find v(sao0) at=1.55n
-  meas tran saob0_v find v(saob0) at=1.55n
-  meas tran sao1_v find v(sao1) at=1.55n
-  meas tran saob1_v find v(saob1) at=1.55n
+  meas tran sao0_v find v(sao0) at=0.75n
+  meas tran saob0_v find v(saob0) at=0.75n
+  meas tran sao1_v find v(sao1) at=0.75n
+  meas tran saob1_v find v(saob1) at=0.75n
   if (sao0_v - saob0_v) * side < 0.5 * supply
     let failed = 1
   end
@@ -89,15 +91,15 @@ while step < steps
   let levelb = common - trial1 / 2
   alter vdl1 dc = $&level
   alter vdlb1 dc = $&levelb
-  tran 2p 1.6n
+  tran 2p 0.8n
   let sao0_v = 0
   let saob0_v = 0
   let sao1_v = 0
   let saob1_v = 0
-  meas tran sao0_v find v(sao0) at=1.55n
-  meas tran saob0_v find v(saob0) at=1.55n
-  meas tran sao1_v find v(sao1) at=1.55n
-  meas tran saob1_v find v(saob1) at=1.55n
+  meas tran sao0_v find v(sao0) at=0.75n
+  meas tran saob0_v find v(saob0) at=0.75n
+  meas tran sao1_v find v(sao1) at=0.75n
+  meas tran saob1_v find v(saob1) at=0.75n
   if sao0_v > saob0_v
     let high0 = trial0
   else

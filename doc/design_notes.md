@@ -330,6 +330,20 @@ The CI run of commit 36f74b5 on 2026-12-25 (`.ci/run` on a fresh clone with shar
 
 The longest run, the macro command at ss, took 24.9 minutes, under the 30 minutes a run. The whole of CI is over its budget of 220 CPU-minutes by about 17 minutes. The six macro commands take about 140 of the 237 CPU-minutes, and the two entries of the sae_delay fault rerun the model bench at five corners each, about 47 more. The retention runs fell from 1,180 to about 270 s each with the 5 ns largest step. What was tried on the macro deck is in the table below (Solver options for the CPU budget). The next step is the macro deck itself, because a macro command at 0.2 ns or 0.5 ns still costs 17 to 19 CPU-minutes under load.
 
+### CPU of the drawn column leaves
+
+The CPU the five column leaves add was measured on two clones of commit 071404a on 2026-12-26, one as committed (A) and one with the five leaves' layout keys taken out of signoff/sram32x4.toml (B), so that B simulates their schematics with the same top-level wires. Each run is `signoff sim signoff/sram32x4.toml BENCH --corner tt -j 1 --out build/runs/ab-BENCH-tt` under `/usr/bin/time`, with at most five runs sharing the eight cores; the CPU is user and system time of the whole command. A third clone (C) holds the offset deck with the shorter timeline below.
+
+| Bench at tt | A, leaves extracted (CPU-s) | B, leaves on schematics (CPU-s) | Added by the leaves | C, shorter offset timeline (CPU-s) |
+|---|---|---|---|---|
+| macro command, 25 and 125 C (trim_read, offset draw, search, macro deck at each) | 1906.5 | 1799.8 | 5.9 % | |
+| model command (trim_read, 10-sample offset draw, search) | 320.7 | 268.1 | 19.6 % | |
+| offset, 50 samples | 699.2 | 514.4 | 35.9 % | 424.8 |
+
+The macro deck itself costs 661 s against 658 s, and trim_read 161 s against 155 s, so the leaves cost little where the array dominates. The offset deck pays most: a sample's 26 transients each hold the extracted sense amplifier and output latch, 14.0 s a sample against 10.3 s. Over CI's 250 offset samples, 27 ten-sample draws inside the macro, model and production commands, and the trim_read runs, the leaves add about 39 CPU-minutes, some 13 % of CI.
+
+Each offset transient held SAE low for its first 1 ns with a 2 ps step, although nothing moves before SAE rises, because every transient starts from the operating point of the levels under trial. SAE now rises 0.2 ns in and the transient ends 0.55 ns after the edge, as before. On clone C the 50 samples at tt gave the same offset in every sample as A, to the printed digit (sigma 7.557 mV), in 39 % less CPU, and the sense amplifier's two-state deck gave the same systematic offset at tt (-0.171 mV, run states-short-tt). Over CI that saves about 48 CPU-minutes, more than the leaves add.
+
 ### Runs of the wire move and the re-centred unit
 
 Each run below is `signoff sim CONFIG BENCH --corner C -j 1 --out build/runs/NAME` on 2026-12-25, one ngspice thread each, at most three at a time while other work shared the machine. The CPU is that of the signoff process and its children, and the runs marked wall had no CPU count, so their wall time is given. The rows each run judges were all met, except where a planted fault was meant to fail them.
