@@ -48,7 +48,7 @@ The host drives inputs on the rising edge of CLK and samples Q on the next risin
 
 ## Results
 
-The macro runs at the code the trim search picks on the model at each corner, which is code 3 at every corner (code 1 is the first that reads without error, and two guard codes are added). The power, retention and standby decks hold code 3. Every macro-level bench simulates the capacitance extracted from the drawn array and the five drawn column leaves, with the row decoder, control and sae_delay on their schematics, so a figure marked extracted below is from the macro with those six leaves extracted, and a figure marked model is from the SystemVerilog model with parameters from trim_read at the same corner. Figures are from the CI run of commit 360a3a4 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, 2026-12-26), whose spec group on signoff/sram32x4.toml ran in full, unless another run is named. Sampled rows use 50 mismatch samples with fixed seeds. The datasheet (doc/datasheet.md) holds the same table with the read margin, the production trim sweep and the chosen-code spread over 1,000 model parts a corner.
+The macro runs at the code the trim search picks on the model at each corner, which is code 3 at every corner (code 1 is the first that reads without error, and two guard codes are added). The power, retention and standby decks hold code 3. Every macro-level bench simulates the capacitance extracted from the drawn array and the five drawn column leaves, with the row decoder, control and sae_delay on their schematics, so a figure marked extracted below is from the macro with those six leaves extracted, and a figure marked model is from the SystemVerilog model with parameters from trim_read at the same corner. Figures are from the CI run of commit 7bbf964 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, 2026-12-26) unless another run is named; the CI runs of commits 360a3a4 and 071404a printed the same values on the macro's configuration. Sampled rows use 50 mismatch samples with fixed seeds. The datasheet (doc/datasheet.md) holds the same table with the read margin, the production trim sweep and the chosen-code spread over 1,000 model parts a corner.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -83,13 +83,13 @@ Each drawn leaf also has a configuration of its own with the kit's DRC, LVS and 
 
 | Leaf | Row | Limit | Worst (tt / ss / ff) | Run |
 |---|---|---|---|---|
-| sram_array | array_split, wordline to a 100 mV split | 300 ps | 92.0 ps at ss (42.6 to 92.0) | CI run of commit 36f74b5 |
-| precharge | restore of a written bitline and data line | 2.0 ns | 0.727 ns at ss (0.529 / 0.727 / 0.402) | CI run of commit 360a3a4 |
-| column_mux | least data-line split 0.3 ns after the wordline | 90 mV | 233.1 mV at ss (427.6 / 233.1 / 663.8) | CI run of commit 360a3a4 |
-| write_driver | WEN to the written bitline at 10 % of VDD | 0.5 ns | 0.223 ns at ss (0.148 / 0.223 / 0.116) | b-signoff-write_driver |
-| sense_amp | node against nodeb, extracted wiring | 0.05 fF | 0.0094 fF | CI run of commit 360a3a4 |
-| sense_amp | systematic offset, worse latch state | 1 mV | -0.757 mV at ss (-0.171 / -0.757 / -0.269) | CI run of commit 360a3a4 |
-| output_buffer | SAE to Q into the kit inverter | 1000 ps | 832 ps at ss (528 / 832 / 406) | CI run of commit 360a3a4 |
+| sram_array | array_split, wordline to a 100 mV split | 300 ps | 91.1 ps at ss (42.3 to 91.1) | CI run of commit 7bbf964 |
+| precharge | restore of a written bitline and data line | 2.0 ns | 0.727 ns at ss (0.529 / 0.727 / 0.402) | CI run of commit 7bbf964 |
+| column_mux | least data-line split 0.3 ns after the wordline | 90 mV | 233.1 mV at ss (427.6 / 233.1 / 663.8) | CI run of commit 7bbf964 |
+| write_driver | WEN to the written bitline at 10 % of VDD | 0.5 ns | 0.223 ns at ss (0.148 / 0.223 / 0.116) | CI run of commit 7bbf964 |
+| sense_amp | node against nodeb, extracted wiring | 0.05 fF | 0.0094 fF | CI run of commit 7bbf964 |
+| sense_amp | systematic offset, worse latch state | 1 mV | -0.757 mV at ss (-0.171 / -0.757 / -0.269) | CI run of commit 7bbf964 |
+| output_buffer | SAE to Q into the kit inverter | 1000 ps | 832 ps at ss (528 / 832 / 406) | CI run of commit 7bbf964 |
 
 Drawn area, from signoff's LVS area figure of each leaf (datasheet, Layout):
 

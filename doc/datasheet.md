@@ -86,41 +86,41 @@ The search logic has these ports:
 
 ## Specification rows
 
-Each row is judged at every corner unless its corner column says otherwise. A run named sheet-model-C is `signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/sheet-model-C`, one for each corner, and the other named runs are given with their plots below. The run CI 360a3a4 is `.ci/run` on a fresh clone of commit 360a3a4 with shared/ beside it and an empty HOME, on 2026-12-26; its spec group on the macro ran in full. The corners are tt (1.2 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The ss and ff corners also select the kit's wcs and bcs resistor and capacitor models, which none of the macro's devices or wire estimates uses. Extracted means the macro with the array and the five column leaves extracted from their layouts and the row decoder, control and sae_delay on their schematics, schematic means a bench whose blocks are all schematics, and model means the SystemVerilog model.
+Each row is judged at every corner unless its corner column says otherwise. A run named sheet-model-C is `signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/sheet-model-C`, one for each corner, and the other named runs are given with their plots below. The run CI 7bbf964 is `.ci/run` on a fresh clone of commit 7bbf964 with shared/ beside it and an empty HOME, on 2026-12-26; the CI runs of commits 360a3a4 and 071404a printed the same values on the macro's configuration. The corners are tt (1.2 V, 25 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The ss and ff corners also select the kit's wcs and bcs resistor and capacitor models, which none of the macro's devices or wire estimates uses. Extracted means the macro with the array and the five column leaves extracted from their layouts and the row decoder, control and sae_delay on their schematics, schematic means a bench whose blocks are all schematics, and model means the SystemVerilog model.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_tt, errors | 0 bits | 0 | tt | extracted | CI 360a3a4 |
-| function, errors | 0 bits | 0 at every corner | all five | extracted | CI 360a3a4 |
-| function_ss_hot, errors | 0 bits | 0 | ss, 125 C | extracted | CI 360a3a4 |
-| access_cold | 4.0 ns | 1.970 ns | ss, -40 C | extracted | CI 360a3a4 |
-| access_hot | 4.0 ns | 1.943 ns | ss, 125 C | extracted | CI 360a3a4 |
-| access_stretch_cold, access_stretch_hot | 3.0 ns, stretch | 1.970 and 1.943 ns, met | ss, both ends | extracted | CI 360a3a4 |
-| bitline_split, least | 90 mV | 200.3 mV at sf (230.0 at tt) | all five | extracted | CI 360a3a4 |
-| bitline_split_ss_hot | 90 mV | 197.1 mV | ss, 125 C | extracted | CI 360a3a4 |
-| sa_offset, sigma of 50 | 15 mV | 7.56 mV at tt, worst of five (7.22 to 7.56) | all five | extracted sense amplifier and output latch | CI 360a3a4; sheet-offset-tt |
-| read_snm, least of 50 | 100 mV | 151.6 mV at fs, sample 17 | all five | schematic bitcell | CI 360a3a4; sheet-snm-fs |
-| power, average | 250 uW | 186.3 uW | tt | extracted | CI 360a3a4 |
-| standby_stretch | 0.5 uA, stretch | 4.38 uA, missed | ff | extracted | CI 360a3a4 |
-| model_access | 10 % | 1.46 % at ss (0.21 to 1.46) | all five | model against extracted | CI 360a3a4 |
-| model_access_macro_ss_hot | 10 % | 1.52 % | ss, 125 C | model against extracted | CI 360a3a4 |
-| logic_bench, failures | 0 | 0 | tt | model | CI 360a3a4 |
-| logic_reset, unknown outputs | 0 | 0 | tt | logic | CI 360a3a4 |
-| flow_violations | 0 | 0 | tt | flow | CI 360a3a4 |
-| setup_slack_slow, hold_slack_slow | 0 ns | 1.075 and 0.293 ns | flow's slow corner | flow | CI 360a3a4 |
-| setup_slack_fast, hold_slack_fast | 0 ns | 1.038 and 0.124 ns | flow's fast corner | flow | CI 360a3a4 |
-| trim_code0_split (project) | within 5 mV | -0.35 to -0.47 mV | all five | extracted | CI 360a3a4 |
-| trim_step_split (project) | 45 mV | 57.4 mV at ss (tt 86.6) | all five | extracted | CI 360a3a4 |
-| first_code (project) | 1 to 5 | 1 at every corner | all five | model | CI 360a3a4 |
-| guard_split (project) | 90 mV | 180.0 mV at sf (tt 206.6) | all five | model | CI 360a3a4 |
-| production_errors, production_split (project) | 0 errors, 90 mV | 0 errors, 169.5 mV | sf, 1.08 V, 125 C | extracted | CI 360a3a4; production-sf |
-| sae_monotonic (project) | 1 | 1 | all five | schematic | CI 360a3a4 |
-| wordline_overlap (project) | 10 % | 2.31 % at ff | tt, ss, ff | extracted | CI 360a3a4 |
-| retention_ff (project) | 0 bits | 0 | ff, fs | extracted | CI 360a3a4 |
-| precharge_restore (project) | 2.0 ns | 0.213 ns at ss | all five | extracted | CI 360a3a4 |
-| decoder_rows (project) | 0 cycles | 0 | all five | schematic | CI 360a3a4 |
-| latch_gap (project) | 0.05 ns | 0.099 ns at ff | all five | schematic | CI 360a3a4 |
-| offset_repeat (project) | 0.1 mV | 0 in every sample | all five | extracted sense amplifier | CI 360a3a4 |
+| function_tt, errors | 0 bits | 0 | tt | extracted | CI 7bbf964 |
+| function, errors | 0 bits | 0 at every corner | all five | extracted | CI 7bbf964 |
+| function_ss_hot, errors | 0 bits | 0 | ss, 125 C | extracted | CI 7bbf964 |
+| access_cold | 4.0 ns | 1.970 ns | ss, -40 C | extracted | CI 7bbf964 |
+| access_hot | 4.0 ns | 1.943 ns | ss, 125 C | extracted | CI 7bbf964 |
+| access_stretch_cold, access_stretch_hot | 3.0 ns, stretch | 1.970 and 1.943 ns, met | ss, both ends | extracted | CI 7bbf964 |
+| bitline_split, least | 90 mV | 200.3 mV at sf (230.0 at tt) | all five | extracted | CI 7bbf964 |
+| bitline_split_ss_hot | 90 mV | 197.1 mV | ss, 125 C | extracted | CI 7bbf964 |
+| sa_offset, sigma of 50 | 15 mV | 7.56 mV at tt, worst of five (7.22 to 7.56) | all five | extracted sense amplifier and output latch | CI 7bbf964; sheet-offset-tt |
+| read_snm, least of 50 | 100 mV | 151.6 mV at fs, sample 17 | all five | schematic bitcell | CI 7bbf964; sheet-snm-fs |
+| power, average | 250 uW | 186.3 uW | tt | extracted | CI 7bbf964 |
+| standby_stretch | 0.5 uA, stretch | 4.38 uA, missed | ff | extracted | CI 7bbf964 |
+| model_access | 10 % | 1.46 % at ss (0.21 to 1.46) | all five | model against extracted | CI 7bbf964 |
+| model_access_macro_ss_hot | 10 % | 1.52 % | ss, 125 C | model against extracted | CI 7bbf964 |
+| logic_bench, failures | 0 | 0 | tt | model | CI 7bbf964 |
+| logic_reset, unknown outputs | 0 | 0 | tt | logic | CI 7bbf964 |
+| flow_violations | 0 | 0 | tt | flow | CI 7bbf964 |
+| setup_slack_slow, hold_slack_slow | 0 ns | 1.075 and 0.293 ns | flow's slow corner | flow | CI 7bbf964 |
+| setup_slack_fast, hold_slack_fast | 0 ns | 1.038 and 0.124 ns | flow's fast corner | flow | CI 7bbf964 |
+| trim_code0_split (project) | within 5 mV | -0.35 to -0.47 mV | all five | extracted | CI 7bbf964 |
+| trim_step_split (project) | 45 mV | 57.4 mV at ss (tt 86.6) | all five | extracted | CI 7bbf964 |
+| first_code (project) | 1 to 5 | 1 at every corner | all five | model | CI 7bbf964 |
+| guard_split (project) | 90 mV | 180.0 mV at sf (tt 206.6) | all five | model | CI 7bbf964 |
+| production_errors, production_split (project) | 0 errors, 90 mV | 0 errors, 169.5 mV | sf, 1.08 V, 125 C | extracted | CI 7bbf964; production-sf |
+| sae_monotonic (project) | 1 | 1 | all five | schematic | CI 7bbf964 |
+| wordline_overlap (project) | 10 % | 2.31 % at ff | tt, ss, ff | extracted | CI 7bbf964 |
+| retention_ff (project) | 0 bits | 0 | ff, fs | extracted | CI 7bbf964 |
+| precharge_restore (project) | 2.0 ns | 0.213 ns at ss | all five | extracted | CI 7bbf964 |
+| decoder_rows (project) | 0 cycles | 0 | all five | schematic | CI 7bbf964 |
+| latch_gap (project) | 0.05 ns | 0.099 ns at ff | all five | schematic | CI 7bbf964 |
+| offset_repeat (project) | 0.1 mV | 0 in every sample | all five | extracted sense amplifier | CI 7bbf964 |
 
 ## Read margin
 

@@ -190,7 +190,7 @@ With every unit's switch on VSS past its starving device, the first error-free c
 
 The patch was taken again against the re-centred unit and checked at ss on a copy of the final tree (run fault-sae-ss, `signoff sim signoff/sram32x4.toml model --corner ss -j 1` with the patch applied, 2026-12-25, 311 CPU-seconds). trim_read's least step falls from 69.7 to 15.5 mV, so trim_step_split still catches it. The first error-free code moves from 1 to 3 and the guard split falls from 227.2 to 101.3 mV, still above 90 mV, so the model entry stayed a miss.
 
-With the five column leaves drawn and extracted, the entry catches the fault. In the CI run of commit 360a3a4 (2026-12-26) the patched copy's first error-free code is 3 and its chosen code 5 at tt, ss, ff and sf, and the guard split falls to 99.4 mV at tt, 86.2 mV at ss, 95.3 mV at ff and 80.3 mV at sf, below 90 mV at ss and sf; trim_read's least step falls to 16.0, 15.3, 10.1 and 9.4 mV. signoff stopped the entry before the fs run finished, once the row had failed. The drawn leaves load the data lines and the sense amplifier's nodes (Column periphery drawn), so the split rises more slowly and the shrunk unit's 30 to 55 ps add less of it than on the schematic periphery. The pending row of the miss is removed, and the CI run failed on it because signoff fails a pending row under which nothing fails.
+With the five column leaves drawn and extracted, the entry catches the fault. In the CI run of commit 360a3a4 (2026-12-26) the patched copy's first error-free code is 3 and its chosen code 5 at tt, ss, ff and sf, and the guard split falls to 99.4 mV at tt, 86.2 mV at ss, 95.3 mV at ff and 80.3 mV at sf, below 90 mV at ss and sf; trim_read's least step falls to 16.0, 15.3, 10.1 and 9.4 mV. signoff stopped the entry before the fs run finished, once the row had failed. The CI run of commit 7bbf964 (2026-12-26) gave the same four figures and finished fs too, with first error-free code 2 and 79.4 mV. The drawn leaves load the data lines and the sense amplifier's nodes (Column periphery drawn), so the split rises more slowly and the shrunk unit's 30 to 55 ps add less of it than on the schematic periphery. The pending row of the miss is removed, and the CI run failed on it because signoff fails a pending row under which nothing fails.
 
 ### Planted START fault
 
@@ -204,7 +204,7 @@ The second circuit fault takes START from EVAL, after its hold delay, instead of
 | sf | 0.155, 0.472 | 240.8 | 0 | 0 | fails | fails | 338 |
 | fs | 0.169, 0.499 | 297.1 | 0 | 0 | fails | fails | 299 |
 
-SAE comes 196 to 402 ps later, code 0 reads right with 241 to 322 mV of split, and the search's first error-free code becomes 0 at every corner, so the row catches the fault everywhere with no listed miss. The guard split stays at 182 to 300 mV, so guard_split alone would not have seen it. The entry reruns the model bench at five corners, about 26 CPU-minutes.
+SAE comes 196 to 402 ps later, code 0 reads right with 241 to 322 mV of split, and the search's first error-free code becomes 0 at every corner, so the row catches the fault everywhere with no listed miss. The guard split stays at 182 to 300 mV, so guard_split alone would not have seen it. With the column leaves drawn, the CI run of commit 7bbf964 gave first error-free code 0 at every corner with the patch, and guard splits of 146.6 to 253.1 mV. The entry reruns the model bench at five corners, about 26 CPU-minutes.
 
 ## Macro runs on the extracted array
 
@@ -316,6 +316,18 @@ The retention bench (`signoff sim signoff/sram32x4.toml retention --corner CORNE
 The partition script, run on the typical macro run above, prints the wordline delay to the far column as 0.2 ps and the bitline delay to a 100 mV split as 87.4 ps. Its equations give 0.05 ps and 15 ps for the built 16 by 8 array and choose 32 columns by 4 rows for 128 bits. The bitline figure of the equations is low, because they take the full read current into the bitline capacitance alone. The simulated delay runs from the wordline at half VDD, so it also holds the rest of the wordline's rise, and the split is read at the sense amplifier behind the column mux and the data line.
 
 ## Run times
+
+Three CI runs carry the column leaves, each `.ci/run` on a fresh clone with shared/ beside it and an empty HOME on eight cores, on 2026-12-26; the runs of commits 071404a and 7bbf964 were timed with `time`. They printed the same 584 values on the macro's configuration.
+
+| CI run of commit | Wall (s) | CPU-minutes (user and system) | Spec group (s) | Faults (s) | End |
+|---|---|---|---|---|---|
+| 360a3a4 | 3551, the landing's CI | not recorded | 1857, a run here on a fresh clone | 1580, the landing's CI | SIGNOFF FAIL on sram32x4, a pending row whose fault was caught; sram_array and write_driver not run |
+| 071404a | 3857 | 331.6 (329.3 and 2.2) | 2065 | 1691 | every configuration PASS or OPEN |
+| 7bbf964, offset decks on the shorter timeline | 3077 | 270.2 (268.2 and 2.0) | 1739 | 1262 | every configuration PASS or OPEN |
+
+In the run of commit 7bbf964 each macro command took 965 to 1083 s from its folder's first to last file, of which the macro deck 695 to 805 s; each model command 243 to 262 s, the production command 407 s, the retention runs 278 and 261 s, power 65 s and standby 27 s of ngspice analysis, and the 250 offset samples 9.2 s each. The three fault entries on the model bench ran their 15 model commands at once, 316 to 727 s each in the run of commit 071404a. The macro commands are faster than in the run of commit 36f74b5 (1354 to 1491 s) since the deck runs KLU. The whole of CI is still over its budget of 220 CPU-minutes and its aim of 30 minutes on 8 cores, and the row ci_cpu_budget stays open with these figures. Against the run of commit 36f74b5 below, CI has gained the START fault's entry (about 26 CPU-minutes) and the drawn leaves, which add about 13 % on the same benches (CPU of the drawn column leaves); the offset decks' shorter timeline took 61 CPU-minutes off between the runs of 071404a and 7bbf964.
+
+### CI run of commit 36f74b5
 
 The CI run of commit 36f74b5 on 2026-12-25 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, eight cores, timed with `time`) took 2876 s from start to end and 237.1 CPU-minutes (235.5 user and 1.6 system). It ended SIGNOFF OPEN on sram32x4, with only the two listed fault misses open, and SIGNOFF PASS on the array. Two ngspice runs of a standby study shared the cores for its first 20 minutes. The spec group took 2131 s and the faults 710 s. The table gives each run's wall time from its folder's first and last file, and the macro deck's own elapsed time.
 
