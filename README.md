@@ -79,7 +79,7 @@ The macro runs at the code the trim search picks on the model at each corner, wh
 | latch_gap (project) | 0.05 ns | 0.099 ns at ff | all five | schematic |
 | offset_repeat (project) | 0.1 mV | 0 in every sample | all five | extracted sense amplifier |
 
-Each drawn leaf also has a configuration of its own with the kit's DRC, LVS and one row on its extraction at tt, ss and ff (block notes, Column periphery and Sense path and SAE delay):
+Each drawn leaf also has a configuration of its own with the kit's DRC, LVS and its rows on its extraction at tt, ss and ff (block notes, Column periphery and Sense path and SAE delay):
 
 | Leaf | Row | Limit | Worst (tt / ss / ff) | Run |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ The column periphery is 1,496 um2 in outline (33.79 by 44.28 um) against 850 um2
 
 signoff prints the rows of the macro, model and production commands as met "on the schematic", because it does not look into a command. Those commands simulate the netlist signoff writes for them, in which the array and the five column leaves are extracted, so the table marks them extracted; the row is kept open in signoff/pending with a reason that starts with "tool:".
 
-At ss, -40 C the slowest read goes 0.468 ns to EVAL, 0.685 ns to the wordline, 1.021 ns to SAE, 1.195 ns to the first SA output and 1.970 ns to Q (run close-macro-ss, design notes, Macro at the five corners). On the macro, code 0 fires SAE about 96 ps before the data-line split begins at ss, and each code above adds at least 57.4 mV of split. The model's access is within 1.6 % of the whole macro run at every corner. Every drawn leaf passes the kit's DRC and LVS, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each. Of the six planted faults, the sae_delay unit fault is caught by trim_step_split and, in its second entry, by the model's guard_split, the START fault by first_code, the array spacing fault by the array's DRC, the sense amplifier's quad gate fault by its LVS and the one-guard-code fault by logic_bench. The bitcell fault is not caught and is listed in signoff/pending with its figures. Rows and items of the specification that are not met are listed there with their reasons.
+At ss, -40 C the slowest read goes 0.468 ns to EVAL, 0.685 ns to the wordline, 1.021 ns to SAE, 1.195 ns to the first SA output and 1.970 ns to Q (run close-macro-ss, design notes, Macro at the five corners). On the macro, code 0 fires SAE 39 to 96 ps before the data-line split begins (96 ps at ss; model commands of the CI run of commit 7bbf964), and each code above adds at least 57.4 mV of split. The model's access is within 1.6 % of the whole macro run at every corner. Every drawn leaf passes the kit's DRC and LVS, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each. Of the six planted faults, the sae_delay unit fault is caught by trim_step_split and, in its second entry, by the model's guard_split, the START fault by first_code, the array spacing fault by the array's DRC, the sense amplifier's quad gate fault by its LVS and the one-guard-code fault by logic_bench. The bitcell fault is not caught and is listed in signoff/pending with its figures. Rows and items of the specification that are not met are listed there with their reasons.
 
 ## Set-up and tests
 

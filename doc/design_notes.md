@@ -178,7 +178,7 @@ The model's idle energy at tt is now 0.319 pJ with 0.131 uA of leakage (run mode
 
 ### Production trim sweep
 
-`make production` (runs production-C, 2026-12-26, 4,677 CPU-seconds, on the tree with the five column leaves extracted) searched each process corner at 1.2 V and 25 C, where it chose code 3 at every corner, and read trim_read at that code at 1.08 and 1.32 V, each at -40 and 125 C. All 20 points read with zero errors. The least split is 169.5 mV, at sf, 1.08 V and 125 C, and a part trimmed to code 2 would keep 87.8 mV there. No point failed. Every point with the split at every code is in the notes Production trim sweep, and the CI rows production_errors and production_split hold the sf point (0 bits and 169.5 mV in the CI run of commit 360a3a4). An earlier sweep on the schematic column periphery (2026-12-25, 4,642 CPU-seconds) chose code 4 at every corner and gave 211.3 mV there.
+`make production` (runs production-C, 2026-12-26, 4,677 CPU-seconds, on the tree with the five column leaves extracted) searched each process corner at 1.2 V and 25 C, where it chose code 3 at every corner, and read trim_read at that code at 1.08 and 1.32 V, each at -40 and 125 C. All 20 points read with zero errors. The least split is 169.5 mV, at sf, 1.08 V and 125 C, and a part trimmed to code 2 would keep 87.8 mV there. No point failed. Every point with the split at every code is in the notes Production trim sweep, and the CI rows production_errors and production_split hold the sf point (0 bits and 169.5 mV in the CI run of commit 7bbf964). An earlier sweep on the schematic column periphery (2026-12-25, 4,642 CPU-seconds) chose code 4 at every corner and gave 211.3 mV there.
 
 ### Trim search through the flow
 
@@ -186,7 +186,7 @@ The trim search goes through the kit's stock OpenROAD flow with both Liberty cor
 
 ### Planted sae_delay fault on the model
 
-With every unit's switch on VSS past its starving device, the first error-free code moves from 2 to 3 and the guard split falls from 192.6 to 111.3 mV at tt, from 171.3 to 103.8 mV at ss and from 190.3 to 101.9 mV at ff (runs fault-model-C on a copy with the patch). trim_read's least step falls to 12.7, 14.6 and 6.1 mV, so trim_step_split catches the fault at every one of those corners, but the guard split stays above 90 mV. The shrunk unit is still 30 to 55 ps at these corners, and two of them sit on the steep part of the discharge, so the guard split the model adds does not fall as far as finding G4 expected. The design is not weakened and the limit is not eased, so the second fault entry stays in and is listed in signoff/pending as a miss.
+With every unit's switch on VSS past its starving device, the first error-free code moves from 2 to 3 and the guard split falls from 192.6 to 111.3 mV at tt, from 171.3 to 103.8 mV at ss and from 190.3 to 101.9 mV at ff (runs fault-model-C on a copy with the patch). trim_read's least step falls to 12.7, 14.6 and 6.1 mV, so trim_step_split catches the fault at every one of those corners, but the guard split stays above 90 mV. The shrunk unit is still 30 to 55 ps at these corners, and two of them sit on the steep part of the discharge, so the guard split the model adds does not fall as far as finding G4 expected. The design was not weakened and the limit not eased, so the second fault entry stayed in and was listed in signoff/pending as a miss, until the drawn column leaves (below).
 
 The patch was taken again against the re-centred unit and checked at ss on a copy of the final tree (run fault-sae-ss, `signoff sim signoff/sram32x4.toml model --corner ss -j 1` with the patch applied, 2026-12-25, 311 CPU-seconds). trim_read's least step falls from 69.7 to 15.5 mV, so trim_step_split still catches it. The first error-free code moves from 1 to 3 and the guard split falls from 227.2 to 101.3 mV, still above 90 mV, so the model entry stayed a miss.
 
