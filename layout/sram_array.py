@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
+import argparse
+import os
+
 import klayout.db as db
 
-from drawing import (ACTIV, COLUMN_PITCH, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA, VIA1,
-                     VIA2, column_x, draw_leaf, grid)
+from drawing import (ACTIV, COLUMN_PITCH, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, ROOT, VIA,
+                     VIA1, VIA2, column_x, draw_leaf, grid)
 
 ROWS = 16
 COLUMNS = 8
@@ -210,5 +213,34 @@ def draw_sram_array(layout):
     draw_array(layout, draw_bitcell(layout), draw_tie(layout))
 
 
+def write_bitcell(folder):
+    """The bitcell alone for the benches of one cell: the array's cell on one tile of its tie
+    row, as row 8 sits, with the ports labelled in the top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawn = draw_bitcell(layout)
+    drawn.name = "array_bitcell"
+    tie = draw_tie(layout)
+    top = layout.create_cell("bitcell")
+    top.insert(db.CellInstArray(tie.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(drawn.cell_index(), db.Trans(0, grid(TIE_H))))
+
+    # PORTS
+    # The tie joins the cell's two VSS wires through the substrate, as the array's bus does.
+    draw = Drawing(layout, top)
+    y = TIE_H + NODE_Y
+    draw.label(METAL2, "BL", BITLINE_X, y)
+    draw.label(METAL2, "BLB", CELL_W - BITLINE_X, y)
+    draw.label(METAL3, "WL", VDD_X, y)
+    draw.label(METAL2, "VDD", VDD_X, y)
+    draw.label(METAL2, "VSS", VSS_X, y)
+    layout.write(os.path.join(folder, "bitcell.gds"))
+
+
 if __name__ == "__main__":
     draw_leaf("sram_array", "Draw the bitcell and the 16 x 8 array.", draw_sram_array)
+
+    # The lone bitcell goes beside the array, in the folder draw_leaf wrote to.
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--output", default=os.path.join(ROOT, "build", "gds"))
+    write_bitcell(parser.parse_known_args()[0].output)
