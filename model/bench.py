@@ -177,6 +177,17 @@ def model_figures(split_figures, extracted, search):
     return figures
 
 
+def combine(*groups):
+    """One set of figures from several; a name printed twice would be judged on either value."""
+    figures = {}
+    for group in groups:
+        repeated = sorted(set(figures) & set(group))
+        if repeated:
+            raise BenchError(f"figures named twice: {', '.join(repeated)}")
+        figures.update(group)
+    return figures
+
+
 def production_point(folder, header, netlist, code, vdd, temp):
     """trim_read at one supply and temperature: errors and the least split at the code."""
     point_folder = folder / f"point_{vdd:g}V_{temp:g}C"
@@ -237,18 +248,15 @@ def main(argv):
         return
 
     # MACRO AT THE CHOSEN CODE
+    # The trim rows are judged here too, on the same trim_read and search, so the model bench
+    # need only run where a planted fault is aimed.
     code = int(search["chosen_code"])
     run_folder = folder / "macro"
     ngspice(run_folder, compose("benches/macro.sp", header, netlist, {"trim_code": code}))
     data = rawfile.read(run_folder / "macro.raw")
-    figures = macro.measure(data, pattern.macro_cycles(), vdd, path=True)
-    figures.update({
-        "chosen_code": code,
-        "first_code": search["first_code"],
-        "model_access_ns": search["model_access_ns"],
-        "access_error_pct": error_pct(search["model_access_ns"], figures["access_ns"]),
-    })
-    macro.report(run_folder, figures)
+    deck_figures = macro.measure(data, pattern.macro_cycles(), vdd, path=True)
+    deck_figures["access_error_pct"] = error_pct(search["model_access_ns"], deck_figures["access_ns"])
+    macro.report(run_folder, combine(model_figures(split_figures, extracted, search), deck_figures))
 
 
 if __name__ == "__main__":

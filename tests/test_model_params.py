@@ -6,9 +6,10 @@ import pytest
 sys.path[:0] = [str(pathlib.Path(__file__).parent), str(pathlib.Path(__file__).parent.parent)]
 
 from cases.trim_read_case import CHARGE, LEAK_A, START_NS, VDD, read_index, synthesize  # noqa: E402
-from measure import pattern  # noqa: E402
+from measure import macro, pattern, trim_read  # noqa: E402
 from measure.macro import MeasureError  # noqa: E402
 from model import bench, params  # noqa: E402
+from tests import macro_waves  # noqa: E402
 
 ONES = pattern.inverse(pattern.TRIM_READ_WORD)
 ZEROS = pattern.inverse(pattern.TRIM_READ_WORD ^ 1)
@@ -218,3 +219,37 @@ def test_header_moved_to_the_trim_point():
 def test_header_without_supply_fails():
     with pytest.raises(bench.BenchError):
         bench.at_point(HEADER, 1.2, 25.0)
+
+
+# MACRO COMMAND FIGURES
+
+def test_combine_keeps_every_group():
+    figures = bench.combine({"first_code": 1, "guard_split_mv": 180.0}, {"errors": 0})
+    assert figures == {"first_code": 1, "guard_split_mv": 180.0, "errors": 0}
+
+
+@pytest.mark.parametrize("groups", [({"errors": 0}, {"errors": 3}), ({"errors": 3}, {"errors": 0})])
+def test_name_printed_twice_fails(groups):
+    with pytest.raises(bench.BenchError):
+        bench.combine(*groups)
+
+
+def test_macro_command_prints_the_trim_rows_beside_the_deck():
+    data = synthesize()
+    split_figures = trim_read.measure(data, pattern.trim_read_cycles(), pattern.trim_read_codes(), VDD)
+    extracted = extract(data)
+    extracted["offset_mean_mv"], extracted["offset_sigma_mv"] = -1.0, 7.5
+    search = {"first_code": 1.0, "chosen_code": 3.0, "guard_short": 0.0, "failure": 0.0, "guard_split_mv": 150.0,
+              "model_access_ns": 1.2, "model_power_uw": 160.0}
+    trim = bench.model_figures(split_figures, extracted, search)
+    cycles = pattern.macro_cycles()
+    deck = macro.measure(macro_waves.synthesize(cycles), cycles, macro_waves.VDD, path=True)
+
+    figures = bench.combine(trim, deck)
+    for name in ("split_code0_mv", "code0_lead_ps", "step_split_min_mv", "first_code", "guard_split_mv",
+                 "errors", "access_ns", "split_mv", "wl_overlap_pct", "path_q_ns"):
+        assert name in figures
+    for code in range(8):
+        assert f"split_code{code}_mv" in figures and f"errors_code{code}" in figures
+    assert figures["step_split_min_mv"] == pytest.approx(75.0, abs=0.2)
+    assert figures["errors"] == 0
