@@ -104,7 +104,7 @@ Drawn area, from signoff's LVS area figure of each leaf (datasheet, Layout):
 
 The column periphery is 1,496 um2 in outline (33.79 by 44.28 um) against 850 um2 in the plan's floorplan budget, and with the array the drawn leaves take 2,181 um2 against 1,665 um2 for the same two parts of the budget and 3,500 um2 for the whole macro. The row decoder, control and sae_delay are not drawn yet.
 
-signoff prints the rows of the macro, model and production commands as met "on the schematic", because it does not look into a command. Those commands simulate the netlist signoff writes for them, in which the array and the five column leaves are extracted, so the table marks them extracted; the row is kept open in signoff/pending with a reason that starts with "tool:".
+signoff prints a row as met "on the schematic" when any cell listed for its bench has no layout. The row decoder, control and sae_delay have none yet, so the rows of the macro, model and production commands and of the power, standby and retention decks carry the label, although those benches simulate the array and the five column leaves extracted, which is the source the table gives. The bitcell has a layout of its own from the array's drawing script and the kit inverter load is simulated from the kit's layout, extracted, so the label goes once the three row-side leaves are drawn. Until then the row stays open in signoff/pending.
 
 At ss, -40 C the slowest read goes 0.468 ns to EVAL, 0.685 ns to the wordline, 1.021 ns to SAE, 1.195 ns to the first SA output and 1.970 ns to Q (run close-macro-ss, design notes, Macro at the five corners). On the macro, code 0 fires SAE 39 to 96 ps before the data-line split begins (96 ps at ss; model commands of the CI run of commit 7bbf964), and each code above adds at least 57.4 mV of split. The model's access is within 1.6 % of the whole macro run at every corner. Every drawn leaf passes the kit's DRC and LVS, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each. Of the six planted faults, the sae_delay unit fault is caught by trim_step_split and, in its second entry, by the model's guard_split, the START fault by first_code, the array spacing fault by the array's DRC, the sense amplifier's quad gate fault by its LVS and the one-guard-code fault by logic_bench. The bitcell fault is not caught and is listed in signoff/pending with its figures. Rows and items of the specification that are not met are listed there with their reasons.
 
