@@ -7,7 +7,8 @@ plan before any circuit was drawn. A second reading of the plan and the specific
 cases C1 to C5, which were worked against the built blocks where they exist. The first circuit
 was reviewed in the same way (F1 to F6, G1 to G5), and so was the model stage (H1 to H5, J1 to
 J5). J2 and J5 concern the drawn sense amplifier and the faults of drawn blocks, and are covered
-with those layouts. No limit was eased for any of them.
+with those layouts. The drawn column periphery was then read with the plan for the row side and
+the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +245,8 @@ with those layouts. No limit was eased for any of them.
      - moderate
      - signoff prints the rows of the macro, model and production commands as met on the
        schematic, though those commands simulate the extracted array.
-     - A pending row whose reason starts with 'tool:', beside the true source in the README and
-       datasheet.
+     - A pending row beside the true source in the README and datasheet. Its first reason, a
+       fault of the tool, was wrong (L1).
      - ``signoff/pending``, key ``command_rows_source``.
    * - J1
      - serious
@@ -295,6 +296,65 @@ with those layouts. No limit was eased for any of them.
        "make gds", as the bitcell fault does.
      - Comes with the drawing of sae_delay and control, which the two sae_delay fault entries
        and the START fault patch; no planted circuit fault lies in a column leaf.
+   * - L1
+     - serious
+     - signoff labels a row "on the schematic" whenever a cell listed for its bench has no
+       layout, and the row decoder, control, sae_delay, the bitcell and the kit inverter load had
+       none, so the pending row that blamed the tool gave the wrong cause.
+     - The array's script also writes a lone bitcell, the array's cell on one tile of its tie
+       row, because the bare cell has no tie and its second VSS wire is joined only by the
+       array's bus. The kit inverter is simulated from the kit's layout, extracted. The pending
+       row names the three row-side leaves as the cause and is no 'tool:' row.
+     - ``signoff extract`` matches the lone bitcell, and read_snm on it is 156.6 mV worst of 50
+       at fs (run l1-snm-fs) against 151.6 mV on the schematic cell, because the extraction lists
+       the six devices in another order and each sample's draw lands on other devices. Probe
+       configurations whose sense bench lists only cells with layouts print the row without the
+       label (runs l1-probe-A and l1-probe-B). The model command names only row_decoder,
+       control and sae_delay as schematics (run k1-model-fs). Pending row
+       ``command_rows_source``.
+   * - L2
+     - serious
+     - CI took 270 CPU-minutes, about 135 minutes on a 2-core machine against CI's 120-minute
+       limit.
+     - K1.
+     - The CPU table in the design notes (Run times), about 193 CPU-minutes expected, and the
+       CPU of the final CI run. Pending row ``ci_cpu_budget``.
+   * - L3
+     - moderate
+     - At ss, -40 C about 40 % of the access lies behind the sense amplifier's decision, in the
+       output latch's delayed enable and its set stack (0.78 ns from SAO to Q).
+     - Recorded as the lever for an access of 1.5 ns. Not taken before the macro is drawn.
+     - Macro run at ss in the design notes (Where the access goes at ss, and run close-macro-ss
+       in Macro at the five corners).
+   * - L4
+     - moderate
+     - The column periphery takes 1,496 um2 against its 850 um2 budget, about 4.5 um2 a device,
+       so the whole macro's 3,500 um2 no longer adds up.
+     - The budgets are restated from the measured periphery, 4,300 um2 for the whole macro. The
+       goal of 3,000 um2 needs a denser column periphery.
+     - Area of each drawn leaf from signoff's LVS figure: sram_array 815.18, precharge 93.94,
+       column_mux 223.01, write_driver 77.62, sense_amp 100.44 and output_buffer 84.14 um2
+       (runs l2-leaf-LEAF, ``signoff run signoff/LEAF.toml -j 1``).
+   * - K1
+     - serious
+     - The three fault entries on the model bench rerun it at five corners each, about 65
+       CPU-minutes, and signoff cannot try a fault at one corner of a five-corner row.
+     - The macro command prints and judges trim_code0_split, trim_step_split, first_code and
+       guard_split at the five corners. The model bench keeps one-corner rows at fs
+       (model_step_split, model_guard_split, model_first_code), and each circuit fault is aimed
+       at one of them. The guard-split entry must be rechecked once sae_delay is extracted.
+     - Copies with the patches, model bench at fs: the unit fault takes the least step to
+       17.9 mV and the guard split to 79.4 mV, the START fault takes the first error-free code to
+       0 (runs k1-fault-model-fs). The clean model bench meets all three at fs (run k1-model-fs)
+       and the macro command prints and meets the trim rows at tt (run k1-macro-tt).
+   * - K2
+     - serious
+     - Once the macro benches simulate the flat extraction of the assembled GDS, a fault copy
+       whose build is ``make gds`` would redraw only the leaves. The stale assembled GDS no
+       longer matches the patched schematic and trim_read stops, which is no catch.
+     - The assembly is the last step of ``make gds``, and every fault entry is rerun in the
+       landing that brings in the flat netlist.
+     - Comes with the assembled macro.
 
 The moderate points of the same reading were taken as follows. SAO and SAOB are drawn in mirror
 image in the output buffer, 1.3846 and 1.3827 fF of wiring (balance bench of
@@ -304,3 +364,9 @@ replica wordline drawn as a dummy row of cells and the decoder's spacer tile bes
 tie row come with the drawing of the row side and the assembled macro; the column periphery as
 drawn takes 1,496 um2 in outline against the 850 um2 it was given (design notes, Column periphery
 drawn).
+
+The moderate points of the reading of the drawn column periphery are taken into the plan. At the
+measured density the corner under the decoder column needs about 22 um of width, so the whole
+macro is budgeted at 4,300 um2 (L4). Without a Liberty view the paths between the trim search and
+a macro placed beside it are untimed, so the flow and slack rows stay on the trim search alone
+until that view exists.

@@ -327,6 +327,46 @@ Three CI runs carry the column leaves, each `.ci/run` on a fresh clone with shar
 
 In the run of commit 7bbf964 each macro command took 965 to 1083 s from its folder's first to last file, of which the macro deck 695 to 805 s; each model command 243 to 262 s, the production command 407 s, the retention runs 278 and 261 s, power 65 s and standby 27 s of ngspice analysis, and the 250 offset samples 9.2 s each. The three fault entries on the model bench ran their 15 model commands at once, 316 to 727 s each in the run of commit 071404a. The macro commands are faster than in the run of commit 36f74b5 (1354 to 1491 s) since the deck runs KLU. The whole of CI is still over its budget of 220 CPU-minutes and its aim of 30 minutes on 8 cores, and the row ci_cpu_budget stays open with these figures. Against the run of commit 36f74b5 below, CI has gained the START fault's entry (about 26 CPU-minutes) and the drawn leaves, which add about 13 % on the same benches (CPU of the drawn column leaves); the offset decks' shorter timeline took 61 CPU-minutes off between the runs of 071404a and 7bbf964.
 
+### CPU a run and runs in CI
+
+The macro command prints and judges the trim rows (trim_code0_split, trim_step_split, first_code and guard_split) at the five corners, from the trim_read run, offset draw and search it makes before its macro deck. The model bench keeps three rows at fs alone (model_step_split, model_guard_split and model_first_code) with the same figures and limits, and the three circuit fault entries are aimed at them, so the clean run makes one model command and each entry one more. At fs the unit fault takes the least step to 17.9 mV and the guard split to 79.4 mV, 10.6 mV below its limit, and the START fault takes the first error-free code to 0 (runs k1-fault-model-fs on two patched copies). The clean model command at fs gives 82.0 mV, 187.2 mV and code 1 (run k1-model-fs), and the macro command at tt printed and met the trim rows with -0.47 mV at code 0, a least step of 86.5 mV, code 1 and 206.6 mV (run k1-macro-tt). In signoff's own fault check the unit fault's entry ran model_step_split alone, at fs, and failed it with 17.9 mV (run k1-faults, `signoff run signoff/sram32x4.toml --only faults -j 2`, stopped once its clean spec run had started the macro benches). signoff runs a bench only where a row uses it, so the sense and write benches are not run in CI (a probe configuration with a bench that no row used printed "not run, as no row uses them").
+
+Each run below is `signoff sim signoff/sram32x4.toml BENCH --corner C -j 1 --out build/runs/NAME`, or `signoff run signoff/LEAF.toml -j 1` for a leaf, under `/usr/bin/time` on 2026-12-26, with at most two of these simulations at a time while other work shared the eight cores. The CPU is user and system time of the whole command. Runs named a-... are the runs of 2026-12-25 in the table below (Runs of the wire move and the re-centred unit), made before the column leaves were drawn.
+
+| Item | Runs in CI | CPU a run (s) | Run | CPU in CI (min) |
+|---|---|---|---|---|
+| macro command (trim_read, 10-sample offset draw, search, macro deck) | 6: five corners and ss at 125 C | 926 at tt, 999 at tt and 125 C | k1-macro-tt, 1928 s for both points | 100 |
+| model command (trim_read, offset draw, search) | 1: fs | 236 | k1-model-fs | 3.9 |
+| production command | 1: sf at 125 C | 419 | a-production-sf | 7.0 |
+| offset, a sample | 250: 50 at each corner | 8.5 | clone C at tt, 424.8 s for 50 (CPU of the drawn column leaves) | 35.4 |
+| snm, a sample | 250 | 0.55 | l1-snm-C, 25.6 to 28.6 s for 50 | 2.3 |
+| retention | 2: ff, fs | 254 | a-retention-ff | 8.5 |
+| power | 1: tt | 62 | a-power-tt | 1.0 |
+| standby | 1: ff | 35 | l1-standby-ff | 0.6 |
+| precharge | 5 | 17 | l2-precharge-ss | 1.4 |
+| decoder | 5 | 69 to 76 | a-decoder-C | 6.1 |
+| sae_delay | 5 | 77 to 96 | a-sae_delay-C | 7.1 |
+| logic | 1 | 1.9 | l2-logic | 0.0 |
+| flow | 1 | 81 | l2-flow | 1.3 |
+| fault bitcell_pulldown_access_width: `make gds`, then read_snm | 1 gds and 250 snm samples | 1.8 and 0.54 | l1-fault-snm-C, 134 s for the 250 | 2.3 |
+| fault sae_unit_switch_to_vss: model_step_split | 1 model command at fs | 248 | k1-fault-model-fs | 4.1 |
+| fault sae_unit_switch_to_vss_model: model_guard_split | 1 model command at fs | 248 | k1-fault-model-fs | 4.1 |
+| fault start_from_eval: model_first_code | 1 model command at fs | 244 | k1-fault-model-fs | 4.1 |
+| fault trim_search_one_guard: logic_bench | 1 logic run | 1.9 | l2-logic | 0.0 |
+| leaf configurations, each with DRC, LVS and its rows at tt, ss and ff | sram_array with its fault, precharge, column_mux, write_driver, sense_amp with its fault, output_buffer | 77, 14, 17, 18, 44, 18 | l2-leaf-LEAF | 3.1 |
+| pytest, rules, partition, netlist check, `make gds` | 1 each | 11.2, 3.8, 2.1, 0.5, 1.8 | | 0.3 |
+| Total | | | | about 193 |
+
+The total is about 193 CPU-minutes against the budget of 220. With the old aiming the model bench ran 5 clean and 15 fault commands, 16 more than now and about 65 CPU-minutes, which gives about 258 against the 270.2 CPU-minutes the CI run of commit 7bbf964 measured. The rest fits the heavier load in CI, where the offset samples took 9.2 s each against 8.5 s here. A run's CPU grows under CI's load, when eight runs share the cores (tool notes: the same macro run took 1,156 and 2,044 s in two sign-off runs), so the row ci_cpu_budget waits for the CPU of a CI run. The row side will add the extraction of three more leaves to every macro-level run, three leaf configurations and `make gds` in the copies of the sae_delay and START faults, about 17 CPU-minutes by the plan's estimate (the plan, CPU on the way to a smaller machine), which leaves about 10 CPU-minutes of the budget.
+
+signoff records no CPU. A run's output folder (build/signoff/NAME/, and build/signoff/NAME/faults/FAULT/run/ for each fault copy) holds only wall times, which equal the CPU only while each run has a core to itself:
+
+- The seconds of each check, from report.json: `python3 -c 'import json; r = json.load(open("build/signoff/sram32x4/report.json")); print({name: check["seconds"] for name, check in r["checks"].items()})'`.
+- ngspice's own times in each run's log: `grep -rH "Total elapsed time\|Total analysis time" --include=run.log build/signoff/sram32x4/spec`. Only the decks with `rusage all` (macro, trim_read, retention) or without a control section (power, standby) print them. On this machine's ngspice both lines are wall time: a sense deck pinned to one core beside a busy loop took 19.3 s of user time and printed 38.69 s elapsed and 37.85 s of analysis, against 38.7 s of wall time. The macro command's tran_cpu_s is the same wall figure.
+- The span of a run folder, first to last file: `find build/signoff/sram32x4/spec/model/fs -type f -printf '%T@\n' | sort -n | sed -n '1p;$p'`.
+
+The CPU of CI as a whole is therefore taken with `/usr/bin/time -f '%U %S %e'` around `.ci/run`, and the CPU of one item with the same around its `signoff sim` or `signoff run` command.
+
 ### CI run of commit 36f74b5
 
 The CI run of commit 36f74b5 on 2026-12-25 (`.ci/run` on a fresh clone with shared/ beside it and an empty HOME, eight cores, timed with `time`) took 2876 s from start to end and 237.1 CPU-minutes (235.5 user and 1.6 system). It ended SIGNOFF OPEN on sram32x4, with only the two listed fault misses open, and SIGNOFF PASS on the array. Two ngspice runs of a standby study shared the cores for its first 20 minutes. The spec group took 2131 s and the faults 710 s. The table gives each run's wall time from its folder's first and last file, and the macro deck's own elapsed time.
@@ -654,3 +694,17 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Cause: the drawn column leaves lowered the guard split of the patched copy below 90 mV at ss and sf (Planted sae_delay fault on the model), so the entry listed as a miss was caught; the model runs at ss, sf and tt before that commit were made without the patch. The Makefile's signoff loop stopped at the first configuration that failed.
 - Fix: the row is removed from signoff/pending, and the signoff target runs every configuration and fails at the end if any failed.
 - Run: CI run of commit 360a3a4, 2026-12-26.
+
+### Lone bitcell without ties did not match
+
+- Symptom: `signoff extract signoff/sram32x4.toml bitcell` on the bitcell cell written alone failed with 10 nets in the layout against 7, the PMOS bodies on an untied well, the NMOS bodies on an untied substrate, and one pull-down source on a net of its own.
+- Cause: the cell carries no tie, because the array's ties sit in its tie row, and its second VSS wire (the mirror of the first) is joined to the first only by the array's Metal3 bus above the rows.
+- Fix: the lone bitcell GDS holds the array's cell on one tile of the array's tie row, as row 8 sits in the array, with the ports labelled in its top cell. Both substrate ties join the two VSS wires, and the well tie joins the well to VDD. The match passes with the schematic's six devices and net names, and the array's GDS is unchanged (XOR against the GDS before the change, no difference on any layer).
+- Run: `signoff extract` on 2026-12-26, before and after the tie tile.
+
+### Read SNM moved with the extracted bitcell
+
+- Symptom: read_snm at fs, worst of 50, read 156.6 mV on the extracted lone bitcell (run l1-snm-fs) against 151.6 mV on the schematic cell (run l1-snm-fs-sch50, the same as the CI run of commit 7bbf964). Without mismatch both gave 181.68 mV (runs l1-snm-fs-ext0 and l1-snm-fs-sch0).
+- Cause: the extracted netlist lists the six devices in another order (access, pull-up, pull-down of the other node, and so on), so each sample's seeded draw lands on other devices. The schematic with its lines in the extracted order gave 156.63 mV at sample 14 and the same spread, 156.63 to 193.11 mV, as the extracted cell (run l1-snm-fs-order, a scratch copy of the configuration).
+- Fix: none needed, since both are draws of the same cell. The row now holds the extracted cell, worst at fs of the five corners (tt 232.6, ss 239.3, ff 178.7, sf 251.1 mV, runs l1-snm-C). The bitcell fault gives 107.5 mV at fs on the extracted cell (run l1-fault-snm-fs on a patched copy), still above 100 mV.
+- Run: `signoff sim signoff/sram32x4.toml snm --corner C -j 1`, 2026-12-26.
