@@ -302,8 +302,9 @@ the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
        layout, and the row decoder, control, sae_delay, the bitcell and the kit inverter load had
        none, so the pending row that blamed the tool gave the wrong cause.
      - The array's script also writes a lone bitcell, the array's cell on one tile of its tie
-       row, because the bare cell has no tie and its second VSS wire is joined only by the
-       array's bus. The kit inverter is simulated from the kit's layout, extracted. The pending
+       row with a strap for its second VSS wire, because the bare cell has no tie and that wire
+       is joined only by the array's bus. The kit inverter is simulated from the kit's layout,
+       extracted. The pending
        row names the three row-side leaves as the cause and is no 'tool:' row.
      - ``signoff extract`` matches the lone bitcell, and read_snm on it is 156.6 mV worst of 50
        at fs (run l1-snm-fs) against 151.6 mV on the schematic cell, because the extraction lists

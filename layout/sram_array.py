@@ -215,7 +215,7 @@ def draw_sram_array(layout):
 
 def write_bitcell(folder):
     """The bitcell alone for the benches of one cell: the array's cell on one tile of its tie
-    row, as row 8 sits, with the ports labelled in the top cell."""
+    row, as row 8 sits, since the cell has no tie of its own."""
     layout = db.Layout()
     layout.dbu = 0.001
     drawn = draw_bitcell(layout)
@@ -225,9 +225,16 @@ def write_bitcell(folder):
     top.insert(db.CellInstArray(tie.cell_index(), db.Trans()))
     top.insert(db.CellInstArray(drawn.cell_index(), db.Trans(0, grid(TIE_H))))
 
-    # PORTS
-    # The tie joins the cell's two VSS wires through the substrate, as the array's bus does.
+    # VSS STRAP
+    # The array joins the cell's two VSS wires by its bus above the rows, so the tile joins them
+    # by a Metal3 strap across the tie row.
     draw = Drawing(layout, top)
+    for x in (VSS_X, CELL_W - VSS_X):
+        draw.via(VIA2, x, TIE_Y)
+    strap_end = VIA / 2 + 0.05
+    draw.box(METAL3, VSS_X - strap_end, TIE_Y - WIRE / 2, CELL_W - VSS_X + strap_end, TIE_Y + WIRE / 2)
+
+    # PORTS
     y = TIE_H + NODE_Y
     draw.label(METAL2, "BL", BITLINE_X, y)
     draw.label(METAL2, "BLB", CELL_W - BITLINE_X, y)

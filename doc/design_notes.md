@@ -699,8 +699,8 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 
 - Symptom: `signoff extract signoff/sram32x4.toml bitcell` on the bitcell cell written alone failed with 10 nets in the layout against 7, the PMOS bodies on an untied well, the NMOS bodies on an untied substrate, and one pull-down source on a net of its own.
 - Cause: the cell carries no tie, because the array's ties sit in its tie row, and its second VSS wire (the mirror of the first) is joined to the first only by the array's Metal3 bus above the rows.
-- Fix: the lone bitcell GDS holds the array's cell on one tile of the array's tie row, as row 8 sits in the array, with the ports labelled in its top cell. Both substrate ties join the two VSS wires, and the well tie joins the well to VDD. The match passes with the schematic's six devices and net names, and the array's GDS is unchanged (XOR against the GDS before the change, no difference on any layer).
-- Run: `signoff extract` on 2026-12-26, before and after the tie tile.
+- Fix: the lone bitcell GDS holds the array's cell on one tile of the array's tie row, as row 8 sits in the array, with a Metal3 strap across the tie that joins the two VSS wires as the array's bus does, and the ports labelled in its top cell. With the tie alone the two wires met only through the substrate, which `signoff extract` in the macro's configuration accepted but the LVS of a kind analog configuration refused ("reaches the rest of its net only through the well or substrate"). With the strap the match passes in both, with the schematic's six devices and net names, the kit's DRC passes on the tile (a scratch configuration of kind analog), and the array's GDS is unchanged (XOR against the GDS before the change, no difference on any layer).
+- Run: `signoff extract signoff/sram32x4.toml bitcell` and `signoff run --only drc,lvs` on the scratch configuration, 2026-12-26, before and after the tie tile and the strap.
 
 ### Read SNM moved with the extracted bitcell
 
