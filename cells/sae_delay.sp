@@ -5,36 +5,34 @@ Xprep_a rep_nand START VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 Xprep_b rep_nand VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ second input tied on, as the row NAND
 Xnrep_a rep_nand START rep_stack VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ row NAND stack
 Xnrep_b rep_stack VDD VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ row NAND stack, input tied on
-Xprep_wl rwl_near rep_nand VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ copy of the wordline driver
-Xnrep_wl rwl_near rep_nand VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ copy of the wordline driver
+Xprep_wl rwl rep_nand VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ copy of the wordline driver
+Xnrep_wl rwl rep_nand VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ copy of the wordline driver
 
 * REPLICA WORDLINE
-Crwl_near rwl_near VSS 1.7f  $ 20 um Metal2, half at each end
-Rrwl rwl_near rwl 50
-Crwl_far rwl VSS 1.7f
-Xnrwl0 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl1 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl2 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl3 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl4 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl5 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl6 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl7 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl8 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl9 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl10 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl11 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl12 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl13 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl14 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
-Xnrwl15 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one access gate a column
+* The wire is a drawn copy of a real wordline, 31 um of Metal3, and comes from the extraction.
+Xnrwl0 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl1 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl2 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl3 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl4 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl5 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl6 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl7 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl8 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl9 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl10 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl11 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl12 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl13 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl14 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
+Xnrwl15 VSS rwl VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ access gate, two a column
 
 * TRIM COMPLEMENTS
-Xptrim0 trim0b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xptrim0 trim0b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xntrim0 trim0b TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xptrim1 trim1b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xptrim1 trim1b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xntrim1 trim1b TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xptrim2 trim2b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xptrim2 trim2b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xntrim2 trim2b TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 
 * Only the rising edge is timed. Every stage is skewed for it, and the weak
@@ -85,69 +83,69 @@ Xnu_dummy unit_dummy unit7_out VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.6
 
 * TAP SELECT
 * Static, so none of it is on the timed path.
-Xpsel0_0 sel0b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel0_1 sel0b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel0_2 sel0b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel0_0 sel0b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel0_1 sel0b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel0_2 sel0b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel0_0 sel0b trim0b sel0_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel0_1 sel0_s1 trim1b sel0_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel0_2 sel0_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel0 sel0 sel0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel0 sel0 sel0b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel0 sel0 sel0b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel1_0 sel1b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel1_1 sel1b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel1_2 sel1b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel1_0 sel1b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel1_1 sel1b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel1_2 sel1b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel1_0 sel1b TRIM0 sel1_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel1_1 sel1_s1 trim1b sel1_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel1_2 sel1_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel1 sel1 sel1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel1 sel1 sel1b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel1 sel1 sel1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel2_0 sel2b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel2_1 sel2b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel2_2 sel2b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel2_0 sel2b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel2_1 sel2b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel2_2 sel2b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel2_0 sel2b trim0b sel2_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel2_1 sel2_s1 TRIM1 sel2_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel2_2 sel2_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel2 sel2 sel2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel2 sel2 sel2b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel2 sel2 sel2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel3_0 sel3b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel3_1 sel3b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel3_2 sel3b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel3_0 sel3b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel3_1 sel3b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel3_2 sel3b trim2b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel3_0 sel3b TRIM0 sel3_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel3_1 sel3_s1 TRIM1 sel3_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel3_2 sel3_s2 trim2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel3 sel3 sel3b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel3 sel3 sel3b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel3 sel3 sel3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel4_0 sel4b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel4_1 sel4b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel4_2 sel4b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel4_0 sel4b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel4_1 sel4b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel4_2 sel4b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel4_0 sel4b trim0b sel4_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel4_1 sel4_s1 trim1b sel4_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel4_2 sel4_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel4 sel4 sel4b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel4 sel4 sel4b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel4 sel4 sel4b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel5_0 sel5b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel5_1 sel5b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel5_2 sel5b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel5_0 sel5b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel5_1 sel5b trim1b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel5_2 sel5b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel5_0 sel5b TRIM0 sel5_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel5_1 sel5_s1 trim1b sel5_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel5_2 sel5_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel5 sel5 sel5b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel5 sel5 sel5b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel5 sel5 sel5b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel6_0 sel6b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel6_1 sel6b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel6_2 sel6b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel6_0 sel6b trim0b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel6_1 sel6b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel6_2 sel6b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel6_0 sel6b trim0b sel6_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel6_1 sel6_s1 TRIM1 sel6_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel6_2 sel6_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel6 sel6 sel6b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel6 sel6 sel6b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel6 sel6 sel6b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel7_0 sel7b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel7_1 sel7b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-Xpsel7_2 sel7b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel7_0 sel7b TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel7_1 sel7b TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
+Xpsel7_2 sel7b TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel7_0 sel7b TRIM0 sel7_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel7_1 sel7_s1 TRIM1 sel7_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 Xnsel7_2 sel7_s2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
-Xpsel7 sel7 sel7b VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+Xpsel7 sel7 sel7b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, long for standby leakage
 Xnsel7 sel7 sel7b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ static, minimum
 
 * TAP GATES
