@@ -152,8 +152,105 @@ The extracted latch is 17 to 18 % slower, because the 0.6u hold PMOS charges 4.1
 
 The extracted netlists keep the schematic's net names, so every probe of the two blocks still names a net: hold and holdb (the start state in the macro harness, the sense, offset and sae_delay benches), en, sao_n and saob_n (sense bench), and SAO, SAOB at the top level. The latch bench's Q at 0.9 ns (0 V, from the preset) and the two latch states of the offset bench show that the presets reach the extracted latch. The macro harness presets xmem.xout0.hold to xmem.xout3.holdb, which the extracted latches keep; the macro run at tt read with 0 errors from that start.
 
+## Drawn SAE delay
+
+The SAE delay is drawn by `layout/sae_delay.py` (`make gds`) as five rows of devices and a strip for the replica wordline, 23.76 by 24.35 um, which is the height of the sense amplifier and output buffer rows together. The rows are, from the bottom: the tap select decode of the even codes with the three TRIM inverters, the decode of the odd codes, the eight tap NAND gates, the seven units with tap 0 and the dummy load, the replica wordline, and the top row with the replica driver, the two merges, the SAE gate and the SAE driver. NMOS sit on the VSS side of each row and PMOS on the VDD side, rows share their rails, and a substrate tie runs under every VSS rail and a well tie under every VDD rail. Local wires are Metal2 up and down and Metal3 along the rows, and the risers from one row to another are Metal4.
+
+- The seven units are one item list drawn at a pitch of 2.58 um, so every unit has the same devices, contacts and wires. Each unit's output runs straight down on Metal2 into its tap's gate and along one Metal3 line to the next unit, and its extracted wiring is 2.73 to 2.75 fF on all seven outputs.
+- Each tap sits under its unit, and each tap's decoder output lane sits under the tap's select gate, so the select lines of the odd codes are single Metal2 wires and those of the even codes one Metal4 riser.
+- The tap outputs from tap 1 to tap 7 rise to the merges on Metal4 and take the same Metal3 length in the top row (3.27 um), so the merge inputs differ only by their neighbours: 3.76 to 4.57 fF of wiring.
+- The replica wordline is a drawn copy of a real one. It is 31.02 um of 0.20 um Metal3 (eight columns of 3.79 um and the 0.7 um port stub), folded once: 14.99 um from the driver along the upper line, 2.28 um down at the right and 13.72 um back along the lower line to the first unit. Eight poly pads sit on it at the array's column pitch, each with the two 0.30 um access diffusions, 0.13 um gates, contact, Metal1 pad, Via1, Metal2 and Via2 of an interior pad of the array, and the access diffusions are tied to VSS at both ends. The driver is the row NAND with its second input on VDD and the 2u/1u inverter, as in the decoder.
+- Junction areas and perimeters in `cells/sae_delay.sp` are taken from the drawn diffusion of each device: a shared diffusion is split between its two gates, and a device of several fingers sums them.
+- The PMOS of the TRIM inverters and of the tap select decode are at L = 0.3 um (attempt 1 of the standby stretch in the design notes). They are static while CLK is low, so no timed edge passes through them.
+
+### Ports
+
+The positions are given in the leaf's own frame and, with the leaf placed in the corner with its right edge at x = -3.5 um and its bottom at the column periphery's bottom (y = -44.28 um), in the array's frame.
+
+| Port | Layer | Edge | Leaf (um) | Array frame (um) |
+|---|---|---|---|---|
+| START | Metal2 | top | x 11.76 | x -14.95, y -19.93 |
+| SAE | Metal3 | right | y 18.06 | x -3.50, y -25.90 |
+| TRIM0, TRIM1, TRIM2 | Metal2 | bottom | x 18.07, 19.26, 20.45 | x -8.64, -7.45, -6.26, y -44.28 |
+| VSS | Metal1 rails, full width | left labels | y 0, 17.87 (also 5.72, 14.79, 16.33) | y -43.96, -26.09 |
+| VDD | Metal1 rails, full width | left labels | y 2.86, 23.63 (also 9.03) | y -41.10, -20.33 |
+
+Inside the leaf, SAE now runs 3.9 um of Metal3 from the driver to the right edge, the first part of the run that the top level types as 10 um to the sense amplifier row; from the right edge the sense amplifier's SAE rail is 3.5 um across and 3.0 um down. START runs 10.95 um of Metal3 inside the leaf from its port lane to the replica NAND, besides the 5 um of Metal2 that the top level types from control.
+
+### Checks
+
+| Check | Command | Result | CPU (s) |
+|---|---|---|---|
+| Kit DRC deck, LVS by netgen, the row on the leaf at tt, ss and ff | `signoff run signoff/sae_delay.toml -j 1` (run leaf-sae-1) | SIGNOFF PASS | 342 |
+| Kit KLayout LVS deck | `make kit-lvs-sae_delay` | PASS, netlists match | 6.1 |
+| LU.b and wide-metal spacing | `python3 layout/kit_rules.py build/gds/sae_delay.gds` | 2.33 um to a tie, least M1.e space 0.845 um, pass | 0.4 |
+| Area, signoff LVS | | 578.32 um2 | |
+
+The leaf's row is the least step between two adjacent codes, from the sae_delay bench (the chain with its SAE load of four sense amplifiers and output latches, START through 200 ohm). A step must add at least 45 mV of split on the data lines. The fastest split rate between codes above code 0 on trim_read, with the column leaves extracted and sae_delay on its schematic (runs before-model-C below, split at each code over SAE at each code), is 2.27 mV/ps at ff between codes 5 and 6 (2.25 at tt, 1.55 at fs, 1.76 at sf, 1.52 at ss). A step shorter than 45 / 2.27 = 19.8 ps therefore adds less than 45 mV at every corner, and 19.8 ps is the row's limit. The monotonic row stays on the macro's configuration.
+
+| Corner | Code 0 to 7, extracted (ps) | Least step (ps) | Greatest step (ps) | SAE fall (ps) |
+|---|---|---|---|---|
+| tt | 271.0, 370.8, 441.1, 506.6, 584.0, 653.6, 724.1, 799.6 | 65.5 | 99.7 | 116 |
+| ss | 426.4, 597.6, 717.4, 828.9, 961.1, 1079.6, 1199.6, 1327.1 | 111.5 | 171.1 | 169 |
+| ff | 197.6, 270.6, 321.0, 368.0, 423.5, 473.5, 524.1, 578.8 | 47.0 | 72.9 | 87 |
+
+On the schematic at tt (`signoff sim signoff/sram32x4.toml sae_delay --corner tt --schematic`, run sch-sae_delay-tt, 86 CPU-s) the chain gave 232.3 ps at code 0 and steps of 69.9 to 84.9 ps, so the extraction adds 38.8 ps to code 0 and lengthens the step from code 0 to code 1 from 84.9 to 99.7 ps.
+
+### Extracted against estimated capacitance
+
+Wiring capacitance of the extracted leaf (`python3 -m measure.net_capacitance` on the netlist of run leaf-sae-1):
+
+| Net | Schematic | Extracted wiring (fF) |
+|---|---|---|
+| Replica wordline (rwl) | 3.4 fF, 20 um of Metal2 in two halves | 8.03 |
+| START inside the leaf | none | 5.32 |
+| SAE inside the leaf | none (the top level types 3.70 fF beyond it) | 3.45 |
+| saeb, the SAE driver's gate | none | 7.48 |
+| tap0b, tap1b to tap7b | none | 3.70, 3.76 to 4.57 |
+| merge_low, merge_high | none | 3.11, 3.68 |
+| rep_nand | none | 1.74 |
+| unit1_out to unit7_out | none | 2.73 to 2.75 |
+
+The replica wordline carries the 8 fF that the plan's review expected for a copy of a real one. Every other net on the code-0 path (rep_nand, tap0b, merge_low, saeb, SAE) had no wire on the schematic, and together they add about as much delay again.
+
+### In the macro
+
+The model bench with the five column leaves extracted, before (sae_delay on its schematic, runs before-model-C) and after (sae_delay extracted, runs after-model-C), `signoff sim signoff/sram32x4.toml model --corner C -j 1` on 2026-12-26, two runs at a time. Control and the row decoder are schematics in both.
+
+| Corner | Split at code 0 to 7 (mV) | Least step (mV) | Code-0 lead (ps) | First error-free code | Guard split (mV) | Run, CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | -0.5, 31.5, 137.3, 238.2, 324.8, 431.6, 604.7, 741.2 | 86.6 | 49.9 | 1 | 206.6 | before-model-tt, 251 |
+| ss | -0.5, 27.6, 127.1, 218.6, 275.9, 342.5, 522.8, 733.0 | 57.4 | 96.5 | 1 | 190.9 | before-model-ss, 252 |
+| ff | -0.4, 26.5, 111.2, 219.8, 314.8, 422.7, 539.6, 663.2 | 84.5 | 39.0 | 1 | 193.3 | before-model-ff, 252 |
+| sf | -0.5, 26.8, 119.8, 206.8, 281.1, 340.3, 435.5, 624.0 | 58.6 | 76.5 | 1 | 180.0 | before-model-sf, 261 |
+| fs | -0.4, 26.5, 117.3, 213.5, 294.0, 400.8, 540.4, 666.1 | 80.5 | 63.8 | 1 | 187.0 | before-model-fs, 233 |
+| tt | 0.6, 71.9, 175.0, 256.0, 356.4, 473.6, 626.0, 770.0 | 81.0 | 25.8 | 1 | 184.1 | after-model-tt, 301 |
+| ss | -0.2, 84.2, 186.2, 251.8, 308.7, 422.8, 640.0, 792.2 | 57.0 | 50.6 | 1 | 167.5 | after-model-ss, 274 |
+| ff | -0.2, 59.3, 145.4, 246.0, 340.0, 443.7, 558.5, 661.1 | 85.1 | 27.1 | 1 | 186.6 | after-model-ff, 285 |
+| sf | -0.5, 68.8, 154.6, 232.7, 305.5, 364.1, 470.6, 659.8 | 58.6 | 39.6 | 1 | 163.9 | after-model-sf, 272 |
+| fs | 2.1, 72.3, 164.4, 251.1, 356.3, 471.1, 594.2, 706.5 | 86.7 | 16.8 | 1 | 178.8 | after-model-fs, 260 |
+
+Every trim row holds at every corner with sae_delay extracted: the code-0 split stays within 2.1 mV of zero, the least step is 57.0 mV at ss, the first error-free code is 1 and the guard split at least 163.9 mV. Code 0 fires 42 to 47 ps later than on the schematic, so its lead on the split's onset falls from 39 to 96 ps to 17 to 51 ps, and at fs it is 16.8 ps with 2.1 mV of split at code 0. The step from code 0 to code 1 grows too, which lifts code 1 from 27 to 59 to 84 mV. The lead at fs is the smallest margin the extraction leaves, and it is the first point to mend (Open points).
+
+### Planted unit fault on the drawing
+
+The patch of the unit fault (every unit's switch on VSS past its starving device) now changes the layout script as well: the column between the starving device and the switch becomes a contacted VSS column, and the starving device keeps both ends on VSS in the patched schematic too. On a copy of the tree with the patch applied, `make gds` and `signoff extract signoff/sae_delay.toml sae_delay` matched the patched schematic (1.9 CPU-s).
+
+### Design failures of the drawing
+
+| Symptom | Cause | Fix | Run |
+|---|---|---|---|
+| ContBar and Act.d errors at every unit boundary | The column shared by two units was drawn by both with different heights, so their contacts overlapped off centre, and the last unit's lone VSS pad was under the area rule | The first column of a unit carries only its NMOS side and the last only its PMOS side | `signoff run signoff/sae_delay.toml --only drc` |
+| M1.d on every replica pad | The pad's Metal1 was drawn 0.38 um long, against the array's 0.43 um | The array's own pad size | the same |
+| M2.b and M3.b between the two select rows | The area rule lengthened short wires to the select landings of both rows until they met across the shared rail | The decoders' internal net joins at its PMOS pin level, and the even rows' landings sit higher | the same |
+| LVS: VDD open, three VDD nets | The rails of the three row pairs were joined by nothing | Metal2 supply straps at the left (VDD) and right (VSS) edges | `signoff run signoff/sae_delay.toml --only drc,lvs` |
+| LVS: TRIM0 carried an extra gate and drain | TRIM0's landing for its riser overlapped the landing of sel6 on the same Metal3 level | TRIM0's landing moved to another level | the same |
+| LVS: two decoders of the odd row without TRIM1 and TRIM2 | The odd row's lines ended at their last decoder and missed the risers from the TRIM inverters | Every line reaches its riser | the same |
+| Code 0 fired 42 to 47 ps later in the macro and its lead at fs fell to 16.8 ps | The extraction puts 27 fF of wiring on the code-0 path, where the schematic carried only the replica's 3.4 fF | Not mended yet (Open points) | after-model-C |
+
 ## Open points
 
+- The drawn SAE delay leaves code 0 only 16.8 ps ahead of the split's onset at fs (2.1 mV at code 0, run after-model-fs) and 25.8 ps at tt. The code-0 path's wiring (saeb 7.5 fF, tap0b 3.7 fF, merge_low 3.1 fF, SAE 3.5 fF, rep_nand 1.7 fF) is the first place to win it back: the SAE driver and its gate drawn beside the merges, and tap 0 beside merge_low. The replica itself should stay a copy of the real wordline.
 - The step from code 0 to code 1 is the longest of the chain, because the code-0 tap is wider. It lands on the split's onset, so it is not counted as a unit step.
 - The sense bench still times SAE from a fixed source 0.1 ns after the wordline, so its split at SAE is not the macro's. The macro bench prints SAE to Q inside the macro.
 - The first 50-sample offset runs at tt and sf used signoff's default of several cores; the runs in the table after that used one.
