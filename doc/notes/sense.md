@@ -194,7 +194,7 @@ The leaf's row is the least step between two adjacent codes, from the sae_delay 
 | ss | 426.4, 597.6, 717.4, 828.9, 961.1, 1079.6, 1199.6, 1327.1 | 111.5 | 171.1 | 169 |
 | ff | 197.6, 270.6, 321.0, 368.0, 423.5, 473.5, 524.1, 578.8 | 47.0 | 72.9 | 87 |
 
-On the schematic at tt (`signoff sim signoff/sram32x4.toml sae_delay --corner tt --schematic`, run sch-sae_delay-tt, 86 CPU-s) the chain gave 232.3 ps at code 0 and steps of 69.9 to 84.9 ps, so the extraction adds 38.8 ps to code 0 and lengthens the step from code 0 to code 1 from 84.9 to 99.7 ps.
+On the schematic at tt (`signoff sim signoff/sram32x4.toml sae_delay --corner tt --schematic`, run sch-sae_delay-tt, 86 CPU-s) the chain gave 232.3 ps at code 0 and steps of 69.9 to 84.9 ps, so the extraction adds 38.8 ps to code 0 and lengthens the step from code 0 to code 1 from 84.9 to 99.7 ps. The same bench on the macro's configuration with the leaf extracted (`signoff sim signoff/sram32x4.toml sae_delay --corner tt -j 1`, run after-sae_delay-tt, 133 CPU-s) printed the same delays and met sae_monotonic.
 
 ### Extracted against estimated capacitance
 
@@ -234,7 +234,7 @@ Every trim row holds at every corner with sae_delay extracted: the code-0 split 
 
 ### Planted unit fault on the drawing
 
-The patch of the unit fault (every unit's switch on VSS past its starving device) now changes the layout script as well: the column between the starving device and the switch becomes a contacted VSS column, and the starving device keeps both ends on VSS in the patched schematic too. On a copy of the tree with the patch applied, `make gds` and `signoff extract signoff/sae_delay.toml sae_delay` matched the patched schematic (1.9 CPU-s).
+The patch of the unit fault (every unit's switch on VSS past its starving device) now changes the layout script as well: the column between the starving device and the switch becomes a contacted VSS column, and the starving device keeps both ends on VSS in the patched schematic too. On a copy of the tree with the patch applied, `make gds` and `signoff extract signoff/sae_delay.toml sae_delay` matched the patched schematic (1.9 CPU-s). The model bench on that copy at fs (`signoff sim signoff/sram32x4.toml model --corner fs -j 1`, run fault-sae-model-fs, 295 CPU-s) gave a least step of 28.4 mV and a guard split of 66.8 mV, so trim_step_split and guard_split both miss there; the split at code 0 to 7 was -0.3, 26.0, 54.5, 92.7, 147.3, 188.1, 230.0 and 273.5 mV and the first error-free code stayed 1. The shrunk unit is still about 33 to 50 ps with the extracted wiring, so the least step falls less far than on the schematic chain (15.5 mV at ss).
 
 ### Design failures of the drawing
 
