@@ -234,7 +234,7 @@ Every trim row holds at every corner with sae_delay extracted: the code-0 split 
 
 ### Planted unit fault on the drawing
 
-The patch of the unit fault (every unit's switch on VSS past its starving device) now changes the layout script as well: the column between the starving device and the switch becomes a contacted VSS column, and the starving device keeps both ends on VSS in the patched schematic too. On a copy of the tree with the patch applied, `make gds` and `signoff extract signoff/sae_delay.toml sae_delay` matched the patched schematic (1.9 CPU-s). The model bench on that copy at fs (`signoff sim signoff/sram32x4.toml model --corner fs -j 1`, run fault-sae-model-fs, 295 CPU-s) gave a least step of 28.4 mV and a guard split of 66.8 mV, so trim_step_split and guard_split both miss there; the split at code 0 to 7 was -0.3, 26.0, 54.5, 92.7, 147.3, 188.1, 230.0 and 273.5 mV and the first error-free code stayed 1. The shrunk unit is still about 33 to 50 ps with the extracted wiring, so the least step falls less far than on the schematic chain (15.5 mV at ss).
+The patch of the unit fault (every unit's switch on VSS past its starving device) now changes the layout script as well: the column between the starving device and the switch becomes a contacted VSS column, and the starving device keeps both ends on VSS in the patched schematic too. On a copy of the tree with the patch applied, `make gds` and `signoff extract signoff/sae_delay.toml sae_delay` matched the patched schematic (1.9 CPU-s). The model bench on that copy at fs (`signoff sim signoff/sram32x4.toml model --corner fs -j 1`, run fault-sae-model-fs, 295 CPU-s) gave a least step of 28.4 mV and a guard split of 66.8 mV, so trim_step_split and guard_split both miss there; the split at code 0 to 7 was -0.3, 26.0, 54.5, 92.7, 147.3, 188.1, 230.0 and 273.5 mV and the first error-free code stayed 1. At sf (run fault-sae-model-sf, 334 CPU-s) the least step was 27.7 mV, the guard split 80.0 mV and the first error-free code 2. The shrunk unit is still about 33 to 50 ps with the extracted wiring, so the least step falls less far than on the schematic chain (15.5 mV at ss).
 
 ### Design failures of the drawing
 
