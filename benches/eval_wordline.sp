@@ -1,5 +1,7 @@
 Row decoder alone: EVAL rising to the far end of wordline 15, address latched beforehand
 
+.csparam supply = {vdd}
+
 * SUPPLY
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -61,12 +63,16 @@ Xload15 WL15 far15 VDD VSS wordline_load
 
 .control
 tran 2p 3n
-let half = {vdd} / 2
+let half = supply / 2
 meas tran eval_up when v(EVAL) = half rise=1
 meas tran wl_up when v(far15) = half rise=1
-meas tran other_max max v(far14) from=2n to=3n
+* Rows one address bit away from row 15 must stay closed.
+meas tran max14 max v(far14) from=2n to=3n
+meas tran max13 max v(far13) from=2n to=3n
+meas tran max11 max v(far11) from=2n to=3n
+meas tran max7 max v(far7) from=2n to=3n
 let eval_to_wl_ns = (wl_up - eval_up) * 1e9
-let other_wl_pct = other_max / {vdd} * 100
+let other_wl_pct = max(max(max14, max13), max(max11, max7)) / supply * 100
 echo "eval_to_wl_ns = $&eval_to_wl_ns"
 echo "other_wl_pct = $&other_wl_pct"
 .endc
