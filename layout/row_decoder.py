@@ -75,8 +75,8 @@ INVERTER_X = PREDECODE_X0 + HIGH_SHIFT + 4 * PREDECODE_PITCH + 0.3
 LE_X = INVERTER_X + 0.57
 LEB_X = -6.4
 VDD_RISER_X = -4.2
-VSS_RISER_X = -22.65
-FOOT_RAIL_X = (-22.9, -3.9)
+VSS_RISER_X = -22.52
+FOOT_RAIL_X = (-22.75, -3.9)
 
 # Cell-local track heights, from the cell's VSS rail
 PREDECODE_TRACKS = (1.0, 1.41, 1.82, 2.23)
