@@ -146,6 +146,16 @@ The model bench at ss with the decoder extracted beside the array and the five c
 
 Against the five column leaves alone (design notes, trim_read at ss after each leaf, run leaf5-model-ss: least step 57.4 mV, lead 96.5 ps) the wordline comes about 20 ps earlier, so code 0 leads the split's onset by 76.7 ps and the least step falls by 2.6 mV, still 9.8 mV above trim_step_split. Every row the benches feed holds: decoder_rows 0, latch_gap 0.116 ns at the least, trim_code0_split -0.47 mV, trim_step_split 54.8 mV, first_code 1 and guard_split 189.7 mV.
 
+The same bench was run at tt and ff, and at ff once more with the decoder's layout key taken out:
+
+| Run | Corner | Split at code 0 to 7 (mV) | Errors at code 0 | Least step (mV) | Code-0 lead (ps) | first_code | guard_split (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| rd-model-tt | tt | -0.47, 44.8, 154.1, 252.7, 338.7, 455.0, 627.9, 758.7 | 3 | 86.0 | 37.8 | 1 | 207.8 | 306.3 |
+| rd-model-ff | ff | -0.38, 35.6, 137.8, 241.1, 336.0, 446.9, 564.2, 684.1 | 0 | 94.9 | 28.5 | 1 | 205.5 | 293.0 |
+| rd-model-schematic-ff | ff, decoder on its schematic | -0.38, 29.5, 115.5, 225.1, 320.0, 428.6, 545.7, 668.4 | 1 | 86.0 | 36.1 | 1 | 195.5 | 283.5 |
+
+At ff the extracted decoder takes 7.6 ps off the code-0 lead, and the transistor macro then reads code 0 with no error bit, against one on the schematic decoder. The split at SAE is still -0.38 mV, so the model's search still fails code 0 and first_code stays 1, but the split that grows while the amplifier resolves now sets every bit at ff. No row reads the transistor errors at code 0. The replica wordline in sae_delay is still a schematic under the kit's pre-layout model, so its extraction will most likely give some of the lead back.
+
 The standby bench at ff with the decoder extracted gives 4.188 uA, of which the array draws 1.164 uA (run rd-standby-ff, 44.2 CPU-s), against 4.376 uA with only the column leaves drawn.
 
 The rd-decoder and rd-model runs were made before the foot's VSS riser moved 0.13 um left. That move changes the extraction only in A3's capacitance to the rails (by 1 aF) and in VDD to VSS, and the leaf's own configuration was run again on the final layout.
@@ -194,3 +204,4 @@ Each wordline leaves the decoder on a Metal3 stub from x = -1.45 to the right ed
 - The wordline load is lumped into two gates per row. The array's distributed wire should be checked once the decoder runs against the real array.
 - The predecode lines carry about twice their old estimate. They settle while CLK is high, but a longer line or a lower supply would eat into the time between LE falling and EVAL rising; the crossings run has not been made on the drawn decoder.
 - Left of the rows the decoder column holds about 41 um2 of empty area, and the predecode region about 250 um2 of lines only, which the assembly of the row side could use.
+- Code 0 reads right on the transistor macro at ff (rd-model-ff), with 28.5 ps of lead. The plan wants code 0 to fail at every corner, and the lead should be checked again once sae_delay is extracted.
