@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import klayout.db as db
 
-from drawing import ACTIV, CONTACT, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PIN, PSD, TEXT, VIA, VIA1, VIA2, \
+from drawing import ACTIV, Drawing, GATPOLY, METAL1, METAL2, METAL3, NWELL, PIN, PSD, TEXT, VIA, VIA1, VIA2, \
     draw_leaf, grid
 
 METAL4 = (50, 0)
@@ -511,7 +511,7 @@ def draw_foot(layout, top, pen):
     # Low inputs on the tracks over the low row, high inputs over the high row; each pin's Metal2
     # stub climbs from its pad to its track.
     track_names = ("xb_low", "q_low", "xb_high", "q_high")
-    for row, (base, flip, shift, bits) in enumerate(((PL_VSS_Y, True, 0, (1, 2)), (PH_VSS_Y, False, HIGH_SHIFT, (3, 4)))):
+    for base, flip, shift, bits in ((PL_VSS_Y, True, 0, (1, 2)), (PH_VSS_Y, False, HIGH_SHIFT, (3, 4))):
         taps = {}
         for code in range(4):
             cell_x = PREDECODE_X0 + shift + code * PREDECODE_PITCH
