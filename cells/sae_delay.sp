@@ -149,8 +149,8 @@ Xpsel7 sel7 sel7b VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28
 Xnsel7 sel7 sel7b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.096p ad=0.096p ps=1.28u pd=1.28u  $ static, minimum
 
 * TAP GATES
-Xptap0_t tap0b rwl VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ reset only
-Xptap0_s tap0b sel0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.38u  $ reset only
+Xptap0_t tap0b rwl VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ reset only
+Xptap0_s tap0b sel0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ reset only
 Xntap0_t tap0b rwl tap0_stack VSS sg13_lv_nmos w=1.5u l=0.13u as=0.285p ad=0.51p ps=0.38u pd=3.68u  $ code-0 path, loads the replica wordline and no unit
 Xntap0_s tap0_stack sel0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.285p ps=3.68u pd=0.38u  $ NAND stack
 Xptap1_t tap1b unit1_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.38u pd=1.28u  $ reset only
@@ -189,10 +189,10 @@ Xpmerge0 merge_low tap0b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.555p ad=0.285p
 Xpmerge1 merge_low tap1b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.285p ad=0.285p ps=0.38u pd=0.38u  $ timed edge
 Xpmerge2 merge_low tap2b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.285p ad=0.285p ps=0.38u pd=0.38u  $ timed edge
 Xpmerge3 merge_low tap3b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.555p ad=0.285p ps=3.74u pd=0.38u  $ timed edge
-Xnmerge0 merge_low tap0b merge_low_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.1005p ps=0.38u pd=1.34u  $ reset only, minimum so the stack adds little load
-Xnmerge1 merge_low_s1 tap1b merge_low_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.0285p ps=0.38u pd=0.38u  $ reset only, minimum so the stack adds little load
-Xnmerge2 merge_low_s2 tap2b merge_low_s3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.0285p ps=0.38u pd=0.38u  $ reset only, minimum so the stack adds little load
-Xnmerge3 merge_low_s3 tap3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.1005p ad=0.0285p ps=1.34u pd=0.38u  $ reset only, minimum so the stack adds little load
+Xnmerge0 merge_low_s1 tap0b VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.1005p ad=0.0285p ps=1.34u pd=0.38u  $ reset only, minimum so the stack adds little load
+Xnmerge1 merge_low_s2 tap1b merge_low_s1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.0285p ps=0.38u pd=0.38u  $ reset only, minimum so the stack adds little load
+Xnmerge2 merge_low_s3 tap2b merge_low_s2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.0285p ps=0.38u pd=0.38u  $ reset only, minimum so the stack adds little load
+Xnmerge3 merge_low tap3b merge_low_s3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0285p ad=0.1005p ps=0.38u pd=1.34u  $ reset only, minimum so the stack adds little load
 Xpmerge4 merge_high tap4b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.555p ad=0.285p ps=3.74u pd=0.38u  $ timed edge
 Xpmerge5 merge_high tap5b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.285p ad=0.285p ps=0.38u pd=0.38u  $ timed edge
 Xpmerge6 merge_high tap6b VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.285p ad=0.285p ps=0.38u pd=0.38u  $ timed edge

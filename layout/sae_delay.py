@@ -342,9 +342,11 @@ class Block:
 
 # BLOCK FRAME
 # Rows from the bottom: the two tap select rows, the taps, the units, the replica wordline and
-# the top row with the replica driver, the merges and the SAE gate and driver.
+# the top row with the replica driver, tap 0, the merges and the SAE gate and driver.
 UNIT_PITCH = 2.58
 X_UNIT = 3.1  # first column of unit 1
+SEL0_RISER_X = 0.5  # sel0 rises to tap 0 left of the replica wordline's far end
+TOP_X = 1.8  # first column of the top row, which puts merge_low's tap lanes over the tap risers
 LEFT = -0.55  # the left edge, with room for the VDD strap
 SEL_ROW = (0.30, 0.30)
 TAP_ROW = (0.75, 0.30)
@@ -429,6 +431,20 @@ def merge_items(name, taps, index):
     return items
 
 
+def merge_low_items():
+    """NAND4 with the tap-0 gate on the left, its lane on tap 0's output two columns back, and
+    the NMOS output on the right beside the SAE gate."""
+    items = [("c", "VSS", "VDD")]
+    columns = [("~merge_low_s1", "merge_low"), ("~merge_low_s2", "VDD"), ("~merge_low_s3", "merge_low"),
+               ("merge_low", "VDD")]
+    for stage in range(4):
+        jog = -2 if stage == 0 else -1
+        items.append(("g", f"tap{stage}b", (f"Xnmerge{stage}", 0.15), (f"Xpmerge{stage}", 1.5),
+                      {"jog": jog, "band": 1 - stage % 2}))
+        items.append(("c",) + columns[stage])
+    return items
+
+
 def draw_sae_delay(layout):
     block = Block(layout, "sae_delay")
     draw = block.draw
@@ -442,7 +458,7 @@ def draw_sae_delay(layout):
     top = Row(block, strip_base + 4 * STRIP_STEP, *TOP_ROW)
     tap_x = {k: X_UNIT + (k - 1) * UNIT_PITCH + 1.56 for k in range(1, 8)}
 
-    # UNITS, tap 0 and the dummy load
+    # UNITS and the dummy load
     x = X_UNIT
     for k in range(1, 8):
         end = units.place(x, unit_items(k))
@@ -451,13 +467,6 @@ def draw_sae_delay(layout):
     dummy = x + 0.54
     units.place(dummy, [("c", "VSS", "VDD"), ("g", "unit7_out", ("Xnu_dummy", 2.0), ("Xpu_dummy", 0.3),
                                                   {"jog": -1}), ("c", "unit_dummy", "unit_dummy")])
-    tap0 = X_UNIT - 0.51 - 1.02
-    units.place(tap0, [
-        ("c", "VSS", "VDD"),
-        ("g", "sel0", ("Xntap0_s", 1.5), ("Xptap0_s", 0.3), {"jog": -1, "band": 1}),
-        ("c", "~tap0_stack", "tap0b"),
-        ("g", "rwl", ("Xntap0_t", 1.5), ("Xptap0_t", 0.3), {"jog": 1}),
-        ("c", "tap0b", "VDD")])
 
     # TAPS
     for k in range(1, 8):
@@ -476,22 +485,25 @@ def draw_sae_delay(layout):
         x = even.place(x, trim_inverter_items(bit)) + 0.51
 
     # TOP ROW
-    x = top.place(0.3, [
+    # The code-0 path is drawn in one run of columns: the replica driver, tap 0 with its rwl gate
+    # on the driver's output column, merge_low, the SAE gate and the SAE driver. Its wiring had
+    # cost code 0 about 40 ps against the schematic when tap 0 sat in the unit row.
+    x = top.place(TOP_X, [
         ("c", "VSS", "VDD"),
         ("g", "VDD", ("Xnrep_b", 1.0), ("Xprep_b", 0.5), {"jog": -1, "band": 1}),
         ("c", "~rep_stack", "rep_nand"),
         ("g", "START", ("Xnrep_a", 1.0), ("Xprep_a", 0.5), {"jog": -1}),
         ("c", "rep_nand", "VDD"),
         ("c", "VSS", "VDD"),
-        ("g", "rep_nand", ("Xnrep_wl", 1.0), ("Xprep_wl", 2.0), {"jog": -1, "band": 1}),
-        ("c", "rwl", "rwl")])
-    driver_x = x
-    merge_low_x = 5.85
-    top.place(merge_low_x, merge_items("merge_low", [0, 1, 2, 3], 0))
-    gate_x = merge_low_x + 2.34 + 0.51
-    x = top.place(gate_x, [
+        ("g", "rep_nand", ("Xnrep_wl", 1.0), ("Xprep_wl", 2.0), {"jog": -2, "band": 1}),
+        ("c", "rwl", "rwl"),
+        ("c", "VSS", "tap0b"),
+        ("g", "sel0", ("Xntap0_s", 1.5), ("Xptap0_s", 0.3), {"jog": 1, "band": 1}),
+        ("c", "~tap0_stack", "VDD"),
+        ("g", "rwl", ("Xntap0_t", 1.5), ("Xptap0_t", 0.3), {"jog": -4}),
+        ("c", "tap0b", "tap0b")] + merge_low_items() + [
         ("c", "saeb", None),
-        ("g", "merge_low", ("Xngate_l", 1.5), None, {"jog": 1, "band": 1}),
+        ("g", "merge_low", ("Xngate_l", 1.5), None, {"jog": -2, "band": 1}),
         ("c", "gate_stack", "saeb"),
         ("g", "merge_low", ("Xngate_l", 1.5), ("Xpgate_l", 0.3), {"bar": 0}),
         ("c", "saeb", "~gate_pstack"),
@@ -499,6 +511,7 @@ def draw_sae_delay(layout):
         ("c", "gate_stack", "VDD"),
         ("g", "merge_high", ("Xngate_h", 1.5), None, {"jog": -1, "band": 1, "bar": 0}),
         ("c", "saeb", None)])
+    driver_x = block.select("rwl", top.base, 1e9)[0][0]
     start_x = x + 0.51
     x = top.place(start_x, [
         ("c", "gate_stack", "saeb"),
@@ -506,8 +519,6 @@ def draw_sae_delay(layout):
         ("c", "VSS", "VDD"),
         ("g", "START", ("Xngate_s", 1.5), ("Xpgate_s", 2.0), {"bar": 0}),
         ("c", "gate_stack", "saeb")])
-    merge_high_x = 16.15
-    x = top.place(merge_high_x, merge_items("merge_high", [4, 5, 6, 7], 4))
     sae_x = x + 0.51
     x = top.place(sae_x, [
         ("c", "VSS", "VDD"),
@@ -521,6 +532,8 @@ def draw_sae_delay(layout):
         ("c", "VSS", "VDD"),
         ("g", "saeb", None, ("Xpsae", 2.0), {"bar": 1}),
         ("c", None, "SAE")])
+    merge_high_x = 16.15
+    x = top.place(merge_high_x, merge_items("merge_high", [4, 5, 6, 7], 4))
     width = max(x, units.right, even.right, odd.right) + 0.85
     draw_replica(block, units, top, driver_x, X_UNIT + 0.54, width)
     wire_sae_delay(block, even, odd, taps, units, top, tap_x, decoder_x, trim_x, width)
@@ -608,16 +621,15 @@ def wire_sae_delay(block, even, odd, taps, units, top, tap_x, decoder_x, trim_x,
     end_x, end_y = block.replica["end"]
     block.join("rwl", block.select("rwl", top.base, 1e9), reach=(start_y,))
     draw.via(VIA2, start_x, start_y)
-    into = block.select("rwl", units.band(0) - 0.01, units.band(0) + 0.01)
-    block.wire("rwl", units.band(0), into)
     block.stub(METAL2, end_x, end_y, units.band(0))
     draw.via(VIA2, end_x, end_y)
 
     block.join("unit_dummy")
 
     # TAP 0
-    block.wire("tap0b", units.y(1.0), block.select("tap0b", units.top, units.base))
-    sel0_y = units.y(4.6)
+    output = max(x for x, _ in block.pins["tap0b"])
+    block.join("tap0b", [(x, y) for x, y in block.pins["tap0b"] if abs(x - output) < 0.01])
+    block.wire("tap0b", top.y(top.p_top - PAD / 2), block.select("tap0b", top.band(1) + 0.1, 1e9))
 
     # TAPS
     tap_track = taps.y(taps.p_top - PAD / 2)
@@ -643,13 +655,14 @@ def wire_sae_delay(block, even, odd, taps, units, top, tap_x, decoder_x, trim_x,
             block.join(f"sel{k}")
         else:
             landing = row.y(2.66)
+            riser_x = SEL0_RISER_X if k == 0 else output
             block.join(f"sel{k}", here, reach=(landing,))
-            block.track(METAL3, landing, output, output)
+            block.track(METAL3, landing, output, riser_x)
             draw.via(VIA2, output, landing)
             pad = [(x, y) for x, y in block.pins[f"sel{k}"] if not low <= y <= high][0]
-            target = units.y(4.6) if k == 0 else taps.y(0.6)
-            block.riser(output, landing, target)
-            block.wire(f"sel{k}", target, [pad], reach=(output,))
+            target = top.y(0.6) if k == 0 else taps.y(0.6)
+            block.riser(riser_x, landing, target)
+            block.wire(f"sel{k}", target, [pad], reach=(riser_x,))
 
     # TRIM LINES, one track a line in each select row
     tracks = {even: {"trim0b": 0.17, "trim1b": 0.58, "TRIM1": 0.99, "trim2b": 1.40, "TRIM2": 1.81},
@@ -691,49 +704,45 @@ def wire_sae_delay(block, even, odd, taps, units, top, tap_x, decoder_x, trim_x,
     # TAP OUTPUTS TO THE MERGES
     # Each tap output from tap 1 on takes the same Metal3 length in the top row, so that the
     # merge inputs carry equal wiring.
-    pieces = {0: 0.60, 3: 0.60, 4: 0.60, 7: 0.60, 1: 1.01, 2: 1.01, 5: 1.01, 6: 1.01}
+    pieces = {3: 0.60, 4: 0.60, 7: 0.60, 1: 1.01, 2: 1.01, 5: 1.01, 6: 1.01}
     lengths = {}
-    for k in range(8):
+    for k in range(1, 8):
+        pad = block.select(f"tap{k}b", top.base, 1e9)[0]
+        lengths[k] = abs(pad[0] - (X_UNIT + k * UNIT_PITCH))
+    longest = max(lengths.values())
+    for k in range(1, 8):
         net = f"tap{k}b"
         pad = block.select(net, top.base, 1e9)[0]
-        if k:
-            riser_x, riser_y = X_UNIT + k * UNIT_PITCH, tap_track
-        else:
-            riser_x = max(x for x, _ in block.pins[net] if x < X_UNIT)
-            riser_y = units.y(1.0)
-        lengths[k] = abs(pad[0] - riser_x)
-    longest = max(lengths[k] for k in range(1, 8))
-    for k in range(8):
-        net = f"tap{k}b"
-        pad = block.select(net, top.base, 1e9)[0]
-        riser_x = X_UNIT + k * UNIT_PITCH if k else max(x for x, _ in block.pins[net] if x < X_UNIT)
-        riser_y = tap_track if k else units.y(1.0)
+        riser_x = X_UNIT + k * UNIT_PITCH
         y = top.y(pieces[k])
-        block.riser(riser_x, riser_y, y)
-        extra = (longest - lengths[k]) if k else 0.0
+        block.riser(riser_x, tap_track, y)
+        extra = longest - lengths[k]
         outward = riser_x + (extra if riser_x > pad[0] else -extra)
         block.wire(net, y, [pad], reach=(riser_x, outward))
 
-    # MERGES TO THE SAE GATE
-    upper, lower = top.y(4.0), top.y(4.6)
-    for net in ("merge_low", "merge_high", "rep_nand"):
-        block.wire(net, upper, block.select(net, top.base, 1e9))
-    output = min(x for x, _ in block.pins["merge_low"])
+    # MERGES, REPLICA NAND AND SAE GATE
+    upper = top.y(4.0)
+    output = max(x for x, _ in block.pins["merge_low"])
+    block.join("merge_low", [(x, y) for x, y in block.pins["merge_low"] if abs(x - output) < 0.01], reach=(upper,))
+    draw.via(VIA2, output, upper)
+    block.wire("merge_low", upper, [(x, y) for x, y in block.pins["merge_low"] if x < output - 0.01],
+               reach=(output,))
+    block.wire("merge_high", upper, block.select("merge_high", top.base, 1e9))
+    output = max(x for x, _ in block.pins["rep_nand"])
+    block.join("rep_nand", [(x, y) for x, y in block.pins["rep_nand"] if abs(x - output) < 0.01])
+    pull_up = [(x, y) for x, y in block.pins["rep_nand"] if x < output - 0.01]
+    block.wire("rep_nand", top.band(1), pull_up, reach=(output,))
     draw.via(VIA2, output, top.band(1))
-    block.track(METAL3, top.band(1), output, block.select("merge_low", top.band(1) - 0.01, top.band(1) + 0.01,
-                                                          output + 0.1)[0][0])
-    gate_pad = block.select("merge_low", top.band(1) - 0.01, top.band(1) + 0.01, output + 0.1)[0]
-    block.stub(METAL2, gate_pad[0], gate_pad[1], gate_pad[1])
-    draw.via(VIA2, *gate_pad)
-    block.wire("saeb", lower)
+    block.wire("saeb", top.band(1))
     block.wire("gate_stack", top.y(1.83))
     block.wire("START", top.y(1.42))
     start_lane = max(x for x, _ in block.pins["START"])
     block.stub(METAL2, start_lane, top.band(0), top.top + RAIL / 2)
     block.port(METAL2, "START", (start_lane - WIRE / 2, top.top + RAIL / 2 - 0.4, start_lane + WIRE / 2,
                                  top.top + RAIL / 2))
-    block.wire("SAE", top.y(0.19), reach=(width,))
-    sae_y = top.y(0.19)
+    # SAE and START keep off the lowest track, which runs beside the replica wordline's upper line
+    sae_y = top.y(1.83)
+    block.wire("SAE", sae_y, reach=(width,))
     block.port(METAL3, "SAE", (width - 0.4, sae_y - WIRE / 2, width, sae_y + WIRE / 2))
     block.tap_lengths = lengths
 
