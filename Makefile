@@ -19,7 +19,7 @@ netlists:
 
 # LAYOUT
 # One klayout.db script a drawn leaf, layout/LEAF.py, writing build/gds/LEAF.gds.
-DRAWN := sram_array precharge column_mux write_driver sense_amp output_buffer sae_delay
+DRAWN := sram_array precharge column_mux write_driver sense_amp output_buffer sae_delay control
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
 
 gds:
