@@ -27,8 +27,8 @@ Xle_p LE PCHB VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=9.36u pd=0.
 Xle_n LE PCHB VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ skewed strong, latches close at once
 
 * LOCAL LE COMPLEMENT
-Xleb_p leb LE VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.2575p ad=0.34p ps=0.44u pd=2.68u  $ three latches
-Xleb_n leb LE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.185p ad=0.17p ps=0.44u pd=1.68u  $ three latches
+Xleb_p leb LE VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.19p ad=0.34p ps=0.38u pd=2.68u  $ three latches
+Xleb_n leb LE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=0.38u pd=1.68u  $ three latches
 
 * CE LATCH
 Xcet_n CE LE ce_x VSS sg13_lv_nmos w=0.5u l=0.13u as=0.095p ad=0.17p ps=0.38u pd=1.68u  $ pass gate
@@ -107,7 +107,7 @@ Xwen_n WEN wen_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.38p ps=5.36u pd
 * the latches opened in the high phase, because the host drives every input on the rising edge.
 Xst_pa start_n clkb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ START falls at once with CLK
 Xst_pb start_n ce_q VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.335p ad=0.095p ps=0.44u pd=0.38u  $ static input
-Xst_pc start_n we_xb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.2225p ad=0.095p ps=0.44u pd=0.38u  $ static input
+Xst_pc start_n we_xb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.1175p ad=0.095p ps=0.44u pd=0.38u  $ static input
 * The NMOS stack is drawn as two stacks of 1.5u side by side on the output column.
 Xst_na_a start_n clkb start_s1a VSS sg13_lv_nmos w=1.5u l=0.13u as=0.285p ad=0.285p ps=0.38u pd=0.38u  $ clkb nearest output
 Xst_nb_a start_s1a ce_q start_s2a VSS sg13_lv_nmos w=1.5u l=0.13u as=0.285p ad=0.33p ps=0.38u pd=0.44u  $ 3-stack, timed edge
@@ -115,7 +115,7 @@ Xst_nc_a start_s2a we_xb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.33p ad=0.285p 
 Xst_na_b start_n clkb start_s1b VSS sg13_lv_nmos w=1.5u l=0.13u as=0.285p ad=0.285p ps=0.38u pd=0.38u  $ clkb nearest output
 Xst_nb_b start_s1b ce_q start_s2b VSS sg13_lv_nmos w=1.5u l=0.13u as=0.285p ad=0.285p ps=0.38u pd=0.38u  $ 3-stack, timed edge
 Xst_nc_b start_s2b we_xb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.285p ps=3.68u pd=0.38u  $ low on a write or with CE low
-Xst_p START start_n VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.5125p ad=0.475p ps=0.82u pd=0.76u  $ sized for the code-0 lead on the split onset
-Xst_n START start_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.485p ad=0.38p ps=0.82u pd=0.76u  $ START falls at once with CLK
+Xst_p START start_n VDD VDD sg13_lv_pmos w=1.1u l=0.13u as=0.3095p ad=0.209p ps=0.88u pd=0.76u  $ sized for the code-0 lead on the split onset, about 30 ps at tt with control and sae_delay drawn
+Xst_n START start_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.515p ad=0.38p ps=0.88u pd=0.76u  $ START falls at once with CLK
 
 .ends control

@@ -215,9 +215,9 @@ def draw_control(layout):
         ("c", "leb", "leb"),
         ("g", "LE", ("Xleb_n", 0.5), ("Xleb_p", 1.0), long(jog=1, band=0)),
         ("c", "VSS", "VDD"),
-        ("g", "start_n", ("Xst_n", 1.0), ("Xst_p", 1.25), {"jog": -1, "band": 1}),
+        ("g", "start_n", ("Xst_n", 1.0), ("Xst_p", 0.55), {"jog": -1, "band": 1}),
         ("c", "START", "START"),
-        ("g", "start_n", ("Xst_n", 1.0), ("Xst_p", 1.25), {"bar": 1}),
+        ("g", "start_n", ("Xst_n", 1.0), ("Xst_p", 0.55), {"bar": 1}),
         ("c", "VSS", "VDD"),
         ("g", "we_xb", ("Xst_nc_a", 1.5), ("Xst_pc", 0.5), {"jog": -1, "band": 0}),
         ("c", "~start_s2a", "start_n"),
@@ -231,8 +231,9 @@ def draw_control(layout):
         ("c", "~start_s2b", None),
         ("g", "we_xb", ("Xst_nc_b", 1.5), None, {"jog": 1, "band": 0}),
         ("c", "VSS", None)]
-    at["start"] = START_X - 1.19
+    at["start"] = START_X - 1.22
     at["start_end"] = lower.place(at["start"], start)
+    assert abs(block.select("START", 0, lower.base)[0][0] - START_X) < 1e-6
     at["a0"] = at["start_end"] + 0.51
     at["a0_end"] = lower.place(at["a0"], latch_items("a0", "A0"))
     select = [
@@ -299,7 +300,6 @@ def wire_control(block, upper, lower):
     X["le"] = X["LE"]
 
     # Risers between the rows, clear of each other and of the lanes they pass
-    X["clkb_riser"] = lanes("clkb", lower)[0][0] - 0.5
     X["ce_q_riser"] = max(x for x, _ in lanes("ce_q", lower)) - 0.32
     X["we_q_riser"] = X["EVAL"][0] + 0.01
     block.X = X
@@ -314,8 +314,7 @@ def wire_control(block, upper, lower):
     y = line("CLK", upper, 1.83, lanes("CLK", upper), reach=(LEFT,))
     edge_port(METAL3, "CLK", 0, y, "left")
     column("clkb", X["clkb"])
-    line("clkb", upper, 3.45, [p for p in lanes("clkb", upper) if p[1] > upper.band(0) + 0.1],
-         reach=(X["clkb_riser"],))
+    line("clkb", upper, 3.45, [p for p in lanes("clkb", upper) if p[1] > upper.band(0) + 0.1])
     column("clk_buffer", X["clk_buffer"])
     line("clk_buffer", upper, 3.86, [p for p in lanes("clk_buffer", upper) if p[1] > upper.band(0) + 0.1])
     column("clk_late", X["clk_late"])
@@ -371,8 +370,12 @@ def wire_control(block, upper, lower):
     riser(X["we_q_riser"], upper, 0.60, lower, 0.63)
     column("start_n", X["start_n"])
     line("start_n", lower, 3.45, [p for p in lanes("start_n", lower) if p[1] < lower.band(0) - 0.1])
-    line("clkb", lower, 4.27, lanes("clkb", lower), reach=(X["clkb_riser"],))
-    riser(X["clkb_riser"], upper, 3.45, lower, 4.27)
+
+    # START CLOCK, clkb from the upper row down to the START NAND
+    x = lanes("clkb", lower)[0][0] - 0.5
+    line("clkb", lower, 4.27, lanes("clkb", lower), reach=(x,))
+    riser(x, upper, 3.45, lower, 4.27)
+
     column("START", X["START"], reach=(bottom_edge,))
     edge_port(METAL2, "START", X["START"], bottom_edge, "bottom")
     line("a0_q", lower, 1.45, [p for p in lanes("a0_q", lower) if p[1] > lower.band(1) + 0.1])
