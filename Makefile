@@ -46,10 +46,11 @@ kit-lvs:
 
 array_lvs: kit-lvs-sram_array
 
-# Layout pictures: the array, the column periphery placed under it, and the sense amplifier's quads
+# Layout pictures: the array, the nine leaves placed on the floorplan with the column periphery
+# under the array, and the sense amplifier's quads
 layout_png: gds
 	$(PYTHON) layout/sram_array.py --png doc/array_layout.png
-	$(PYTHON) layout/column_periphery.py --png doc/column_periphery.png
+	$(PYTHON) layout/floorplan.py --png doc/floorplan.png --periphery-png doc/column_periphery.png
 	$(PYTHON) layout/sense_amp.py --png doc/sense_amp_quad.png
 
 # The committed netlists must be what the scripts type out now.

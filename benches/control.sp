@@ -26,11 +26,11 @@ Xcontrol CLK CE WE A0 le_drive pchb_drive eval_drive sel0_drive sel1_drive wen_d
 * WIRES TO THE OTHER BLOCKS
 * Every probed net is the receiving end: LE and EVAL at the row decoder, WEN at the write drivers.
 Xle_wire le_drive LE le_write VSS wire_le
-Xwen_wire wen_drive WEN VSS wire_into_column
+Xwen_wire wen_drive WEN VSS wire_wen
 Xeval_wire eval_drive EVAL VSS wire_eval
-Xpchb_wire pchb_drive PCHB VSS wire_into_column
-Xsel0_wire sel0_drive SEL0 VSS wire_into_mux
-Xsel1_wire sel1_drive SEL1 VSS wire_into_mux
+Xpchb_wire pchb_drive PCHB VSS wire_pchb
+Xsel0_wire sel0_drive SEL0 VSS wire_sel
+Xsel1_wire sel1_drive SEL1 VSS wire_sel
 Xstart_wire start_drive START VSS wire_start
 
 * ROW DECODER LOAD, as the decoder's gates on EVAL and LE

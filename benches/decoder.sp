@@ -33,11 +33,11 @@ Xdecoder A4 A3 A2 A1 LE EVAL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 W
 * WIRES TO THE OTHER BLOCKS
 * As in the macro, every probed net is the receiving end; WEN is read at the write driver row.
 Xle_wire le_drive LE le_write VSS wire_le
-Xwen_wire wen_drive WEN VSS wire_into_column
+Xwen_wire wen_drive WEN VSS wire_wen
 Xeval_wire eval_drive EVAL VSS wire_eval
-Xpchb_wire pchb_drive PCHB VSS wire_into_column
-Xsel0_wire sel0_drive SEL0 VSS wire_into_mux
-Xsel1_wire sel1_drive SEL1 VSS wire_into_mux
+Xpchb_wire pchb_drive PCHB VSS wire_pchb
+Xsel0_wire sel0_drive SEL0 VSS wire_sel
+Xsel1_wire sel1_drive SEL1 VSS wire_sel
 Xstart_wire start_drive START VSS wire_start
 
 * WORDLINE LOADS
