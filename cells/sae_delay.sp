@@ -44,37 +44,37 @@ Xntrim2 trim2b TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.096p ad=0.096p ps
 * multiplexer sits on the code-0 path, which is three gates from the replica wordline to the SAE driver.
 Xpu1a unit1_slow rwl VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xnu1a unit1_slow rwl unit1_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ switch, wide beside the starving device
-Xnu1s unit1_starve VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.335p ps=1.68u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
+Xnu1s unit1_starve VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.268p ps=1.48u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
 Xpu1b unit1_out unit1_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu1b unit1_out unit1_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu2a unit2_slow unit1_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xnu2a unit2_slow unit1_out unit2_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ switch, wide beside the starving device
-Xnu2s unit2_starve VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.335p ps=1.68u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
+Xnu2s unit2_starve VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.268p ps=1.48u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
 Xpu2b unit2_out unit2_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu2b unit2_out unit2_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu3a unit3_slow unit2_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xnu3a unit3_slow unit2_out unit3_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ switch, wide beside the starving device
-Xnu3s unit3_starve VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.335p ps=1.68u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
+Xnu3s unit3_starve VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.268p ps=1.48u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
 Xpu3b unit3_out unit3_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu3b unit3_out unit3_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu4a unit4_slow unit3_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xnu4a unit4_slow unit3_out unit4_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ switch, wide beside the starving device
-Xnu4s unit4_starve VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.335p ps=1.68u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
+Xnu4s unit4_starve VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.268p ps=1.48u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
 Xpu4b unit4_out unit4_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu4b unit4_out unit4_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu5a unit5_slow unit4_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xnu5a unit5_slow unit4_out unit5_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ switch, wide beside the starving device
-Xnu5s unit5_starve VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.335p ps=1.68u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
+Xnu5s unit5_starve VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.268p ps=1.48u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
 Xpu5b unit5_out unit5_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu5b unit5_out unit5_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu6a unit6_slow unit5_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xnu6a unit6_slow unit5_out unit6_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ switch, wide beside the starving device
-Xnu6s unit6_starve VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.335p ps=1.68u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
+Xnu6s unit6_starve VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.268p ps=1.48u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
 Xpu6b unit6_out unit6_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu6b unit6_out unit6_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xpu7a unit7_slow unit6_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 Xnu7a unit7_slow unit6_out unit7_starve VSS sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=0.38u pd=4.68u  $ switch, wide beside the starving device
-Xnu7s unit7_starve VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.335p ps=1.68u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
+Xnu7s unit7_starve VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.268p ps=1.48u pd=0.44u  $ starving device, sets the unit delay, narrow for the least step at ss
 Xpu7b unit7_out unit7_slow VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=7.36u pd=0.76u  $ restores the edge, wide so the bare gate delay is short beside the starved one
 Xnu7b unit7_out unit7_slow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ reset only
 * Same load on the last unit as on the others

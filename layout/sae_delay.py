@@ -369,7 +369,7 @@ def unit_items(k):
     into = "rwl" if k == 1 else f"unit{k - 1}_out"
     return [
         ("c", "VSS", None),
-        ("g", "VDD", (f"Xnu{k}s", 0.5), None, {"jog": -1, "band": 1}),
+        ("g", "VDD", (f"Xnu{k}s", 0.4), None, {"jog": -1, "band": 1}),
         ("c", f"~unit{k}_starve", "VDD"),
         ("g", into, (f"Xnu{k}a", 2.0), (f"Xpu{k}a", 0.3), {"jog": -1}),
         ("c", f"unit{k}_slow", f"unit{k}_slow"),
