@@ -108,9 +108,9 @@ def main(argv=None):
     for result in results:
         print(f"read {result['run']} ({result['corner']}), chosen code {result['chosen']}")
     print(margin_table(results))
-    draw(results, "sae_ns", "CLK falling to SAE (ns)", "SAE delay against trim code, extracted array and column leaves",
+    draw(results, "sae_ns", "CLK falling to SAE (ns)", "SAE delay against trim code, all nine leaves extracted",
          options.sae)
-    draw(results, "split_mv", "Data-line split at SAE (mV)", "Split against trim code, extracted array and column leaves",
+    draw(results, "split_mv", "Data-line split at SAE (mV)", "Split against trim code, all nine leaves extracted",
          options.split, limit=SPLIT_LIMIT_MV)
     print(f"wrote {options.sae} and {options.split}")
 
