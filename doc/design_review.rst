@@ -247,7 +247,8 @@ the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
        schematic, though those commands simulate the extracted array.
      - A pending row beside the true source in the README and datasheet. Its first reason, a
        fault of the tool, was wrong (L1).
-     - ``signoff/pending``, key ``command_rows_source``.
+     - ``signoff/pending``, key ``command_rows_source``, removed once the row side was drawn
+       (L1).
    * - J1
      - serious
      - Adding the whole macro run to the model bench would make every model run a macro run and
@@ -290,12 +291,15 @@ the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
        0.019 fF apart extracted.
    * - J5
      - serious
-     - The planted circuit faults patch only cells/*.sp, so once their block is drawn and
+     - The planted circuit faults patch only ``cells/*.sp``, so once their block is drawn and
        extracted a patch either moves nothing or breaks the extraction's match.
      - Each circuit fault whose block is drawn changes the layout script too, with build =
        "make gds", as the bitcell fault does.
-     - Comes with the drawing of sae_delay and control, which the two sae_delay fault entries
-       and the START fault patch; no planted circuit fault lies in a column leaf.
+     - The unit fault's patch changes layout/sae_delay.py and the START fault's patch
+       layout/control.py, each entry with build = "make gds"; both are tried in CI on the drawn
+       and extracted leaves (fault entries ``sae_unit_switch_to_vss``,
+       ``sae_unit_switch_to_vss_model`` and ``start_from_eval``). No planted circuit fault lies
+       in a column leaf.
    * - L1
      - serious
      - signoff labels a row "on the schematic" whenever a cell listed for its bench has no
@@ -310,16 +314,19 @@ the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
        at fs (run l1-snm-fs) against 151.6 mV on the schematic cell, because the extraction lists
        the six devices in another order and each sample's draw lands on other devices. Probe
        configurations whose sense bench lists only cells with layouts print the row without the
-       label (runs l1-probe-A and l1-probe-B). The model command names only row_decoder,
-       control and sae_delay as schematics (run k1-model-fs). Pending row
-       ``command_rows_source``.
+       label (runs l1-probe-A and l1-probe-B). The model command named only row_decoder,
+       control and sae_delay as schematics (run k1-model-fs), and with the three drawn its rows,
+       the macro command's and the standby deck's carry no label (runs sheet-model-C,
+       row-macro-C and row-standby-ff). Pending row ``command_rows_source`` removed.
    * - L2
      - serious
      - CI took 270 CPU-minutes, about 135 minutes on a 2-core machine against CI's 120-minute
        limit.
      - K1.
-     - The CPU table in the design notes (Run times), about 193 CPU-minutes expected, and the
-       CPU of the final CI run. Pending row ``ci_cpu_budget``.
+     - The CPU table in the design notes (Run times), from the CI run of commit 3106ed7 with
+       all nine leaves extracted: 228.0 CPU-minutes and 2345 s on 8 cores, against 270.2
+       CPU-minutes for commit 7bbf964; the faults group fell from 1262 to 269 s. Still 8.0
+       CPU-minutes over, so pending row ``ci_cpu_budget`` stays with the measured figure.
    * - L3
      - moderate
      - At ss, -40 C about 40 % of the access lies behind the sense amplifier's decision, in the
@@ -335,7 +342,10 @@ the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
        goal of 3,000 um2 needs a denser column periphery.
      - Area of each drawn leaf from signoff's LVS figure: sram_array 815.18, precharge 93.94,
        column_mux 223.01, write_driver 77.62, sense_amp 100.44 and output_buffer 84.14 um2
-       (runs l2-leaf-LEAF, ``signoff run signoff/LEAF.toml -j 1``).
+       (runs l2-leaf-LEAF, ``signoff run signoff/LEAF.toml -j 1``); row_decoder 784.32,
+       control 293.97 and sae_delay 578.32 um2, 1,656.6 um2 for the row side against its
+       1,500 um2. The nine leaves placed on the floorplan (layout/floorplan.py) take 56.41 by
+       73.56 um, 4,149 um2, before the ring and the pins (design notes, Row side drawn).
    * - K1
      - serious
      - The three fault entries on the model bench rerun it at five corners each, about 65
@@ -347,7 +357,11 @@ the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
      - Copies with the patches, model bench at fs: the unit fault takes the least step to
        17.9 mV and the guard split to 79.4 mV, the START fault takes the first error-free code to
        0 (runs k1-fault-model-fs). The clean model bench meets all three at fs (run k1-model-fs)
-       and the macro command prints and meets the trim rows at tt (run k1-macro-tt).
+       and the macro command prints and meets the trim rows at tt (run k1-macro-tt). With
+       sae_delay's first cut extracted the unit fault gave 28.4 mV and 66.8 mV at fs (run
+       fault-sae-model-fs). On the final drawing, in the CI run of commit 3106ed7, the unit
+       fault's entries fail model_step_split (31.1 mV) and model_guard_split (66.8 mV) at fs
+       and the START fault's entry fails model_first_code (0) at fs.
    * - K2
      - serious
      - Once the macro benches simulate the flat extraction of the assembled GDS, a fault copy
@@ -355,7 +369,8 @@ the assembled macro (L1 to L4, K1 and K2). No limit was eased for any of them.
        longer matches the patched schematic and trim_read stops, which is no catch.
      - The assembly is the last step of ``make gds``, and every fault entry is rerun in the
        landing that brings in the flat netlist.
-     - Comes with the assembled macro.
+     - Comes with the assembled macro, which is not built yet; the nine leaves are placed
+       for the floorplan picture only.
 
 The moderate points of the same reading were taken as follows. SAO and SAOB are drawn in mirror
 image in the output buffer, 1.3846 and 1.3827 fF of wiring (balance bench of

@@ -1,6 +1,102 @@
 # Design notes
 
-These notes hold the macro-level runs and every design failure met while bringing the macro up. The block notes (Bitcell, array and precharge; Row decoder and control; Sense path and SAE delay) hold each block's own sizing runs and failures.
+These notes hold the macro-level runs and every design failure met while bringing the macro up. The block notes (Bitcell, array and precharge; Column periphery: precharge, column mux and write driver; Row decoder and control; Sense path and SAE delay) hold each block's own sizing runs, drawings and failures.
+
+## Row side drawn
+
+The row decoder, control and sae_delay are drawn, each by one klayout.db script under layout/, so all nine leaves are drawn and every macro bench simulates the extraction of each. The block notes (Row decoder and control; Sense path and SAE delay) hold each leaf's drawing, ports, checks, rows and failures. Each leaf has its own configuration of kind analog with the kit's DRC, LVS by netgen and one row on the leaf alone at tt, ss and ff, and the kit's own KLayout LVS deck (`make kit-lvs-LEAF`) and the kit rule script (`python3 layout/kit_rules.py build/gds/LEAF.gds`) were run on each (2026-12-26): the decoder's configuration on the tree of its merge (block notes), control's and sae_delay's on the final drawing (runs row-leaf-control and row-leaf-sae, `signoff run signoff/LEAF.toml -j 1 -v`), each SIGNOFF PASS.
+
+| Leaf | Drawn (um) | Area, signoff LVS (um2) | Row on the leaf alone | tt / ss / ff | Kit LVS deck | LU.b, largest distance to a tie |
+|---|---|---|---|---|---|---|
+| row_decoder | 22.05 by 35.57 | 784.32 | eval_to_wordline, EVAL to the far end of wordline 15 (ns, at most 0.30) | 0.127 / 0.204 / 0.091 | PASS | 10.99 um |
+| control | 23.90 by 12.30 | 293.97 | latch_hold, LE falling to EVAL rising at the decoder (ns, at least 0.05) | 0.095 / 0.166 / 0.070 | PASS | 1.83 um |
+| sae_delay | 23.76 by 24.35 | 578.32 | sae_step, least step between adjacent codes (ps, at least 19.8) | 76.8 / 133.7 / 54.5 | PASS | 2.33 um |
+
+The row side takes 1,656.6 um2 of leaves against the 1,500 um2 of the plan's budget (Beyond the specification, Floorplan and budgets), 157 um2 over. The decoder column holds about 250 um2 of predecode region with only its eight lines and the rows' Metal1 and Via1, and 41 um2 left of the rows that holds nothing (block notes, Row decoder and control).
+
+### Floorplan of the nine leaves
+
+layout/floorplan.py (`make layout_png`, doc/floorplan.png) places the nine leaves from their own GDS in the array's frame, with nothing joined between them: the column stack under the array as before, the row decoder left of the array as drawn, control under the decoder's foot with its right edge in line with the decoder's (x = -0.70 um), and sae_delay under control, so START drops 0.82 um straight onto sae_delay's START port and SAE leaves sae_delay at the height of the sense amplifier row. Control (12.30 um) and sae_delay (24.35 um) stacked are 36.65 um high against the 31.15 um between the decoder's foot (y = -13.13 um) and the column stack's bottom (y = -44.28 um), so the corner reaches 5.50 um below the stack. The outline is 56.41 by 73.56 um, 4,149 um2, of which the leaves take 3,837.5 um2, before the ring and the pins, against 4,300 um2 for the whole macro in the plan. The script prints each layer that two placed leaves both draw on at one spot: the sixteen bitlines and the well where the array meets the precharge, and one active shape where the decoder's spacer tie meets the array's tie row, all joins by design, and no other.
+
+The wires between blocks in cells/sram32x4.sp are now typed port to port on this floorplan (design notes, Wires between blocks), and the block benches of control and the decoder take the same wires.
+
+### Extracted against estimated capacitance
+
+Wiring capacitance on the row side's critical nets: the estimate is what the schematic or the top level carried before the leaf was drawn, and the extracted figure is the leaf's own wiring (`python3 -m measure.net_capacitance` on each leaf's extracted netlist, runs ctl-cfg and row-leaf-sae, and the decoder's own table in the block notes) plus what the top level now types outside the leaves.
+
+| Net | Estimate before the row side was drawn | Now: inside the leaves, plus the top level |
+|---|---|---|
+| EVAL | 3.72 fF, 22 um of Metal2 up the decoder | 3.30 fF in control, 13.5 fF in the decoder, 0.23 fF between them |
+| LE | 3.86 fF, 12 um to the decoder's foot and 10 um to the write driver row | 15.97 fF in control, 13.2 fF in the decoder, 2.42 fF in the top level |
+| PCHB | 1.83 fF, 10 um of Metal3 | 6.38 fF in control, 2.25 fF up the gap and over the mux |
+| SEL0, SEL1 | 1.28 fF each, 7 um of Metal3 | 1.74 and 1.23 fF in control, 3.39 fF each up the gap and over the mux |
+| WEN | 1.83 fF, 10 um of Metal3 | 1.66 fF in control, 0.53 fF in the top level |
+| START | 0.85 fF, 5 um of Metal2 | 1.26 fF in control, 0.14 fF between the two leaves, 5.16 fF in sae_delay |
+| SAE | 3.70 fF, 10 um to the sense amplifier row and 11.05 um down | 3.45 fF in sae_delay, 0.34 fF across and 1.87 fF down the row's edge |
+| Predecode lines | 6.8 fF each, 40 um of Metal2 | 12.9 to 14.0 fF each, in the decoder |
+| Replica wordline | 3.4 fF, 20 um of Metal2 | 8.07 fF, in sae_delay |
+
+LE carries the most: control's three latches, its local complement and the long Metal3 tracks of its two rows take 16 fF, and the decoder's four latches 13 fF more, about eight times the estimate. It closes the latches at the falling clock, and latch_hold and latch_gap keep their margins (above and block notes). EVAL gained 13 fF inside the decoder, where it climbs the foot and runs up the tiles. The predecode lines and the replica wordline carry about twice their estimates.
+
+### trim_read at ss after each leaf
+
+The model bench at ss (`signoff sim signoff/sram32x4.toml model --corner ss -j 1`, 2026-12-26) as the row side was drawn, each row on the tree of its step. The first row is the five column leaves alone.
+
+| Extracted beside the array and the column leaves | Split at code 0 to 7 (mV) | Least step (mV) | Code-0 lead (ps) | Run |
+|---|---|---|---|---|
+| none of the row side | -0.5, 27.6, 127.1, 218.6, 275.9, 342.5, 522.8, 733.0 | 57.4 | 96.5 | before-model-ss |
+| sae_delay, first cut | -0.2, 84.2, 186.2, 251.8, 308.7, 422.8, 640.0, 792.2 | 57.0 | 50.6 | after-model-ss |
+| and row_decoder | not kept; code 0 at 0.43 mV | 51.0 | 40.1 | m2-model-ss |
+| and control, with sae_delay's code-0 path redrawn | -0.49, 75.2, 182.3, 249.9, 298.1, 398.1, 614.5, 771.2 | 48.3 | 74.9 | n9-model-ss |
+| the same, wires typed port to port | -0.49, 74.9, 180.1, 250.9, 296.6, 399.3, 616.2, 772.0 | 45.7 | 77.8 | w9-model-ss |
+| the same, starving devices at 0.4 um | -0.49, 85.1, 194.9, 273.6, 350.1, 575.0, 771.7, 876.9 | 76.5 | 78.1 | sheet-model-ss |
+
+The least step fell with each leaf to 45.7 mV, 0.7 mV above trim_step_split, with the step from code 3 to code 4 inside the stretch where the split grows slowly at ss (design failure Least step at ss on the slow stretch, below). Narrowing the seven starving devices from 0.5 to 0.4 um lengthens the unit and moves the codes off that stretch, and the least step at ss is 76.5 mV.
+
+### Code-0 lead at the five corners
+
+The lead of code 0's SAE on the split's onset, from the model bench at each corner. Code 0 must stay ahead of the onset (trim_code0_split, within 5 mV), and the plan wants the spread across the corners no wider than on the schematic.
+
+| Row side | tt | ss | ff | sf | fs | Runs |
+|---|---|---|---|---|---|---|
+| schematics | 49.9 | 96.5 | 39.0 | 76.5 | 63.8 | before-model-C |
+| sae_delay's first cut extracted | 25.8 | 50.6 | 27.1 | 39.6 | 16.8 | after-model-C |
+| all three extracted, first wires | 26.2 | 74.9 | 24.2 | 74.4 | 36.8 | n9-model-C |
+| all three extracted, final | 40.1 | 78.1 | 27.2 | 76.0 | 35.5 | sheet-model-C |
+
+The final lead is 27 to 78 ps, a spread of 51 ps against 57 ps on the schematics, and the split at code 0 stays within 0.5 mV of zero at every corner, with three or four wrong bits at code 0 on the transistor macro at each.
+
+### Model bench at the five corners
+
+The model bench on the final netlists with all nine leaves extracted (`signoff sim signoff/sram32x4.toml model --corner C -j 1 --out build/runs/sheet-model-C`, 2026-12-26, seven runs sharing the cores). The datasheet's plots and the chosen-code spread are made from these runs.
+
+| Corner | Split at code 0 to 7 (mV) | Least step (mV) | Code-0 lead (ps) | First error-free code | Chosen code | Guard split (mV) |
+|---|---|---|---|---|---|---|
+| tt | -0.48, 91.3, 220.8, 306.1, 426.3, 585.8, 739.7, 860.1 | 85.3 | 40.1 | 1 | 3 | 214.8 |
+| ss | -0.49, 85.1, 194.9, 273.6, 350.1, 575.0, 771.7, 876.9 | 76.5 | 78.1 | 1 | 3 | 188.5 |
+| ff | -0.30, 72.2, 174.4, 283.9, 397.9, 512.1, 649.0, 745.3 | 96.1 | 27.2 | 1 | 3 | 211.7 |
+| sf | -0.48, 72.7, 177.9, 263.2, 344.7, 452.1, 640.1, 778.9 | 81.5 | 76.0 | 1 | 3 | 190.5 |
+| fs | 0.21, 91.3, 202.3, 295.1, 420.2, 568.1, 688.7, 784.5 | 92.7 | 35.5 | 1 | 3 | 203.8 |
+
+### Macro at the five corners with nine leaves
+
+The macro command with all nine leaves extracted, in CI (`.ci/run` on a fresh clone of commit 3106ed7 with shared/ beside it and an empty HOME, 2026-12-26; the same figures were printed by the run of commit 1fdc72b, whose retention deck stopped at ff). Each point runs trim_read, the offset draw and the search at the corner, then the macro deck at the code the search picks.
+
+| Corner | Errors | access_ns | split_mv | wl_overlap_pct | Chosen code | Model access (ns) | Model error |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.289 | 292.4 | 1.67 | 3 | 1.283 | 0.51 % |
+| ss, -40 C | 0 | 2.180 | 259.7 | 1.56 | 3 | 2.123 | 2.59 % |
+| ss, 125 C | 0 | 2.084 | 247.1 | 1.62 | 3 | 2.079 | 0.24 % |
+| ff | 0 | 0.916 | 274.4 | 2.13 | 3 | 0.917 | 0.14 % |
+| sf | 0 | 1.680 | 253.7 | 1.83 | 3 | 1.657 | 1.42 % |
+| fs | 0 | 1.646 | 281.1 | 1.64 | 3 | 1.653 | 0.44 % |
+
+Every locked row is met at every corner with the nine leaves extracted. The slowest read, at ss, -40 C, now goes 0.568 ns to EVAL, 0.771 ns to the wordline, 1.228 ns to SAE, 1.397 ns to the first SA output and 2.180 ns to Q, against 0.468, 0.685, 1.021, 1.195 and 1.970 ns with the column leaves alone (run close-macro-ss). EVAL comes 0.10 ns later, from the drawn control's EVAL path and the 13.5 fF that EVAL carries inside the drawn decoder, and SAE another 0.11 ns after that, most of it the longer unit at code 3 (three units of about 25 ps more each at ss, less what the redrawn code-0 path gained). The split at SAE grew from 197 to 247 mV at its least, because the unit is longer. The access stays under the 3.0 ns stretch at both ss ends. The same command on the tree before the macro deck's step went back to 0.2 ns (runs row-macro-C, 0.5 ns) printed the same access at tt, ff, sf, fs and ss at 125 C within 3 ps, and stopped at ss, -40 C (design failure Macro deck stopped at ss on a read with all nine leaves).
+
+
+### Standby with the long PMOS in every leaf
+
+Attempt 1 of the standby stretch is now in every drawn leaf that has nodes switching only while CLK is high or staying static: the decoder's address latches, LE complement and predecode (L = 0.3 um PMOS), control's three latches, select drivers and the PCHB NAND's untimed pull-up, and sae_delay's TRIM inverters and tap select decode. The standby bench at ff with all nine leaves extracted gives 4.045 uA, of which the array draws 1.164 uA and the periphery 2.882 uA (`signoff sim signoff/sram32x4.toml standby --corner ff -j 1`, run row-standby-ff, 2026-12-26), against 4.376 uA with only the column leaves drawn (close-standby-ff) and 4.188 uA with the decoder drawn too (rd-standby-ff). The stretch row stays missed, since the array alone draws more than its 0.5 uA (Standby stretch).
 
 ## Column periphery drawn
 
@@ -64,23 +160,25 @@ Attempt 1 of the standby stretch (below) is taken into the two leaves drawn here
 
 ## Wires between blocks
 
-The wires that join one block to another live in the top level (cells/sram32x4.sp), so a leaf that gets drawn holds no R or C of its own and its LVS sees no ideal element. Each line is a chain of pi sections with its loads tapped where the floorplan places them. The predecode lines stay inside row_decoder until it is drawn, and the replica wordline stays inside sae_delay, of which it is a part.
+The wires that join one block to another live in the top level (cells/sram32x4.sp), so a leaf that gets drawn holds no R or C of its own and its LVS sees no ideal element. Each line is a chain of pi sections with its loads tapped where the floorplan places them. The predecode lines are the row decoder's own and the replica wordline is sae_delay's, so their drawn wiring comes with those leaves' extractions.
 
 Resistance is the kit's typical sheet resistance of Metal2 and Metal3 (88 mohm/sq) at the minimum width of 0.20 um, 0.44 ohm a um. Capacitance is the OpenROAD platform's layer figure for the kit, 0.169 fF a um on Metal2 and 0.183 fF on Metal3, which is correlated on routed designs and so holds the coupling to neighbours. The tech LEF's plate and fringe terms give about 0.093 fF a um for an isolated line, so the figure taken is the pessimistic one for the split rate. The wires used to carry 2.5 ohm a um, close to the platform's correlated Metal2 figure and about six times the sheet resistance of a 0.20 um line.
 
-The lengths come from the floorplan of the plan (Beyond the specification, Floorplan and budgets) and the drawn column leaves. x runs from the array's column 0 edge, the column periphery sits under the array (precharge 3.09 um, column mux 6.60 um, write driver 10.24 um, sense amplifier 13.25 um and output buffer 11.10 um) and control sits over sae_delay in the corner to its left. The column leaves abut, so the data lines run wholly inside the mux, the write driver and the sense amplifier, and LE, WEN and SAE cross each row of bit tiles inside the tiles. Those parts come from the leaves' extractions. The top level keeps only what runs outside a drawn leaf: from a driver in the corner, taken at the corner's middle, 10 um to a leaf's left edge (7 um to the mux's select inverters, which reach 3.43 um left of the array), the SAE riser between the sense amplifier row and the output buffer row, and the D lines up from the bottom edge. Runs across the periphery are Metal3, runs along it Metal2 and the D lines Metal4 (0.166 fF a um).
+With all nine leaves drawn, the lengths are port to port on the floorplan of the drawn leaves (layout/floorplan.py, Row side drawn): the column stack under the array, the decoder left of it, control under the decoder's foot and sae_delay under control, both with their right edge at x = -0.70 um, where their outputs leave. A line up to a column leaf climbs the 0.70 um gap between the corner and the column leaves and crosses the mux in Metal4. Runs across the periphery are Metal3, risers Metal2, runs over the mux or along the decoder's foot Metal4 (0.166 fF a um) and the D lines Metal4. The column leaves abut, so the data lines run wholly inside the mux, the write driver and the sense amplifier, and LE, WEN and SAE cross each row of bit tiles inside the tiles; EVAL runs up the decoder inside it. Those parts come from the leaves' extractions.
 
-| Line | Before, inside the leaf | Now, in the top level | Loads |
-|---|---|---|---|
-| LE | control, 50 um of Metal2, 125 ohm, 8.5 fF | 12 um of Metal2 to the decoder's foot, 10 um of Metal3 to the write driver row, 3.86 fF | decoder latches; the write driver row, whose own LE line joins the four tiles |
-| WEN | control, 40 um, 100 ohm, 6.8 fF | 10 um of Metal3 to the write driver row, 4.4 ohm, 1.83 fF | the write driver row |
-| PCHB | control, 25 um, 62.5 ohm, 4.25 fF | 10 um of Metal3 to the precharge's left edge, 1.83 fF | the precharge, whose own bus crosses the eight columns |
-| SEL0, SEL1 | control, 20 um each, 50 ohm, 3.4 fF | 7 um of Metal3 each to the mux's select inverters, 1.28 fF | the mux, whose own buses cross the four bits |
-| EVAL | control, 50 um, 125 ohm, 8.5 fF | 22 um of Metal2 up the decoder, 3.72 fF | the 32 decoder gates at the middle, 4.8 ohm |
-| START | control, 20 um, 50 ohm, 3.4 fF | 5 um of Metal2, 2.2 ohm, 0.85 fF | the replica driver |
-| SAE | sae_delay, 30 um, 75 ohm, 5.1 fF | 10 um of Metal3 to the sense amplifier row and 11.05 um of Metal2 down to the output buffer row, 3.70 fF | the two rows of bit tiles |
-| DL, DLB | column_mux, 15 um, 37.5 ohm, 2.55 fF | none; the abutted mux, write driver and sense amplifier carry it (extracted 5.30 fF on DL0 with its coupling) | |
-| D | none | 31 um of Metal4 over the output buffer and sense amplifier to the write driver's D, 13.6 ohm, 5.15 fF | the write driver's input |
+| Line | First cut, in the top level | Second cut, from the corner's middle | Now, port to port | Loads |
+|---|---|---|---|---|
+| LE | control, 50 um inside the leaf, 8.5 fF | 12 um to the decoder's foot, 10 um to the write driver row, 3.86 fF | 6.66 um up the gap, 6.65 um of Metal4 along the decoder's foot, 1.06 um into the write driver row, 2.42 fF | decoder latches; the write driver row |
+| WEN | control, 40 um, 6.8 fF | 10 um of Metal3, 1.83 fF | 3.0 um, 0.53 fF | the write driver row |
+| PCHB | control, 25 um, 4.25 fF | 10 um of Metal3, 1.83 fF | 6.02 um up the gap, 7.40 um over the mux, 2.25 fF | the precharge |
+| SEL0, SEL1 | control, 20 um each, 3.4 fF | 7 um of Metal3 each, 1.28 fF | 11.13 um up the gap, 8.82 um over the mux and across, 3.39 fF each | the mux's select inverters |
+| EVAL | control, 50 um, 8.5 fF | 22 um of Metal2 up the decoder, 3.72 fF | 1.35 um from control's top edge to the decoder's EVAL, 0.23 fF; the run up the decoder is in its extraction (13.5 fF) | the decoder |
+| START | control, 20 um, 3.4 fF | 5 um of Metal2, 0.85 fF | 0.82 um straight down, 0.14 fF | the replica driver |
+| SAE | sae_delay, 30 um, 5.1 fF | 10 um of Metal3 to the sense amplifier row and 11.05 um down, 3.70 fF | 1.91 um to the sense amplifier row and the same 11.05 um down, 2.20 fF | the two rows of bit tiles |
+| DL, DLB | column_mux, 15 um, 2.55 fF | none; the abutted leaves carry it | none | |
+| D | none | 31 um of Metal4 over the output buffer and sense amplifier to the write driver's D, 5.15 fF | the same | the write driver's input |
+
+Retyping the wires port to port moved the code-0 lead by -1.6 to +10.3 ps and the least step by -2.6 to +3.1 mV at the five corners (runs n9-model-C and w9-model-C, on the tree with all nine leaves drawn; Row side drawn).
 
 Every probed net keeps its name at the receiving end: LE and EVAL at the decoder, START at sae_delay, SAE at the sense amplifier row, PCHB, SEL0 and SEL1 at their block, DL and DLB at the leaves they join. The benches that run a block without the top level use the same wire subcircuits from cells/sram32x4.sp (decoder, sae_delay), the decoder bench loads its lines with the drawn precharge, mux and write drivers, and the sense bench joins the mux, write driver and sense amplifier directly, as the macro does.
 
@@ -204,7 +302,19 @@ The second circuit fault takes START from EVAL, after its hold delay, instead of
 | sf | 0.155, 0.472 | 240.8 | 0 | 0 | fails | fails | 338 |
 | fs | 0.169, 0.499 | 297.1 | 0 | 0 | fails | fails | 299 |
 
-SAE comes 196 to 402 ps later, code 0 reads right with 241 to 322 mV of split, and the search's first error-free code becomes 0 at every corner, so the row catches the fault everywhere with no listed miss. The guard split stays at 182 to 300 mV, so guard_split alone would not have seen it. With the column leaves drawn, the CI run of commit 7bbf964 gave first error-free code 0 at every corner with the patch, and guard splits of 146.6 to 253.1 mV. The entry reruns the model bench at five corners, about 26 CPU-minutes.
+SAE comes 196 to 402 ps later, code 0 reads right with 241 to 322 mV of split, and the search's first error-free code becomes 0 at every corner, so the row catches the fault everywhere with no listed miss. The guard split stays at 182 to 300 mV, so guard_split alone would not have seen it. With the column leaves drawn, the CI run of commit 7bbf964 gave first error-free code 0 at every corner with the patch, and guard splits of 146.6 to 253.1 mV. The entry then reran the model bench at five corners, about 26 CPU-minutes; since K1 it runs it at fs alone (Both circuit faults on the drawn row side).
+
+### Both circuit faults on the drawn row side
+
+Since the fault entries were aimed at one-corner rows (K1 of the design review), each circuit fault is tried on the model bench at fs alone: the unit fault on model_step_split and, in its second entry, model_guard_split, and the START fault on model_first_code. Each patch now changes the layout script of its drawn leaf as well as its schematic (layout/sae_delay.py and layout/control.py), with build = "make gds", so the patched leaf is drawn again and extracted. On copies of the final tree with each patch applied, `make gds` and `signoff run signoff/LEAF.toml --only lvs` matched the patched leaf to its patched schematic, and the model bench at fs (`signoff sim signoff/sram32x4.toml model --corner fs -j 1`, runs fault-sae_unit_switch_to_vss-model-fs and fault-start_from_eval-model-fs, 2026-12-26) gave:
+
+| Fault | Split at code 0 to 7 (mV) | Least step (mV) | Guard split (mV) | First error-free code | Rows it fails |
+|---|---|---|---|---|---|
+| none (sheet-model-fs) | 0.2, 91.3, 202.3, 295.1, 420.2, 568.1, 688.7, 784.5 | 92.7 | 203.8 | 1 | |
+| unit switch on VSS | -0.2, 25.8, 61.4, 92.5, 135.3, 178.0, 220.3, 256.7 | 31.1 | 66.8 | 1 | model_step_split, model_guard_split |
+| START from EVAL | 315.2, 541.8, 682.3, 774.3, 847.1, 893.3, 923.2, 947.1 | 23.0 | 367.1 | 0 | model_first_code, model_step_split |
+
+The unit fault's guard split is 23.2 mV below its limit at fs, against 10.6 mV before sae_delay was drawn (run k1-fault-model-fs), so the guard entry stays aimed at fs. The START fault reads code 0 right with 315 mV of split and is the fault that moves a model figure, the first error-free code. The entries in CI are in Run times.
 
 ## Macro runs on the extracted array
 
@@ -259,7 +369,7 @@ The output stage and the EVAL hold delay take 62 % of the time, and the trim win
 
 ## Standby stretch
 
-The standby stretch row (0.5 uA at ff, 1.32 V, 125 C, clock stopped high, CE low) read 4.45 uA on the tree of commit a96974f, before the column leaves were drawn, and reads 4.38 uA with them drawn and extracted (Column periphery drawn, Standby with the long PMOS in two leaves). Each block was given its own supply source in a copy of the standby deck, and each device's current was taken from its terminal currents, on the tree of commit a96974f at code 4 with Q, A, D and WE at 0 (about 98 CPU-seconds a run). The block currents add up to the measured 4.451 uA.
+The standby stretch row (0.5 uA at ff, 1.32 V, 125 C, clock stopped high, CE low) read 4.45 uA on the tree of commit a96974f, before the column leaves were drawn, and read 4.38 uA with them drawn and extracted (Column periphery drawn, Standby with the long PMOS in two leaves); with all nine leaves drawn it reads 4.05 uA (Row side drawn, Standby with the long PMOS in every leaf). Each block was given its own supply source in a copy of the standby deck, and each device's current was taken from its terminal currents, on the tree of commit a96974f at code 4 with Q, A, D and WE at 0 (about 98 CPU-seconds a run). The block currents add up to the measured 4.451 uA.
 
 | Block | Current (nA) | Largest parts |
 |---|---|---|
@@ -327,37 +437,48 @@ Three CI runs carry the column leaves, each `.ci/run` on a fresh clone with shar
 
 In the run of commit 7bbf964 each macro command took 965 to 1083 s from its folder's first to last file, of which the macro deck 695 to 805 s; each model command 243 to 262 s, the production command 407 s, the retention runs 278 and 261 s, power 65 s and standby 27 s of ngspice analysis, and the 250 offset samples 9.2 s each. The three fault entries on the model bench ran their 15 model commands at once, 316 to 727 s each in the run of commit 071404a. The macro commands are faster than in the run of commit 36f74b5 (1354 to 1491 s) since the deck runs KLU. The whole of CI is still over its budget of 220 CPU-minutes and its aim of 30 minutes on 8 cores, and the row ci_cpu_budget stays open with these figures. Against the run of commit 36f74b5 below, CI has gained the START fault's entry (about 26 CPU-minutes) and the drawn leaves, which add about 13 % on the same benches (CPU of the drawn column leaves); the offset decks' shorter timeline took 61 CPU-minutes off between the runs of 071404a and 7bbf964.
 
+### CI runs with the row side drawn
+
+Two CI runs carry all nine leaves, each `.ci/run` on a fresh clone with shared/ beside it and an empty HOME on eight cores, on 2026-12-26, timed with `/usr/bin/time -f '%U %S %e'` around `.ci/run`.
+
+| CI run of commit | Wall (s) | CPU-minutes (user and system) | Spec group of sram32x4 (s) | Faults (s) | End |
+|---|---|---|---|---|---|
+| 1fdc72b | 2301 | 216.0 (214.0 and 2.0) | 1727 | 276 | SIGNOFF FAIL on sram32x4: the retention deck stopped at ff (design failure Retention deck stopped at ff on the first read after the park); the partition script not run |
+| 3106ed7 | 2345 | 228.0 (226.0 and 2.0) | 1775 | 269 | every configuration PASS or OPEN; sram32x4 OPEN on the bitcell fault's listed miss |
+
+The faults group fell from 1262 s to about 276 s, because each circuit fault now reruns one model command at fs (K1), and the three entries run side by side. The spec group is about as long as before (1739 s for commit 7bbf964): the macro commands grew with the row side's extraction and the 0.2 ns step, and the fifteen model commands of the old aiming are gone.
+
 ### CPU a run and runs in CI
 
-The macro command prints and judges the trim rows (trim_code0_split, trim_step_split, first_code and guard_split) at the five corners, from the trim_read run, offset draw and search it makes before its macro deck. The model bench keeps three rows at fs alone (model_step_split, model_guard_split and model_first_code) with the same figures and limits, and the three circuit fault entries are aimed at them, so the clean run makes one model command and each entry one more. At fs the unit fault takes the least step to 17.9 mV and the guard split to 79.4 mV, 10.6 mV below its limit, and the START fault takes the first error-free code to 0 (runs k1-fault-model-fs on two patched copies). The clean model command at fs gives 82.0 mV, 187.2 mV and code 1 (run k1-model-fs), and the macro command at tt printed and met the trim rows with -0.47 mV at code 0, a least step of 86.5 mV, code 1 and 206.6 mV (run k1-macro-tt). In signoff's own fault check the unit fault's entry ran model_step_split alone, at fs, and failed it with 17.9 mV (run k1-faults, `signoff run signoff/sram32x4.toml --only faults -j 2`, stopped once its clean spec run had started the macro benches). signoff runs a bench only where a row uses it, so the sense and write benches are not run in CI (a probe configuration with a bench that no row used printed "not run, as no row uses them").
+The macro command prints and judges the trim rows (trim_code0_split, trim_step_split, first_code and guard_split) at the five corners, from the trim_read run, offset draw and search it makes before its macro deck. The model bench keeps three rows at fs alone (model_step_split, model_guard_split and model_first_code) with the same figures and limits, and the three circuit fault entries are aimed at them, so the clean run makes one model command and each entry one more. signoff runs a bench only where a row uses it, so the sense and write benches are not run in CI.
 
-Each run below is `signoff sim signoff/sram32x4.toml BENCH --corner C -j 1 --out build/runs/NAME`, or `signoff run signoff/LEAF.toml -j 1` for a leaf, under `/usr/bin/time` on 2026-12-26, with at most two of these simulations at a time while other work shared the eight cores. The CPU is user and system time of the whole command. Runs named a-... are the runs of 2026-12-25 in the table below (Runs of the wire move and the re-centred unit), made before the column leaves were drawn.
+The table is from the final CI run (commit 3106ed7). signoff records only wall times, so each item's seconds are the span of its run folder in that run, first to last file (for a fault, its copy's folder), with eight runs sharing the eight cores; such a span equals the CPU only while each run has a core to itself. Where a command was also timed with `/usr/bin/time` on 2026-12-26 (user and system time of that one command, one ngspice thread, while other runs shared the cores), that figure is given beside it. The CPU of CI as a whole is the figure `/usr/bin/time` measured around `.ci/run`.
 
-| Item | Runs in CI | CPU a run (s) | Run | CPU in CI (min) |
+| Item | Runs in CI | Span in CI, each (s) | Timed with /usr/bin/time (s) | In CI (min) |
 |---|---|---|---|---|
-| macro command (trim_read, 10-sample offset draw, search, macro deck) | 6: five corners and ss at 125 C | 926 at tt, 999 at tt and 125 C | k1-macro-tt, 1928 s for both points | 100 |
-| model command (trim_read, offset draw, search) | 1: fs | 236 | k1-model-fs | 3.9 |
-| production command | 1: sf at 125 C | 419 | a-production-sf | 7.0 |
-| offset, a sample | 250: 50 at each corner | 8.5 | clone C at tt, 424.8 s for 50 (CPU of the drawn column leaves) | 35.4 |
-| snm, a sample | 250 | 0.55 | l1-snm-C, 25.6 to 28.6 s for 50 | 2.3 |
-| retention | 2: ff, fs | 254 | a-retention-ff | 8.5 |
-| power | 1: tt | 62 | a-power-tt | 1.0 |
-| standby | 1: ff | 35 | l1-standby-ff | 0.6 |
-| precharge | 5 | 17 | l2-precharge-ss | 1.4 |
-| decoder | 5 | 69 to 76 | a-decoder-C | 6.1 |
-| sae_delay | 5 | 77 to 96 | a-sae_delay-C | 7.1 |
-| logic | 1 | 1.9 | l2-logic | 0.0 |
-| flow | 1 | 81 | l2-flow | 1.3 |
-| fault bitcell_pulldown_access_width: `make gds`, then read_snm | 1 gds and 250 snm samples | 1.8 and 0.54 | l1-fault-snm-C, 134 s for the 250 | 2.3 |
-| fault sae_unit_switch_to_vss: model_step_split | 1 model command at fs | 248 | k1-fault-model-fs | 4.1 |
-| fault sae_unit_switch_to_vss_model: model_guard_split | 1 model command at fs | 248 | k1-fault-model-fs | 4.1 |
-| fault start_from_eval: model_first_code | 1 model command at fs | 244 | k1-fault-model-fs | 4.1 |
-| fault trim_search_one_guard: logic_bench | 1 logic run | 1.9 | l2-logic | 0.0 |
-| leaf configurations, each with DRC, LVS and its rows at tt, ss and ff | sram_array with its fault, precharge, column_mux, write_driver, sense_amp with its fault, output_buffer | 77, 14, 17, 18, 44, 18 | l2-leaf-LEAF | 3.1 |
-| pytest, rules, partition, netlist check, `make gds` | 1 each | 11.2, 3.8, 2.1, 0.5, 1.8 | | 0.3 |
-| Total | | | | about 193 |
+| macro command (trim_read, 10-sample offset draw, search, macro deck at 0.2 ns) | 6: five corners and ss at 125 C | 1038 to 1121 | 2016.6 for tt and tt at 125 C with the 0.5 ns step (run cpu-macro-tt) | 109.5 |
+| model command (trim_read, offset draw, search) | 1: fs | 248 | 253.9 (run cpu-model-fs) | 4.1 |
+| production command | 1: sf at 125 C | 418 | | 7.0 |
+| offset, a sample | 250: 50 at each corner | 8 to 12, 9.2 on average | | 38.2 |
+| snm, a sample | 250 | 0 to 1, 0.5 on average | | 2.0 |
+| retention | 2: ff, fs | 323, 324 | | 10.8 |
+| decoder | 5 | 149 to 160 | | 12.7 |
+| sae_delay | 5 | 102 to 124 | | 9.4 |
+| power | 1: tt | 76 | | 1.3 |
+| standby | 1: ff | 37 | | 0.6 |
+| precharge | 5 | 13 to 16 | | 1.2 |
+| flow | 1 | 82 | | 1.4 |
+| logic | 1 | 0.4 | | 0.0 |
+| fault bitcell_pulldown_access_width: `make gds`, then read_snm | 1 gds and 250 snm samples | 146 | | 2.4 |
+| fault sae_unit_switch_to_vss: `make gds`, model_step_split | 1 model command at fs | 262 | | 4.4 |
+| fault sae_unit_switch_to_vss_model: `make gds`, model_guard_split | 1 model command at fs | 266 | | 4.4 |
+| fault start_from_eval: `make gds`, model_first_code | 1 model command at fs | 268 | | 4.5 |
+| fault trim_search_one_guard: logic_bench | 1 logic run | 1 | | 0.0 |
+| leaf configurations, each with DRC, LVS and its rows at tt, ss and ff (sum of signoff's check times) | sram_array with its fault 39.1, precharge 7.5, column_mux 9.9, write_driver 10.1, sense_amp with its fault 26.3, output_buffer 9.5, row_decoder 18.2, control 74.6, sae_delay 132.3 | | 169.2 for control (run cpu-leaf-control) | 5.5 |
+| pytest, rules, partition, netlist check, `make gds` | 1 each | under 10 each | | 0.5 |
+| Total | | | | 219.9 of span |
 
-The total is about 193 CPU-minutes against the budget of 220. With the old aiming the model bench ran 5 clean and 15 fault commands, 16 more than now and about 65 CPU-minutes, which gives about 258 against the 270.2 CPU-minutes the CI run of commit 7bbf964 measured. The rest fits the heavier load in CI, where the offset samples took 9.2 s each against 8.5 s here. A run's CPU grows under CI's load, when eight runs share the cores (tool notes: the same macro run took 1,156 and 2,044 s in two sign-off runs), so the row ci_cpu_budget waits for the CPU of a CI run. The row side will add the extraction of three more leaves to every macro-level run, three leaf configurations and `make gds` in the copies of the sae_delay and START faults, about 17 CPU-minutes by the plan's estimate (the plan, CPU on the way to a smaller machine), which leaves about 10 CPU-minutes of the budget.
+The items add up to 219.9 minutes of span against 228.0 CPU-minutes measured for the whole run; the spans leave out signoff's own work between runs (netlisting, extraction of each copy, reading the results), which the measured figure holds. CI is 8.0 CPU-minutes over its budget of 220, so the row ci_cpu_budget stays pending with the measured figure. The macro commands take almost half (109.5 minutes for six points, each a trim_read, an offset draw and a macro deck) and the 250 offset samples 38.2; against the plan's expectation of about 218 with the row side extracted, the extraction made the decoder bench about twice as long (139 to 153 s a corner against 69 to 76 s), the 0.2 ns step of the macro deck added about 7 minutes (each macro deck's own time, a wall figure, was 744 to 831 s in CI against 666 to 758 s at 0.5 ns in runs row-macro-C), the tighter tolerance of the retention deck about 1.5 minutes (323 and 324 s against 281 s at fs in the CI run of commit 1fdc72b), and the new leaf configurations of the row side 3.8 minutes. On a 2-core machine the measured figure is about 114 minutes of wall time, inside CI's 120-minute limit only if nothing else runs there.
 
 signoff records no CPU. A run's output folder (build/signoff/NAME/, and build/signoff/NAME/faults/FAULT/run/ for each fault copy) holds only wall times, which equal the CPU only while each run has a core to itself:
 
@@ -466,7 +587,7 @@ The macro deck of the CI run of commit 8dd879a at tt, on the extracted array at 
 | trap, 0.5 ns, KLU | 10,718 | 103 | 27,922 | 300 | 1.210 | 341.0 | 687.5 |
 | trap, 0.5 ns, KLU, trtol 20 | 9,464 | 94 | lost a clock edge | | | | |
 
-KLU takes the same iterations as Sparse in about three quarters of the time. The 0.5 ns step moves access by 10 ps and SAE by 2 ps. A looser truncation error and the trapezoidal rule each move SAE by 25 to 35 ps and the split by 45 to 60 mV, so neither was kept. The configuration now gives KLU to every deck, the macro deck takes 0.5 ns (and Sparse, see Macro deck stopped at sf under KLU), and the retention deck takes 5 ns as its largest step, so its 20 us park goes in long steps. The retention deck at ff with KLU and 5 ns read all 128 bits back in 27,159 iterations and 319 s, against 58,647 iterations in the CI run of commit 8dd879a (run R2 in /tmp). With the model in the macro command, each macro run also carries trim_read and the offset draw, about 280 CPU-seconds.
+KLU takes the same iterations as Sparse in about three quarters of the time. The 0.5 ns step moves access by 10 ps and SAE by 2 ps. A looser truncation error and the trapezoidal rule each move SAE by 25 to 35 ps and the split by 45 to 60 mV, so neither was kept. The configuration now gives KLU to every deck, the macro deck takes 0.5 ns (and Sparse, see Macro deck stopped at sf under KLU; since all nine leaves were drawn it takes 0.2 ns again, see Macro deck stopped at ss on a read with all nine leaves), and the retention deck takes 5 ns as its largest step, so its 20 us park goes in long steps. The retention deck at ff with KLU and 5 ns read all 128 bits back in 27,159 iterations and 319 s, against 58,647 iterations in the CI run of commit 8dd879a (run R2 in /tmp). With the model in the macro command, each macro run also carries trim_read and the offset draw, about 280 CPU-seconds.
 
 ## Design failures
 
@@ -708,3 +829,24 @@ The figures after the fix are from runs me-sense3 (tt, ss, ff, sf, fs). The fix 
 - Cause: the extracted netlist lists the six devices in another order (access, pull-up, pull-down of the other node, and so on), so each sample's seeded draw lands on other devices. The schematic with its lines in the extracted order gave 156.63 mV at sample 14 and the same spread, 156.63 to 193.11 mV, as the extracted cell (run l1-snm-fs-order, a scratch copy of the configuration).
 - Fix: none needed, since both are draws of the same cell. The row now holds the extracted cell, worst at fs of the five corners (tt 232.6, ss 239.3, ff 178.7, sf 251.1 mV, runs l1-snm-C). The bitcell fault gives 107.5 mV at fs on the extracted cell (run l1-fault-snm-fs on a patched copy), still above 100 mV.
 - Run: `signoff sim signoff/sram32x4.toml snm --corner C -j 1`, 2026-12-26.
+
+### Least step at ss on the slow stretch
+
+- Symptom: with all nine leaves extracted and the wires typed port to port, the least step at ss was 45.7 mV, 0.7 mV above trim_step_split (run w9-model-ss), against 57.4 mV with the column leaves alone.
+- Cause: at ss the split on the data lines grows slowly between about 250 and 300 mV and fast again above it (Least step fell with a longer unit). Codes 3 and 4 stood at the two ends of that stretch, 126 ps apart, so their step held the whole stretch and nothing of the fast parts beside it.
+- Fix: the seven starving devices narrowed from 0.5 to 0.4 um in the schematic and the drawing, which lengthens every unit and moves codes 3 and 4 to either side of the stretch's middle. On copies at ss and sf, 0.40 um gave 76.5 and 81.5 mV and 0.43 um 62.1 and 66.8 mV (runs try-w0.40-model-C and try-w0.43-model-C); 0.4 um was taken, and its least step over the five corners is 76.5 mV at ss (runs sheet-model-C). The code-0 lead does not change, since code 0 runs through no unit.
+- Run: model bench at ss and sf, 2026-12-26.
+
+### Macro deck stopped at ss on a read with all nine leaves
+
+- Symptom: with all nine leaves extracted, the macro deck at ss, -40 C stopped at 1156.3 ns of its 1410 ns with "Timestep too small, trouble with node clk" (run row-macro-ss, 2026-12-26), 1.2 ns after CLK fell on a read of row 9, with SAE at 0.64 V on its way up, the data lines 280 mV apart and the amplifiers not yet resolved. The other four corners and ss at 125 C ran through (runs row-macro-C).
+- Cause: not isolated beyond the solver's step. Copies of that run's deck in /tmp, each run alone to the end: Sparse in place of KLU and a limit of 100 Newton iterations a timepoint (itl4) stopped at the same time; a largest internal step of 0.2 ns in place of 0.5 ns ran through.
+- Fix: the macro deck takes 0.2 ns as its largest step again (Largest internal step of the macro run), at every corner. The ss copy with 0.2 ns took 803 s of analysis against 614 s to the stop with 0.5 ns.
+- Run: row-macro-ss, copies a to d of its deck in /tmp, and row2-macro-ss on the mended deck.
+
+### Retention deck stopped at ff on the first read after the park
+
+- Symptom: in the CI run of commit 1fdc72b, with all nine leaves extracted, the retention deck at ff stopped at 20025.6 ns with "Timestep too small, trouble with node clk", 0.45 ns after CLK fell on the first read after the 20 us park, while wordline 0 rose. fs ran through.
+- Cause: not isolated; the stop depends on the solver's path, not on one event of the circuit. Copies of the deck in /tmp, each run alone: a largest step of 2 ns or 1 ns, Sparse, maxord = 2 and gmin = 1e-11 all stopped at the same time, but the same deck with its stop time moved to 20025.6 ns ran past it. The decoder's LE complement swings about 0.2 V beyond each rail in the 25 ns before the stop (copy h, every node saved), which may be what shortens the step there; that was not tested.
+- Fix: the retention deck's relative tolerance is 5e-4 in place of 1e-3. The ff copy then read all 128 bits back with no error (330.8 s of analysis, 8,770 timepoints), and 1e-4 also ran through (481.1 s, 13,524 timepoints).
+- Run: CI run of commit 1fdc72b, copies a to k of its ff and fs decks in /tmp, 2026-12-26.

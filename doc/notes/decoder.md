@@ -185,6 +185,58 @@ LE enters at the foot's bottom edge (Metal4, x = -7.00, y = -13.13), climbs 5.6 
 
 Each wordline leaves the decoder on a Metal3 stub from x = -1.45 to the right edge at x = -0.7, 0.20 um wide at the array's wordline y, where it meets the array's stub with no jog.
 
+## Drawn control
+
+Control is drawn by layout/control.py (`make gds` writes build/gds/control.gds) as two rows of devices that share the VSS rail in the middle, 23.90 by 12.30 um, 293.97 um2 in signoff's LVS area figure. The upper row holds the clock buffer, the LE delay chain, the PCHB NAND and LE driver, the EVAL delay chain, NAND3 and driver, and the WEN NAND and driver; the lower row holds the CE and WE latches, the LE complement, the START NAND3 and driver, the A0 latch and the two column select drivers. NMOS face the shared rail, so the N sides of the two rows are joined by Metal2 straight across it. Local wires are Metal2 up and down and Metal3 along the rows. A gate position may carry two nets, the NMOS poly rising to its pad in one band and the PMOS poly falling to its pad in the other, so a latch's transmission gate and its clocked feedback share one position.
+
+It sits under the decoder's foot with its right edge in line with the decoder's (layout/floorplan.py), and has sae_delay's width and left edge, so START leaves its bottom edge straight over sae_delay's START port.
+
+### Netlist changes
+
+- Attempt 1 of the standby stretch (design notes) is taken in: the PMOS of the three input latches (pass gate, forward and feedback inverters, output inverter), of the LE complement and of the two column select drivers are at L = 0.3 um with their widths kept, and the PCHB NAND's untimed pull-up is 0.5 um at L = 0.3 um. These nodes switch only while CLK is high or stay static.
+- The NMOS stacks of the EVAL and START NAND3s are drawn as two stacks of 1.5 um side by side on the output column, so the schematic has them as two stacks too.
+- The START driver's PMOS is 1.1 um, against 2.5 um before control was drawn: with the drawn control and sae_delay, the wider device led the split's onset at code 0 by 145 ps at ss (runs b1-model-C, made while control was drawn, with the decoder still on its schematic), and the narrower device brings code 0 back towards the onset, 27 to 78 ps ahead at the five corners with all nine leaves (design notes, Row side drawn).
+- Junction areas and perimeters come from the drawn diffusion.
+
+### Ports
+
+| Port | Layer | Edge | Leaf (um) | Array frame (um) |
+|---|---|---|---|---|
+| CLK, CE, WE, A0 | Metal3 | left | y 7.59, 1.08, 0.67, 5.54 | x -24.60 |
+| PCHB, WEN, LE, SEL1, SEL0 | Metal3 | right | y 10.03, 9.62, 5.95, 5.13, 4.72 | x -0.70, y -15.01, -15.42, -19.09, -19.91, -20.32 |
+| EVAL | Metal2 | top | x 17.02 | x -6.89, y -13.13, 0.94 um left of the decoder's EVAL |
+| START | Metal2 | bottom | x 11.55 | x -12.36, y -25.43, over sae_delay's START |
+
+The address pins A1 to A4 of the decoder's foot face control's top edge, so in the assembly they reach the foot over control on Metal4, which control leaves free.
+
+### Checks
+
+| Check | Result | Run |
+|---|---|---|
+| `signoff run signoff/control.toml -j 1 -v` | SIGNOFF PASS: DRC clean, LVS match, latch_hold met at tt, ss and ff | row-leaf-control, 2026-12-26 |
+| `make kit-lvs-control` (the kit's KLayout LVS deck) | PASS, netlists match | 2026-12-26 |
+| `python3 layout/kit_rules.py build/gds/control.gds` | LU.b 1.83 um at most from N+ to a substrate tie (20 allowed), pass; M1.e least space 2.045 um beside the wide Metal1 over a run above 1 um, pass; no Metal2 to Metal5 line wider than the rules' widths | 2026-12-26 |
+
+### Figures
+
+The leaf's row is latch_hold: LE falling at the decoder (50 %) to EVAL rising there (10 %), the least over four cycles (read, write, read, read), on the extracted control with the wires of the top level, the decoder's gates on EVAL and LE, and the drawn precharge, column mux, write drivers and sae_delay as its loads (benches/control.sp). The latches must close and settle before the rows evaluate; 0.05 ns is the margin the decoder's latch_gap row keeps at the other clock edge.
+
+| Corner | CLK falling to LE falling (ns) | CLK falling to EVAL rising (ns) | CLK falling to START rising (ns) | latch_hold (ns) |
+|---|---|---|---|---|
+| tt | 0.225 | 0.356 | 0.159 | 0.095 |
+| ss | 0.345 | 0.558 | 0.238 | 0.166 |
+| ff | 0.164 | 0.266 | 0.118 | 0.070 |
+
+From run row-leaf-control (`signoff run signoff/control.toml -j 1 -v`, SIGNOFF PASS, 86 devices and 13 ports matched, the spec group 165 s of wall time on one core). The least gap is 0.070 ns at ff, 0.020 ns above the row.
+
+The bench loads EVAL with the decoder's 32 gates but not with the 13.5 fF of wiring that EVAL has inside the drawn decoder, so EVAL rises a little earlier here than in the macro, which shortens the hold gap: the row errs on the safe side.
+
+Wiring inside the extracted control (`python3 -m measure.net_capacitance` on the netlist of run ctl-cfg): LE 15.97 fF, leb 10.96 fF, clkb 8.80 fF, PCHB 6.38 fF, clk_buffer 6.20 fF, eval_n 4.13 fF, start_n 3.57 fF, EVAL 3.30 fF, SEL0 1.74 fF, WEN 1.66 fF, START 1.26 fF and SEL1 1.23 fF. LE runs along both rows to the three latches and the complement, so it carries the most.
+
+### Design failures
+
+- **Code 0 far ahead of the onset with the drawn control.** With control drawn and its START driver at 2.5 um, code 0 led the split's onset by 145 ps at ss and the least step at ss was 46.3 mV (runs b1-model-C, decoder on its schematic). START rose earlier on the drawn control than on its schematic; the most likely cause is the one found in the decoder, the extracted devices' post-layout model switch (pre_layout=0), which was not isolated here. The START driver's PMOS was narrowed to 1.2 um (run b2: 25.4 ps at tt, 53.7 ps at ss) and then to 1.1 um, which was committed; the final leads are in the design notes.
+
 ## Design failures
 
 - **Slow delay chains and clock paths.** The first typical run (decoder, tt) gave eval_delay_ns 0.89 and wl_fall_ns 0.41, with LE rising 0.77 ns after CLK. Four stages of 0.3/0.15 um inverters at L = 0.5 um took about 150 ps each, and EVAL fell five stages after CLK. We cut both chains to two stages, fed the EVAL NAND3 straight into the driver and let the PCHB NAND2 drive PCHB itself.
@@ -198,10 +250,11 @@ Each wordline leaves the decoder on a Metal3 stub from x = -1.45 to the right ed
 
 ## Open points
 
+- On the retention deck at ff the decoder's LE complement (leb) swung to -0.30 V and 1.52 V in the 25 ns around the first read after the park (a copy of the deck with every node saved, design notes, Retention deck stopped at ff on the first read after the park). leb runs beside LE on the latches' Metal3 tracks and its driver's PMOS is at L = 0.3 um, so coupling from LE is the likely cause; it was not isolated, and no row reads it. The latches' pass devices see the excursion on their gates.
 - LE falls 0.21 ns after CLK falls at tt, about 90 ps before EVAL rises. Inputs change only on the rising edge, so no hold case is exposed, but a faster LE fall path would widen that margin.
 - START falls 0.25 ns after CLK rises and LE rises at 0.43 ns, so the SAE reset in the SAE delay has about 0.18 ns at tt to finish before the latches open.
 - ss at 125 C, sf and mismatch have not been run on this bench.
 - The wordline load is lumped into two gates per row. The array's distributed wire should be checked once the decoder runs against the real array.
 - The predecode lines carry about twice their old estimate. They settle while CLK is high, but a longer line or a lower supply would eat into the time between LE falling and EVAL rising; the crossings run has not been made on the drawn decoder.
 - Left of the rows the decoder column holds about 41 um2 of empty area, and the predecode region about 250 um2 of lines only, which the assembly of the row side could use.
-- Code 0 reads right on the transistor macro at ff (rd-model-ff), with 28.5 ps of lead. The plan wants code 0 to fail at every corner, and the lead should be checked again once sae_delay is extracted.
+- Code 0 read right on the transistor macro at ff with only the decoder drawn (rd-model-ff, 28.5 ps of lead). With all nine leaves extracted it reads three wrong bits at ff with 27.2 ps of lead (sheet-model-ff), and three or four at every other corner.

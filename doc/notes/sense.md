@@ -154,7 +154,7 @@ The extracted netlists keep the schematic's net names, so every probe of the two
 
 ## Drawn SAE delay
 
-The SAE delay is drawn by `layout/sae_delay.py` (`make gds`) as five rows of devices and a strip for the replica wordline, 23.76 by 24.35 um, which is the height of the sense amplifier and output buffer rows together. The rows are, from the bottom: the tap select decode of the even codes with the three TRIM inverters, the decode of the odd codes, the eight tap NAND gates, the seven units with tap 0 and the dummy load, the replica wordline, and the top row with the replica driver, the two merges, the SAE gate and the SAE driver. NMOS sit on the VSS side of each row and PMOS on the VDD side, rows share their rails, and a substrate tie runs under every VSS rail and a well tie under every VDD rail. Local wires are Metal2 up and down and Metal3 along the rows, and the risers from one row to another are Metal4.
+The SAE delay is drawn by `layout/sae_delay.py` (`make gds`) as five rows of devices and a strip for the replica wordline, 23.76 by 24.35 um, which is the height of the sense amplifier and output buffer rows together. The rows are, from the bottom: the tap select decode of the even codes with the three TRIM inverters, the decode of the odd codes, the eight tap NAND gates, the seven units and the dummy load, the replica wordline, and the top row with the replica driver, tap 0, the two merges, the SAE gate and the SAE driver (tap 0 stood in the units' row in the first cut; Code-0 path redrawn, below). NMOS sit on the VSS side of each row and PMOS on the VDD side, rows share their rails, and a substrate tie runs under every VSS rail and a well tie under every VDD rail. Local wires are Metal2 up and down and Metal3 along the rows, and the risers from one row to another are Metal4.
 
 - The seven units are one item list drawn at a pitch of 2.58 um, so every unit has the same devices, contacts and wires. Each unit's output runs straight down on Metal2 into its tap's gate and along one Metal3 line to the next unit, and its extracted wiring is 2.73 to 2.75 fF on all seven outputs.
 - Each tap sits under its unit, and each tap's decoder output lane sits under the tap's select gate, so the select lines of the odd codes are single Metal2 wires and those of the even codes one Metal4 riser.
@@ -165,17 +165,17 @@ The SAE delay is drawn by `layout/sae_delay.py` (`make gds`) as five rows of dev
 
 ### Ports
 
-The positions are given in the leaf's own frame and, with the leaf placed in the corner with its right edge at x = -3.5 um and its bottom at the column periphery's bottom (y = -44.28 um), in the array's frame.
+The positions are given in the leaf's own frame and, with the leaf placed under control in the corner with its right edge at x = -0.70 um (layout/floorplan.py), in the array's frame.
 
 | Port | Layer | Edge | Leaf (um) | Array frame (um) |
 |---|---|---|---|---|
-| START | Metal2 | top | x 11.76 | x -14.95, y -19.93 |
-| SAE | Metal3 | right | y 18.06 | x -3.50, y -25.90 |
-| TRIM0, TRIM1, TRIM2 | Metal2 | bottom | x 18.07, 19.26, 20.45 | x -8.64, -7.45, -6.26, y -44.28 |
-| VSS | Metal1 rails, full width | left labels | y 0, 17.87 (also 5.72, 14.79, 16.33) | y -43.96, -26.09 |
-| VDD | Metal1 rails, full width | left labels | y 2.86, 23.63 (also 9.03) | y -41.10, -20.33 |
+| START | Metal2 | top | x 11.55 | x -12.36, y -25.43, under control's START |
+| SAE | Metal3 | right | y 19.70 | x -0.70, y -29.75, beside the sense amplifier row |
+| TRIM0, TRIM1, TRIM2 | Metal2 | bottom | x 18.07, 19.26, 20.45 | x -5.84, -4.65, -3.46, y -49.78 |
+| VSS | Metal1 rails, full width | left labels | y 0, 17.87 | y -49.45, -31.58 |
+| VDD | Metal1 rails, full width | left labels | y 2.86, 23.63 | y -46.59, -25.82 |
 
-Inside the leaf, SAE now runs 3.9 um of Metal3 from the driver to the right edge, the first part of the run that the top level types as 10 um to the sense amplifier row; from the right edge the sense amplifier's SAE rail is 3.5 um across and 3.0 um down. START runs 10.95 um of Metal3 inside the leaf from its port lane to the replica NAND, besides the 5 um of Metal2 that the top level types from control.
+From the right edge the sense amplifier row's SAE line is 1.9 um away, which is all the top level now types before the 11.05 um riser down to the output buffer row; START drops 0.82 um from control's bottom edge.
 
 ### Checks
 
@@ -236,6 +236,22 @@ Every trim row holds at every corner with sae_delay extracted: the code-0 split 
 
 The patch of the unit fault (every unit's switch on VSS past its starving device) now changes the layout script as well: the column between the starving device and the switch becomes a contacted VSS column, and the starving device keeps both ends on VSS in the patched schematic too. On a copy of the tree with the patch applied, `make gds` and `signoff extract signoff/sae_delay.toml sae_delay` matched the patched schematic (1.9 CPU-s). The model bench on that copy at fs (`signoff sim signoff/sram32x4.toml model --corner fs -j 1`, run fault-sae-model-fs, 295 CPU-s) gave a least step of 28.4 mV and a guard split of 66.8 mV, so trim_step_split and guard_split both miss there; the split at code 0 to 7 was -0.3, 26.0, 54.5, 92.7, 147.3, 188.1, 230.0 and 273.5 mV and the first error-free code stayed 1. At sf (run fault-sae-model-sf, 334 CPU-s) the least step was 27.7 mV, the guard split 80.0 mV and the first error-free code 2. The shrunk unit is still about 33 to 50 ps with the extracted wiring, so the least step falls less far than on the schematic chain (15.5 mV at ss).
 
+### Code-0 path redrawn, control drawn and the unit narrowed
+
+The first cut left code 0 16.8 ps ahead of the onset at fs (run after-model-fs). The code-0 path was then redrawn: tap 0 stands in the top row beside merge_low, the SAE gate and driver beside the two merges, and START and SAE leave the track beside the replica, which cuts the code-0 path's wiring. On a tree with the decoder still on its schematic, the model bench then gave a code-0 lead of 41.5 ps at tt and 37.8 ps at fs (runs a1-model-C, recorded while the leaf was redrawn). Control was drawn after it, and its START driver's PMOS was narrowed from 2.5 to 1.1 um, so that START does not rise earlier on the drawn control than the lead needs (block notes, Row decoder and control, Drawn control).
+
+With all nine leaves extracted and the wires typed port to port, the least step at ss fell to 45.7 mV (run w9-model-ss), because codes 3 and 4 stood at the two ends of the stretch where the split grows slowly at ss (251 and 297 mV, 126 ps apart). The seven starving devices were narrowed from 0.5 to 0.4 um, in the schematic and in the unit's item list, which lengthens every unit. Two widths were tried on copies of the tree at ss and sf (runs try-w0.40-model-C and try-w0.43-model-C): 0.40 um gave least steps of 76.5 and 81.5 mV and 0.43 um 62.1 and 66.8 mV, with the code-0 lead unchanged (78.1 and 76.0 ps at 0.40 um). 0.4 um was taken. The unit fault's hunks were taken again for the new width.
+
+The leaf's row on the final drawing (`signoff run signoff/sae_delay.toml -j 1 -v`, run row-leaf-sae, SIGNOFF PASS, DRC and LVS clean, 185 devices and 7 ports matched):
+
+| Corner | Code 0 to 7, extracted (ps) | Least step (ps) | Greatest step (ps) | SAE fall (ps) |
+|---|---|---|---|---|
+| tt | 255.2, 372.1, 456.6, 533.4, 617.6, 698.7, 780.1, 861.5 | 76.8 | 116.9 | 112 |
+| ss | 400.2, 602.0, 749.6, 883.3, 1028.9, 1169.9, 1310.8, 1450.9 | 133.7 | 201.7 | 163 |
+| ff | 186.1, 271.3, 331.3, 385.9, 445.6, 503.3, 561.2, 619.5 | 54.5 | 85.2 | 84 |
+
+The redrawn code-0 path and the shorter SAE wire of the top level (1.9 um to the sense amplifier row, against 10 um before) take 16 ps off code 0 at tt against the first cut (271.0 ps), and the longer unit adds 10 to 20 ps to every step. Wiring of the final leaf's critical nets (`python3 -m measure.net_capacitance` on the netlist of run row-leaf-sae): replica wordline 8.07 fF, START 5.16 fF, SAE 3.45 fF, saeb 5.50 fF, merge_low 2.52 fF, tap0b 1.78 fF, rep_nand 1.81 fF and unit1_out 2.74 fF. The macro at the five corners with all nine leaves is in the design notes (Row side drawn).
+
 ### Design failures of the drawing
 
 | Symptom | Cause | Fix | Run |
@@ -246,11 +262,12 @@ The patch of the unit fault (every unit's switch on VSS past its starving device
 | LVS: VDD open, three VDD nets | The rails of the three row pairs were joined by nothing | Metal2 supply straps at the left (VDD) and right (VSS) edges | `signoff run signoff/sae_delay.toml --only drc,lvs` |
 | LVS: TRIM0 carried an extra gate and drain | TRIM0's landing for its riser overlapped the landing of sel6 on the same Metal3 level | TRIM0's landing moved to another level | the same |
 | LVS: two decoders of the odd row without TRIM1 and TRIM2 | The odd row's lines ended at their last decoder and missed the risers from the TRIM inverters | Every line reaches its riser | the same |
-| Code 0 fired 42 to 47 ps later in the macro and its lead at fs fell to 16.8 ps | The extraction puts 27 fF of wiring on the code-0 path, where the schematic carried only the replica's 3.4 fF | Not mended yet (Open points) | after-model-C |
+| Code 0 fired 42 to 47 ps later in the macro and its lead at fs fell to 16.8 ps | The extraction puts 27 fF of wiring on the code-0 path, where the schematic carried only the replica's 3.4 fF | Tap 0, the SAE gate and the SAE driver redrawn beside the merges; 35.5 ps at fs with all nine leaves | after-model-C, sheet-model-fs |
+| Least step at ss 45.7 mV with all nine leaves | Codes 3 and 4 at the two ends of the split's slow stretch at ss | Starving devices at 0.4 um; 76.5 mV | w9-model-ss, try-w0.40-model-ss, sheet-model-ss |
 
 ## Open points
 
-- The drawn SAE delay leaves code 0 only 16.8 ps ahead of the split's onset at fs (2.1 mV at code 0, run after-model-fs) and 25.8 ps at tt. The code-0 path's wiring (saeb 7.5 fF, tap0b 3.7 fF, merge_low 3.1 fF, SAE 3.5 fF, rep_nand 1.7 fF) is the first place to win it back: the SAE driver and its gate drawn beside the merges, and tap 0 beside merge_low. The replica itself should stay a copy of the real wordline.
+- With all nine leaves extracted code 0 leads the split's onset by 27.2 ps at ff and 35.5 ps at fs (runs sheet-model-C), the least margins of the five corners. A faster START path in control would widen them, and the lead at ss (78.1 ps) with them.
 - The step from code 0 to code 1 is the longest of the chain, because the code-0 tap is wider. It lands on the split's onset, so it is not counted as a unit step.
 - The sense bench still times SAE from a fixed source 0.1 ns after the wordline, so its split at SAE is not the macro's. The macro bench prints SAE to Q inside the macro.
 - The first 50-sample offset runs at tt and sf used signoff's default of several cores; the runs in the table after that used one.
