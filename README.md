@@ -95,7 +95,7 @@ Each drawn leaf also has a configuration of its own with the kit's DRC, LVS and 
 | control | LE falling to EVAL rising at the decoder | 0.05 ns, least | 0.070 ns at ff (0.095 / 0.166 / 0.070) |
 | sae_delay | least step between adjacent codes | 19.8 ps, least | 54.5 ps at ff (76.8 / 133.7 / 54.5) |
 
-Drawn area, from signoff's LVS area figure of each leaf (datasheet, Layout):
+Drawn area, from signoff's LVS area figure of each leaf in the CI run of commit 3106ed7 (datasheet, Layout):
 
 | Block | Drawn (um) | Area (um2) | Placed |
 |---|---|---|---|

@@ -246,4 +246,4 @@ The sense amplifier's cross-coupled PMOS pair (top) and NMOS pair (bottom), each
 | control | 23.90 by 12.30 | 293.97 | once |
 | sae_delay | 23.76 by 24.35 | 578.32 | once |
 
-The nine leaves take 3,837.5 um2. Placed on the floorplan (layout/floorplan.py) they fill an outline of 56.41 by 73.56 um, 4,149 um2, before the ring and the pins, against 4,300 um2 for the whole macro in the plan's budget. The column periphery is 1,496 um2 in outline against 850 um2 in that budget, and the row side 1,656.6 um2 of leaves against 1,500 um2. Control and sae_delay stacked under the decoder's foot are 5.50 um taller than the column periphery, so the corner sets the macro's bottom edge. Every leaf passes the kit's DRC and LVS in a configuration of its own and the kit's own KLayout LVS deck, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each.
+The areas are signoff's LVS area figures in the CI run of commit 3106ed7. The nine leaves take 3,837.5 um2. Placed on the floorplan (layout/floorplan.py, `make layout_png`) they fill an outline of 56.41 by 73.56 um, 4,149 um2, before the ring and the pins, against 4,300 um2 for the whole macro in the plan's budget. The column periphery is 1,496 um2 in outline against 850 um2 in that budget, and the row side 1,656.6 um2 of leaves against 1,500 um2. Control and sae_delay stacked under the decoder's foot are 5.50 um taller than the column periphery, so the corner sets the macro's bottom edge. Every leaf passes the kit's DRC and LVS in a configuration of its own and the kit's own KLayout LVS deck, and the kit rule script measures the latch-up tie distance and the wide-metal spacing on each.

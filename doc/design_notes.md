@@ -478,7 +478,7 @@ The table is from the final CI run (commit 3106ed7). signoff records only wall t
 | pytest, rules, partition, netlist check, `make gds` | 1 each | under 10 each | | 0.5 |
 | Total | | | | 219.9 of span |
 
-The items add up to 219.9 minutes of span against 228.0 CPU-minutes measured for the whole run; the spans leave out signoff's own work between runs (netlisting, extraction of each copy, reading the results), which the measured figure holds. CI is 8.0 CPU-minutes over its budget of 220, so the row ci_cpu_budget stays pending with the measured figure. The macro commands take almost half (109.5 minutes for six points, each a trim_read, an offset draw and a macro deck) and the 250 offset samples 38.2; against the plan's expectation of about 218 with the row side extracted, the extraction made the decoder bench about twice as long (139 to 153 s a corner against 69 to 76 s), the 0.2 ns step of the macro deck added about 7 minutes (each macro deck's own time, a wall figure, was 744 to 831 s in CI against 666 to 758 s at 0.5 ns in runs row-macro-C), the tighter tolerance of the retention deck about 1.5 minutes (323 and 324 s against 281 s at fs in the CI run of commit 1fdc72b), and the new leaf configurations of the row side 3.8 minutes. On a 2-core machine the measured figure is about 114 minutes of wall time, inside CI's 120-minute limit only if nothing else runs there.
+The items add up to 219.9 minutes of span against 228.0 CPU-minutes measured for the whole run; the spans leave out signoff's own work between runs (netlisting, extraction of each copy, reading the results), which the measured figure holds. CI is 8.0 CPU-minutes over its budget of 220, so the row ci_cpu_budget stays pending with the measured figure. The macro commands take almost half (109.5 minutes for six points, each a trim_read, an offset draw and a macro deck) and the 250 offset samples 38.2; against the plan's expectation of about 218 with the row side extracted, the extraction made the decoder bench about twice as long (139 to 153 s a corner against 69 to 76 s), the 0.2 ns step of the macro deck added about 7 minutes (each macro deck's own time, a wall figure, was 744 to 831 s in CI against 666 to 758 s at 0.5 ns in runs row-macro-C), the tighter tolerance of the retention deck about 1.5 minutes (323 and 324 s against 281 s at fs in the CI run of commit 1fdc72b), and the new leaf configurations of the row side 3.8 minutes. On a 2-core machine the measured figure would take at best about 114 minutes of wall time, if both cores were busy with CI all through, which leaves almost nothing of CI's 120-minute limit. The run took 39 minutes on 8 cores against CI's aim of 30.
 
 signoff records no CPU. A run's output folder (build/signoff/NAME/, and build/signoff/NAME/faults/FAULT/run/ for each fault copy) holds only wall times, which equal the CPU only while each run has a core to itself:
 
